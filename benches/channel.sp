@@ -1,0 +1,45 @@
+* channel: +3.0 nA counted over 256 clocks, started in regulation
+
+.include ../spice/channel.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param period=10u first_edge=5u
+.option abstol=1e-15 gmin=1e-15
+
+* SUPPLIES AND REFERENCES
+* The channel's supply carries IREF too, so the power counts it; the bench cells have their own.
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vss vss 0 0
+vsub vsub 0 0
+iref vdd iref {iref}
+vref vref_source 0 {vref}
+rref vref_source vref 1k
+
+* ELECTRODE AND FARADAIC SOURCE
+celectrode elec 0 1p
+ifaradaic 0 elec 3n
+
+* CLOCK THROUGH A KIT BUFFER
+vclock clock_source 0 pulse(0 {vdd} {first_edge} 1n 1n {period/2-1n} {period})
+xclockbuffer clock_source 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_2
+
+* BIT LOADED BY A KIT FLIP-FLOP ON THE FALLING EDGE
+xclockinverter clk 0 0 vbench vbench clkb sky130_fd_sc_hd__inv_1
+xcapture clkb bit 0 0 vbench vbench captured sky130_fd_sc_hd__dfxtp_1
+
+xchannel vdd vss vsub vref elec iref clk bit channel
+
+* START IN REGULATION
+.ic v(elec)={vref} v(xchannel.out)={vref}
++ v(xchannel.xcomparator.q)=0 v(xchannel.xcomparator.qb)={vdd}
+
+.tran 100n 2.73m
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata channel.dat v(bit) v(xchannel.bitb) v(elec) v(vref) v(xchannel.out) i(vdd)
+.endc
+.end

@@ -1,0 +1,38 @@
+* Integrator held at its operating point, clock stopped, bit driven from kit buffers
+
+.include ../spice/channel.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param bitstate=0 ifar=0 rhold=1 rbench=1e20 acsub=0 acin=0 acref=0 asub=0 ain=0
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vss vss 0 0
+vsub vsub 0 dc 0 ac {acsub} sin(0 {asub} 1meg)
+iref vdd iref {iref}
+vref vref_source 0 dc {vref} ac {acref}
+rref vref_source vref 1k
+
+* ELECTRODE AND FARADAIC SOURCE
+celectrode elec 0 1p
+ifaradaic 0 faradaic dc {ifar} ac {acin} sin({ifar} {ain} 1meg)
+vfaradaic faradaic elec 0
+
+* OPERATING POINT HELPERS
+* rhold ties ELEC to VREF for the first operating point; rbench is the 100 GOhm across Cint.
+vhold hold vref 0
+rhold elec hold {rhold}
+rbench elec out {rbench}
+
+* BIT FROM KIT BUFFERS, CLOCK HELD LOW
+vbit bit_source 0 {bitstate*vdd}
+xbitbuffer bit_source 0 0 vbench vbench bit sky130_fd_sc_hd__buf_2
+xbitinverter bit_source 0 0 vbench vbench bitb sky130_fd_sc_hd__inv_2
+xclockbuffer 0 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_2
+
+* CHANNEL WITH THE BIT PATH BROKEN
+xbias vdd vss vsub iref psrc pcas nsnk ncas otap otan bias
+xintegrator vdd vss vsub vref elec out bit bitb psrc pcas nsnk ncas otap otan integrator
+xcomparator vdd vss vsub clk vref out comparator_bit comparator_bitb comparator
+xwires vsub out bit bitb psrc pcas nsnk ncas otap otan wires

@@ -1,0 +1,36 @@
+import os
+import sys
+
+from measure.waves import MeasurementError, column, read_table
+
+
+def supply_voltage():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD is not a number: {value}") from None
+
+
+def held_operating_point(path, out_window=20e-3, elec_window=1e-3):
+    """The second operating point of a held-loop bench, which must sit on its target."""
+    table = read_table(path)
+    out = column(table, "v(out)")[0]
+    elec = column(table, "v(elec)")[0]
+    vref = column(table, "v(vref)")[0]
+    target = column(table, "target")[0]
+    if abs(out - target) > out_window:
+        raise MeasurementError(f"{path.name}: OUT at {out:.4f} V, target {target:.3f} V")
+    if abs(elec - vref) > elec_window:
+        raise MeasurementError(f"{path.name}: ELEC {1e3 * (elec - vref):+.3f} mV from VREF")
+    return out, elec, vref
+
+
+def run(main):
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

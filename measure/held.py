@@ -1,0 +1,96 @@
+import argparse
+
+import numpy as np
+
+from measure import figures
+from measure.common import held_operating_point, run
+from measure.waves import MeasurementError, column, print_figure, read_table, run_folder
+
+STATES = (0, 1)
+LEVELS = ("0.33", "0.6", "0.87")
+
+
+def ota(folder):
+    for state in STATES:
+        for level in LEVELS:
+            held_operating_point(folder / f"ota-op-{state}-{level}.dat")
+            table = read_table(folder / f"ota-ac-{state}-{level}.dat")
+            freq = np.real(column(table, "frequency"))
+            out, elec, vref = (column(table, name) for name in ("v(out)", "v(elec)", "v(vref)"))
+            error = vref - elec
+            print_figure("gain_db", float(figures.gain_db(out[:1], error[:1])[0]))
+            crossing, margin = figures.unity_crossing(freq, elec / error)
+            print_figure("unity_mhz", crossing / 1e6)
+            print_figure("pm_deg", margin)
+
+
+def bulk(folder):
+    for state in STATES:
+        held_operating_point(folder / f"bulk-op-{state}.dat")
+        from_bulk = read_table(folder / f"bulk-sub-{state}.dat")
+        from_input = read_table(folder / f"bulk-in-{state}.dat")
+        freq = np.real(column(from_bulk, "frequency"))
+        if not np.allclose(freq, np.real(column(from_input, "frequency"))):
+            raise MeasurementError("the two sweeps differ in frequency")
+        per_volt = figures.magnitude_at(freq, column(from_bulk, "v(out)"), 1e6)
+        per_ampere = figures.magnitude_at(freq, column(from_input, "v(out)"), 1e6)
+        print_figure("transfer_ua_per_v", 1e6 * per_volt / per_ampere)
+
+
+def tone(folder, cycles=10):
+    for state in STATES:
+        held_operating_point(folder / f"tone-op-{state}.dat")
+        from_bulk = read_table(folder / f"tone-sub-{state}.dat")
+        from_input = read_table(folder / f"tone-in-{state}.dat")
+        amplitude = {}
+        for name, table, source in (("bulk", from_bulk, "v(vsub)"), ("input", from_input, "i(vfaradaic)")):
+            time = column(table, "time")
+            amplitude[name] = (figures.tone_amplitude(time, column(table, "v(out)"), 1e6, cycles),
+                               figures.tone_amplitude(time, column(table, source), 1e6, cycles))
+        per_volt = amplitude["bulk"][0] / amplitude["bulk"][1]
+        per_ampere = amplitude["input"][0] / amplitude["input"][1]
+        print_figure("transfer_ua_per_v", 1e6 * per_volt / per_ampere)
+
+
+def noise(folder):
+    for state in STATES:
+        held_operating_point(folder / f"noise-op-{state}.dat")
+        table = read_table(folder / f"noise-density-{state}.dat")
+        freq = np.real(column(table, "frequency"))
+        rms = figures.integrated_noise(freq, column(table, "inoise_spectrum"), 1.0, 12.0)
+        print_figure("irn_pa", rms * 1e12)
+
+
+def offset(folder):
+    currents = []
+    for state in STATES:
+        table = read_table(folder / f"offset-{state}.dat")
+        elec = column(table, "v(elec)")[0]
+        vref = column(table, "v(vref)")[0]
+        if abs(elec - vref) > 1e-6:
+            raise MeasurementError(f"ELEC not held at VREF with BIT {state}")
+        currents.append(column(table, "current")[0])
+    if not currents[0] > 0 > currents[1]:
+        raise MeasurementError(f"ELEC currents {currents[0]:.4g} A and {currents[1]:.4g} A have the wrong signs")
+    print_figure("source_na", currents[0] * 1e9)
+    print_figure("sink_na", -currents[1] * 1e9)
+    print_figure("offset_pa", 0.5 * (currents[0] + currents[1]) * 1e12)
+
+
+def follower(folder):
+    table = read_table(folder / "ota-offset.dat")
+    print_figure("offset_mv", 1e3 * (column(table, "v(out)")[0] - column(table, "v(vref)")[0]))
+
+
+BENCHES = {"ota": ota, "bulk": bulk, "tone": tone, "noise": noise, "offset": offset, "follower": follower}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="figures of the held-loop benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args()
+    run(lambda: BENCHES[arguments.bench](run_folder()))
+
+
+if __name__ == "__main__":
+    main()
