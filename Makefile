@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists sim test review clean
 
 all: netlists
 
@@ -27,6 +27,10 @@ test: netlists
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# runs of the design review that stay outside CI
+review: netlists
+	review/run.sh
 
 clean:
 	rm -rf build

@@ -3,8 +3,8 @@
 .include ../spice/channel.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param period=10u first_edge=5u
-.option abstol=1e-15 gmin=1e-15
+.param period=10u first_edge=5u start_bit=0
+.option abstol=1e-15 gmin=1e-15 chgtol=1e-18
 
 * SUPPLIES AND REFERENCES
 * The channel's supply carries IREF too, so the power counts it; the bench cells have their own.
@@ -31,8 +31,9 @@ xcapture clkb bit 0 0 vbench vbench captured sky130_fd_sc_hd__dfxtp_1
 xchannel vdd vss vsub vref elec iref clk bit channel
 
 * START IN REGULATION
+* BIT is the inverse of the latch node qb, so start_bit=1 starts with the sink on ELEC
 .ic v(elec)={vref} v(xchannel.out)={vref}
-+ v(xchannel.xcomparator.q)=0 v(xchannel.xcomparator.qb)={vdd}
++ v(xchannel.xcomparator.q)={start_bit*vdd} v(xchannel.xcomparator.qb)={(1-start_bit)*vdd}
 
 .tran 100n 2.73m
 

@@ -37,6 +37,17 @@ def bulk(folder):
         print_figure("transfer_ua_per_v", 1e6 * per_volt / per_ampere)
 
 
+def split(folder):
+    for state in STATES:
+        held_operating_point(folder / f"bulk-op-{state}.dat")
+        from_input = read_table(folder / f"bulk-in-{state}.dat")
+        per_ampere = figures.magnitude_at(np.real(column(from_input, "frequency")), column(from_input, "v(out)"), 1e6)
+        for path in ("substrate", "sink", "load"):
+            table = read_table(folder / f"split-{path}-{state}.dat")
+            per_volt = figures.magnitude_at(np.real(column(table, "frequency")), column(table, "v(out)"), 1e6)
+            print_figure(f"{path}_ua_per_v", 1e6 * per_volt / per_ampere)
+
+
 def tone(folder, cycles=10):
     for state in STATES:
         held_operating_point(folder / f"tone-op-{state}.dat")
@@ -82,7 +93,7 @@ def follower(folder):
     print_figure("offset_mv", 1e3 * (column(table, "v(out)")[0] - column(table, "v(vref)")[0]))
 
 
-BENCHES = {"ota": ota, "bulk": bulk, "tone": tone, "noise": noise, "offset": offset, "follower": follower}
+BENCHES = {"ota": ota, "bulk": bulk, "split": split, "tone": tone, "noise": noise, "offset": offset, "follower": follower}
 
 
 def main():

@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 320 170 0 1 {name=l31 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {latch PMOS, WL 4 um2 for matching} 360 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MLP
-L=2.0
+L=1.0
 W=2.0
 nf=1
 mult=1
@@ -182,9 +182,9 @@ C {devices/lab_pin.sym} 620 170 0 1 {name=l33 sig_type=std_logic lab=RESET}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l34 sig_type=std_logic lab=SET}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l36 sig_type=std_logic lab=VSUB}
-T {latch NMOS, WL 4 um2 for matching} 660 180 0 0 0.2 0.2 {}
+T {latch NMOS, WL 2 um2, L 1 um for speed} 660 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MLN
-L=2.0
+L=1.0
 W=2.0
 nf=1
 mult=1
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 920 170 0 1 {name=l37 sig_type=std_logic lab=SET}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=RESET}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l40 sig_type=std_logic lab=VSUB}
-T {latch NMOS, WL 4 um2 for matching} 960 180 0 0 0.2 0.2 {}
+T {latch NMOS, WL 2 um2, L 1 um for speed} 960 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MRXP
 L=0.15
 W=0.42
@@ -584,17 +584,13 @@ C {devices/lab_pin.sym} 1520 800 0 1 {name=l120 sig_type=std_logic lab=VSUB}
 T {drives 15 fF} 1560 780 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1200 0 0 {name=CWA
 m=1
-value=35f
-footprint=1206
-device="ceramic capacitor"}
+value=35f}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l121 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l122 sig_type=std_logic lab=VSUB}
 T {estimate, StrongARM n-well 14 x 8 um} 30 1180 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 1200 0 0 {name=CWL
 m=1
-value=16f
-footprint=1206
-device="ceramic capacitor"}
+value=16f}
 C {devices/lab_pin.sym} 300 1170 0 0 {name=l123 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 300 1230 0 0 {name=l124 sig_type=std_logic lab=VSUB}
 T {estimate, logic n-well 10 x 3 um} 330 1180 0 0 0.2 0.2 {}

@@ -319,7 +319,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 0 1430 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 0 1370 0 0 {name=l66 sig_type=std_logic lab=VDD}
-T {p-well in deep n-well, estimate for sink, cascode and switches} 30 1380 0 0 0.2 0.2 {}
+T {p-well in deep n-well, about 10 x 110 um, estimate} 30 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 600 1400 0 0 {name=DPS
 model=model__parasitic__diode_ps2dn
 area=1300
@@ -328,10 +328,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 600 1430 0 0 {name=l67 sig_type=std_logic lab=VSUB}
 C {lab_pin.sym} 600 1370 0 0 {name=l68 sig_type=std_logic lab=VDD}
-T {deep n-well to substrate, estimate} 630 1380 0 0 0.2 0.2 {}
+T {deep n-well to substrate, about 12 x 110 um, estimate} 630 1380 0 0 0.2 0.2 {}
 C {capa.sym} 1200 1400 0 0 {name=CNW
 m=1
 value=300f}
 C {lab_pin.sym} 1200 1370 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 1430 0 0 {name=l70 sig_type=std_logic lab=VSUB}
-T {source n-well to substrate, estimate} 1230 1380 0 0 0.2 0.2 {}
+T {source n-well about 10 x 110 um to substrate, estimate} 1230 1380 0 0 0.2 0.2 {}
