@@ -1,0 +1,32 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+
+## Bias and DAC
+
+- **Deep n-well diodes forward biased.** The supply read 2.3e11 A. The diode symbol's lower pin is the anode, and the diodes had been drawn reversed. The anode now sits on the p-well or substrate side.
+- **Operating point aborted at ss.** A 0.42 by 20 µm NMOS failed the BSIM4 parameter check (negative Pclm) at ss. The device is now 1 µm wide.
+- **Source current 2.5% high.** One wide master cascode against 1 µm unit cascodes shifted the stack drains by 50 mV through the narrow-width threshold shift, with only 0.2 V across the stacks. Every unit now has its own 1 µm cascode, and the stacks see 0.27 to 0.31 V.
+- **Width trim not linear.** Trimming the unit width near 1 µm moved the two halves unequally (+0.5% W gave +0.18% Ip, −0.5% gave −0.65% In). The current is trimmed by the length of the source-end segment of each stack instead.
+- **False current into ELEC after every BIT edge.** With ngspice's default charge tolerance (10 fC) a decaying tail of −27 nA at 0.1 µs, still 0.4 nA at 50 µs, appeared with no node moving. In the channel at ff it showed as one sample with ELEC 2.04 mV from VREF and a count of 165 instead of 166. Every bench now sets chgtol to 1e-18, which costs the channel transient about 50% more time.
+
+## OTA
+
+- **Floating NMOS cascode gate.** The gates were labelled VCN while the bias diode node was OTAN, so the operating point failed and silently became a transient one. The cascode gates now sit on OTAN.
+- **Gain of 46 dB.** The mirror load was in triode (0.08 V across it) and the pair had 0.31 V with a short cascode. A longer triode device under OTAN, cascodes at L = 3 µm and the mirror at L = 4 µm fixed it.
+- **Gain of 55 dB.** A wider cascode-gate generator left only 0.08 V across the input pair. It is now 0.7 by 4 µm, which leaves about 0.15 V.
+- **Input pair out of headroom at ss.** The pfet_01v8 threshold at L = 1 µm put the pair's common source at VDD at 1.62 V. The pair now has L = 0.35 µm, so the common source stays within 1.24 to 1.45 V, and the cascodes are low-threshold devices to keep their gate near 0.6 V.
+- **Transconductance below the plan.** The pfet reaches only about 17/V of gm/Id, so 1.5 µA per input device gives 26 µS instead of 45 µS and the loop crosses unity near 3 MHz. The 3 µA tail was kept for the power budget. The bulk paths into OUT weigh about twice as much as the plan assumed, and the bulk figure still holds with margin.
+
+## Comparator
+
+- **Every decision at 0.33 V read 1.** A clocked tail device put 38 fC of kickback per edge onto the inputs, which moved VREF through its 1 kOhm. Clocked switches between the input drains and the latch nodes replaced the tail.
+- **Decisions followed the previous bit.** A 5 ns maximum time step in the block testbench was too coarse for the regeneration. The testbench now steps at 1 ns or less.
+- **Offset 3 sigma above 10 mV.** The latch devices were too small. The latch PMOS, latch NMOS and switches were enlarged to 4/1, 2/1 and 4/0.5 µm.
+- **Slow decisions at 0.87 V.** Latch NMOS at L = 2 µm took 1.2 µs and drew 231 nA on average. L is now 1 µm.
+- **Wrong first decision at ss.** In the channel at ss the latch sometimes flipped the wrong way and back within about 170 ns, with OUT 18.9 mV from VREF. Each event connects the wrong DAC half, and the ss count read 164 against 166 expected. The comparator bench now counts extra transitions per period at every corner.
+
+## Benches
+
+- **Operating point of the held loop.** The first small-signal decks used ngspice variable names followed by `-` and `.`, which ngspice took as part of the name, so no data was written. File names now use `{$name}`.
+- **Noise spectrum plot.** The name of the noise plot depends on the plots made before it, so the deck selects the plot before the integrated noise instead of a fixed name.
