@@ -1,10 +1,11 @@
-* bulk_split: bulk-to-input transfer with the sink's and the OTA load's deep n-wells on their own sources
+* bulk_split: bulk-to-input transfer with the p-wells of the sink and of the OTA on their own sources
 
 .include ../benches/held_loop.inc
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18
 .global vsub_sink vsub_load
 .param acsink=0 acload=0
 
+* the p-wells stay on the quiet ground for DC and carry only the ac test signal
 vsubsink vsub_sink 0 dc 0 ac {acsink}
 vsubload vsub_load 0 dc 0 ac {acload}
 

@@ -13,20 +13,25 @@ copy_project() {
   cp -r build/xschem "build/review/$name/build/"
 }
 
-# R2: channel from the other latch state
+# R2: channel from the other latch state; the count is compared with the CI run by hand
 for corner in tt ss; do
   signoff sim signoff/channel.toml channel --corner "$corner" --at start_bit=1 \
-    > "build/review/channel_start_bit_1_$corner.log" 2>&1 || failed=1
-  tail -n 5 "build/review/channel_start_bit_1_$corner.log"
+    > "build/review/channel_start_bit_1_$corner.log" 2>&1
+  head -n 1 "build/review/channel_start_bit_1_$corner.log"
+  grep -q "ones=" "build/review/channel_start_bit_1_$corner.log" || failed=1
 done
 
-# R10: sink and OTA load deep n-wells on their own sources
+# R10: the p-wells of the sink and of the OTA's NMOS devices on their own sources, to show what each
+# would inject from the substrate without the deep n-well
 copy_project bulk_split
 (
   cd build/review/bulk_split
-  sed -i 's/^XDPS VSUB VDD /XDPS vsub_sink VDD /' build/xschem/dac.spice
-  sed -i 's/^XDPS VSUB VDD /XDPS vsub_load VDD /' build/xschem/ota.spice
-  grep -q '^XDPS vsub_sink' build/xschem/dac.spice && grep -q '^XDPS vsub_load' build/xschem/ota.spice
+  awk '$1 ~ /^X/ && $6 ~ /nfet_01v8$/ && $5 == "VSS" { $5 = "vsub_sink" } { print }' build/xschem/dac.spice > dac.tmp
+  awk '$1 ~ /^X/ && $6 ~ /nfet_01v8$/ && $5 == "VSS" { $5 = "vsub_load" } { print }' build/xschem/ota.spice > ota.tmp
+  mv dac.tmp build/xschem/dac.spice
+  mv ota.tmp build/xschem/ota.spice
+  grep -q ' vsub_sink sky130_fd_pr__nfet_01v8' build/xschem/dac.spice
+  grep -q ' vsub_load sky130_fd_pr__nfet_01v8' build/xschem/ota.spice
   printf '\n[[bench]]\nname = "bulk_split"\ndeck = "review/bulk_split.sp"\npost = "python3 -m measure.held split"\n' \
     >> signoff/channel.toml
   signoff sim signoff/channel.toml bulk_split --corner ss

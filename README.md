@@ -1,0 +1,66 @@
+# iglow-delta: delta-sigma potentiostat channel
+
+iglow-delta is one channel of an implantable neurochemical sensor on SKY130. It holds an electrode at its redox potential and digitises the electrode's current (±10 nA, 4.9 pA step over 4096 clocks at 100 kHz) with a current-input, first-order, single-bit delta-sigma loop. A telescopic OTA integrates the current onto a 1 pF MIM capacitor, a StrongARM comparator with an SR latch compares the integrator output with VREF at each rising clock edge, and the latched bit steers a 10.1 nA PMOS source or NMOS sink into the summing node for the next period. Bulk-node interference is referred to the input as the ratio of the transfers Vout/Vbulk and Vout/Iin, after the input referral of Gan, Salman and Stanaćević in "Methodology to Determine Dominant Noise Source in a System-On-Chip Based Implantable Device" (Section III-A).
+
+```
+      IREF 100 nA                           VREF 0.6 V
+          |                                     |
+      +--------+  PSRC PCAS NSNK NCAS   +-------+------------------+
+      |  bias  |------------------------|  dac (source, sink)      |--- dump to VREF
+      |        |  OTAP OTAN  +-------+  +-----------+--------------+
+      +--------+-------------|  ota  |              | ELEC
+                             | -  +  |--+ OUT       |
+   ELEC o--------------------|       |  |           |
+   (electrode)   +-----------+-------+  |           |
+                 +-------||-------------+           |
+                     Cint 1 pF MIM      |     BIT, BITB
+                                        |  +-----------------+
+                                        +--| comparator      |
+                                 CLK o-----| StrongARM, latch|--o BIT
+                                           +-----------------+
+```
+
+The loop alone sets the DC point, so there is no feedback resistor. The OTA has a PMOS input pair whose n-well sits on its common source, so VREF can be 0.6 V and the pair has no body transconductance. The DAC sink, the bias devices and the OTA's NMOS devices sit in a deep n-well on VDD with the p-well on VSS, and every other NMOS bulk and substrate tap is the pin VSUB.
+
+## Results
+
+All figures are from the schematic (no layout is drawn yet), from the run of `signoff run signoff/channel.toml` that `make test` makes, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, low).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Ones for +3.0 nA over 256 clocks | 165 to 167 at tt, 163 to 169 | 166 | 164 | 166 |
+| Power while converting | at most 14 µW at tt | 7.10 µW | | |
+| Clocks from a supply ramp to regulation | at most 32 | 12 | 12 | 12 |
+| Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | 160 pA | | |
+| OTA gain, OUT at 0.33, 0.6 and 0.87 V | at least 60 dB | 69.1 dB | 69.5 dB | 67.2 dB |
+| Integrator loop phase margin | at least 60° | 73.8° | 73.3° | 73.4° |
+| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.082 µA/V | 0.082 µA/V | 0.081 µA/V |
+| The same from transient tones | at most 0.25 µA/V | 0.082 µA/V | 0.082 µA/V | 0.081 µA/V |
+| Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.51 pA | 0.53 pA | |
+| OTA offset, 3 sigma of 30 samples (stretch) | ±5 mV | 4.6 mV | | |
+
+Worst cases are given over both DAC states and all output levels. Rows that the lock holds and that are not built yet (the model, the decimator and its flow) are listed in signoff/pending, and so are the project's own rows that are still missed.
+
+## Use
+
+Two commands cover the work:
+
+- `make sim` netlists the schematics and runs the channel bench at tt, printing the count and the power.
+- `make test` builds every netlist from source, runs the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending. CI runs it through `.ci/run`.
+
+`make review` repeats the design-review runs that stay outside CI (doc/design_review.rst).
+
+The project needs these tools on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF PASS is signed off), ngspice, xschem with the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs the Python packages.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics: bias, ota, dac, comparator |
+| spice/ | integrator and channel netlists |
+| benches/ | ngspice testbenches |
+| measure/ | Python measurement code for the benches |
+| signoff/ | configuration, locked limits and the pending list |
+| review/ | design-review runs kept outside CI |
+| tests/ | pytest cases, with their inputs in tests/cases/ |
+| doc/ | design review and failure log |
