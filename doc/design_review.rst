@@ -53,7 +53,7 @@ Cases from the first review
    * - R8
      - serious
      - A sink sized with the plain NMOS mismatch coefficient is 1.7% instead of 1.1%.
-     - The DAC units were sized with the kit's whole NMOS expression (1 by 100 µm per unit as five series devices).
+     - The DAC units were sized with the kit's whole NMOS expression (each unit 1 µm wide and 99 µm long, as five series devices).
      - The 200-sample run of one sink unit was not run. A 40-sample mismatch run of the whole DAC in the block testbench gave 0.52% for the sink and 0.79% for the source, and the offset bench in CI gives 0.70% for each over 30 samples.
    * - R9
      - serious
