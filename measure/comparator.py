@@ -29,6 +29,15 @@ def decisions(time, bit, bitb, inp, inn, vdd, first_edge, period, count):
     return rows
 
 
+def summary(rows, offset_budget):
+    """Wrong decisions beyond the offset budget, those inside it, extra transitions, longest equal time and delay."""
+    # inputs inside the offset budget are reported, not judged
+    wrong = sum(row[0] != row[1] for row in rows if row[5] > offset_budget)
+    small = sum(row[0] != row[1] for row in rows if row[5] <= offset_budget)
+    extra = sum(max(0, row[2] - 1) for row in rows)
+    return wrong, small, extra, max(row[4] for row in rows), max(row[3] for row in rows)
+
+
 def main():
     parser = argparse.ArgumentParser(description="figures of the comparator bench")
     parser.add_argument("--data", required=True)
@@ -44,15 +53,12 @@ def main():
         rows = decisions(column(table, "time"), column(table, "v(bit)"), column(table, "v(bitb)"),
                          column(table, "v(vref_source)"), column(table, "v(inn_source)"), vdd,
                          arguments.first_edge, arguments.period, arguments.count)
-        # inputs inside the offset budget are reported, not judged
-        wrong = sum(row[0] != row[1] for row in rows if row[5] > arguments.offset_budget)
-        small = sum(row[0] != row[1] for row in rows if row[5] <= arguments.offset_budget)
-        extra = sum(max(0, row[2] - 1) for row in rows)
+        wrong, small, extra, equal, delay = summary(rows, arguments.offset_budget)
         print_figure("wrong_decisions", wrong)
         print_figure("wrong_within_offset", small)
         print_figure("extra_transitions", extra)
-        print_figure("equal_ns", 1e9 * max(row[4] for row in rows))
-        print_figure("delay_ns", 1e9 * max(row[3] for row in rows))
+        print_figure("equal_ns", 1e9 * equal)
+        print_figure("delay_ns", 1e9 * delay)
 
     run(figures)
 

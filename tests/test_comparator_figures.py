@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.comparator import decisions
+from measure.comparator import decisions, summary
 from measure.waves import MeasurementError
 
 VDD, FIRST_EDGE, PERIOD = 1.8, 5e-6, 10e-6
@@ -58,3 +58,17 @@ def test_undecidable_input_fails():
     run = bench_run([0.0, 0.02], [[], []])
     with pytest.raises(MeasurementError):
         decisions(*run, VDD, FIRST_EDGE, PERIOD, 2)
+
+
+def test_summary_takes_the_worst_in_either_order():
+    # expected, final, changes, delay, equal time, input size
+    first = (1, 1, 1, 30e-9, 2e-9, 0.02)
+    second = (0, 0, 1, 500e-9, 0.5e-9, 0.1)
+    for rows in ([first, second], [second, first]):
+        assert summary(rows, 10e-3)[3:] == (2e-9, 500e-9)
+
+
+def test_summary_judges_only_inputs_beyond_the_offset_budget():
+    rows = [(1, 0, 1, 1e-8, 0.0, 0.5e-3), (0, 1, 1, 1e-8, 0.0, 0.02), (1, 1, 3, 1e-8, 0.0, 0.02)]
+    wrong, small, extra, _, _ = summary(rows, 10e-3)
+    assert (wrong, small, extra) == (1, 1, 2)
