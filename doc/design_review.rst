@@ -44,7 +44,7 @@ Cases from the first review
      - moderate
      - "First crossing of VREF" reads 0 clocks even when the bias never starts.
      - settle_clocks is the first clock after which ELEC stays within 2 mV of VREF, OUT within 0.33 to 0.87 V and every 32 clocks hold 19 to 23 ones, to the end of a run at least 64 clocks longer. A run that never settles fails.
-     - startup bench in CI: 12 clocks at every corner. The planted bias fault that must fail this row is not written yet (pending).
+     - startup bench in CI: 12 clocks at every corner. The planted fault tests/faults/bias_not_started.patch ties the gate of the bias's IREF pass device to VSS, so the bias never starts; the row then reads 128 clocks, the run's length, at every corner and fails (faults check in CI).
    * - R7
      - moderate
      - At cap low with the DAC high, full scale and a 25 mV comparator offset, OUT leaves the window in which the gain was checked.

@@ -1,4 +1,5 @@
 import argparse
+import sys
 
 from measure import figures
 from measure.common import run, supply_voltage
@@ -40,7 +41,12 @@ def startup(arguments):
     valid = ~figures.undecided_levels(bit, vdd) & ~figures.undecided_levels(bitb, vdd)
     bit = (bit > vdd / 2).astype(int)
     valid &= bit != (bitb > vdd / 2).astype(int)
-    print_figure("settle_clocks", figures.settle_clock(elec, vref, out, bit, valid))
+    settled = figures.settle_clock(elec, vref, out, bit, valid)
+    if settled is None:
+        # a loop that never settles is given the run's length, which no limit of this row allows
+        print(f"the loop never settles within {arguments.count} clocks", file=sys.stderr)
+        settled = arguments.count
+    print_figure("settle_clocks", settled)
 
 
 def main():

@@ -53,7 +53,7 @@ def average_power(time, supply_current, vdd, start, stop):
 
 def settle_clock(elec, vref, out, bits, valid=None, elec_window=2e-3, out_low=0.33, out_high=0.87,
                  window=32, ones_low=19, ones_high=23, margin=64):
-    """First clock after which the loop stays in regulation and every window of ones stays in range."""
+    """First clock after which the loop stays in regulation and every window of ones stays in range, or None."""
     bits = np.asarray(bits, dtype=int)
     clocks = bits.size
     ok = np.ones(clocks, dtype=bool) if valid is None else np.asarray(valid, dtype=bool).copy()
@@ -69,7 +69,7 @@ def settle_clock(elec, vref, out, bits, valid=None, elec_window=2e-3, out_low=0.
             break
         settled = start
     if settled is None or clocks - settled < window:
-        raise MeasurementError("the loop never settles within the run")
+        return None
     if clocks - settled < margin:
         raise MeasurementError(f"settled at clock {settled}, fewer than {margin} clocks before the end")
     return settled

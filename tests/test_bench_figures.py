@@ -91,3 +91,23 @@ def test_offset_refuses_swapped_states(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.held", "offset"], cwd=ROOT,
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""}, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+STARTUP = ["startup", "--data", "startup.dat", "--first-edge", "5e-6", "--period", "10e-6", "--count", "128"]
+
+
+def test_startup_finds_the_settled_clock(tmp_path):
+    bits = np.concatenate([np.ones(12, dtype=int), modulator_bits(0.6485, 116)])
+    clocked_run(tmp_path / "startup.dat", bits)
+    result = post(tmp_path, *STARTUP)
+    assert result.returncode == 0, result.stderr
+    settled = int(float(result.stdout.split(" = ")[1]))
+    assert 0 < settled <= 12
+
+
+def test_startup_that_never_settles_reads_the_run_length(tmp_path):
+    clocked_run(tmp_path / "startup.dat", np.ones(128, dtype=int), elec_offset=0.3)
+    result = post(tmp_path, *STARTUP)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "settle_clocks = 128"
+    assert "never settles" in result.stderr

@@ -74,8 +74,7 @@ def test_settle_clock_fails_when_never_settled_or_too_late():
     level = np.full(128, 0.6)
     bad = level.copy()
     bad[-1] = 0.0
-    with pytest.raises(MeasurementError):
-        figures.settle_clock(bad, level, level, bits)
+    assert figures.settle_clock(bad, level, level, bits) is None
     late = level.copy()
     late[:80] = 0.0
     with pytest.raises(MeasurementError):
