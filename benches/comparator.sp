@@ -38,7 +38,7 @@ cbitb bitb vsub 15f
 
 xcomparator vdd vss vsub clk vref inn bit bitb comparator
 
-.tran 10n 182u 0 20n
+.tran 10n 182u 0 2n
 
 .control
 set wr_singlescale

@@ -12,7 +12,7 @@ C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=INP}
 C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=INN}
 C {devices/opin.sym} -200 240 0 0 {name=p7 lab=BIT}
 C {devices/opin.sym} -200 280 0 0 {name=p8 lab=BITB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCKP
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MCKP
 L=0.15
 W=1.0
 nf=1
@@ -23,14 +23,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {CLKB driver, 10 fF load} 60 -20 0 0 0.2 0.2 {}
+T {fast edge, drives two switch gates} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MCKN
 L=0.15
 W=0.42
@@ -49,10 +49,10 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VSUB}
-T {CLKB driver, 10 fF load} 360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MINP
-L=3.0
-W=4.0
+T {fast edge, drives two switch gates} 360 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MCTP
+L=0.15
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -61,17 +61,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 30 0 1 {name=l9 sig_type=std_logic lab=YP}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l9 sig_type=std_logic lab=CLKT}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {input pair, WL 12 um2 for 2.4 mV pair sigma} 660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MINN
-L=3.0
-W=4.0
+T {complementary switch drive} 660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MCTN
+L=0.15
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -80,17 +80,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 30 0 1 {name=l13 sig_type=std_logic lab=YN}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {input pair, WL 12 um2 for 2.4 mV pair sigma} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MSWP
-L=0.5
-W=4.0
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=CLKT}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=VSUB}
+T {complementary switch drive} 960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=MCEP
+L=0.15
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -99,15 +99,186 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l17 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l19 sig_type=std_logic lab=YP}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l17 sig_type=std_logic lab=EVALB}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=CLKT}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {drain switch, WL 2 um2 for matching} 1260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MSWN
+T {reset edge, fast} 1260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MCEN
+L=2.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 sig_type=std_logic lab=EVALB}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=CLKT}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 sig_type=std_logic lab=VSUB}
+T {long, fires the StrongARM after the switches open} 1560 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MTPN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l25 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=VSUB}
+T {minimum, low Vth passes 0.87 V at ss} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MTPP
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l29 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l30 sig_type=std_logic lab=CLKT}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l31 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l32 sig_type=std_logic lab=VDD}
+T {minimum lvt length, passes 0.87 V} 360 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=MTNN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l33 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l34 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l35 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l36 sig_type=std_logic lab=VSUB}
+T {minimum, low Vth passes 0.87 V at ss} 660 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MTNP
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l37 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=CLKT}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l39 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {minimum lvt length, passes 0.87 V} 960 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MCHP
+L=10.0
+W=10.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {800 fF hold, keeps the drain kick off GP} 1260 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=MCHN
+L=10.0
+W=10.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l48 sig_type=std_logic lab=VDD}
+T {800 fF hold, keeps the drain kick off GN} 1560 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MINP
+L=6.0
+W=6.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l49 sig_type=std_logic lab=YP}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l52 sig_type=std_logic lab=VDD}
+T {low Vth for current at 0.87 V and ss, WL 36 um2 for 2.6 mV pair sigma} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=MINN
+L=6.0
+W=6.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l53 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l54 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l56 sig_type=std_logic lab=VDD}
+T {low Vth for current at 0.87 V and ss, WL 36 um2 for 2.6 mV pair sigma} 360 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MSWP
 L=0.5
 W=4.0
 nf=1
@@ -121,185 +292,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l21 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l23 sig_type=std_logic lab=YN}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {drain switch, WL 2 um2 for matching} 1560 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MXP
-L=1.0
-W=4.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=SET}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l27 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {latch PMOS, WL 4 um2 for matching} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MXN
-L=1.0
-W=4.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l29 sig_type=std_logic lab=SET}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l30 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l31 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {latch PMOS, WL 4 um2 for matching} 360 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MLP
-L=1.0
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l33 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l34 sig_type=std_logic lab=SET}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 200 0 1 {name=l36 sig_type=std_logic lab=VSUB}
-T {latch NMOS, WL 2 um2, L 1 um for speed} 660 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MLN
-L=1.0
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 170 0 1 {name=l37 sig_type=std_logic lab=SET}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 200 0 1 {name=l40 sig_type=std_logic lab=VSUB}
-T {latch NMOS, WL 2 um2, L 1 um for speed} 960 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MRXP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l41 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l44 sig_type=std_logic lab=VSUB}
-T {reset switch, minimum} 1260 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MRXN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 170 0 1 {name=l45 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 1520 230 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 200 0 1 {name=l48 sig_type=std_logic lab=VSUB}
-T {reset switch, minimum} 1560 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MRSP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l49 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l52 sig_type=std_logic lab=VSUB}
-T {reset switch, minimum} 60 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MRSN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l53 sig_type=std_logic lab=SET}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l54 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l56 sig_type=std_logic lab=VSUB}
-T {reset switch, minimum} 360 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MSIP
-L=0.15
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l57 sig_type=std_logic lab=SETB}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l58 sig_type=std_logic lab=SET}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 430 0 1 {name=l57 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l58 sig_type=std_logic lab=EVALB}
+C {devices/lab_pin.sym} 620 370 0 1 {name=l59 sig_type=std_logic lab=YP}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {wide for a high trip point} 660 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MSIN
-L=1.0
-W=0.42
+T {drain switch, WL 2 um2 for matching} 660 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MSWN
+L=0.5
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -308,16 +308,54 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 370 0 1 {name=l61 sig_type=std_logic lab=SETB}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l62 sig_type=std_logic lab=SET}
-C {devices/lab_pin.sym} 920 430 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 400 0 1 {name=l64 sig_type=std_logic lab=VSUB}
-T {long for a high trip point} 960 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MRIP
-L=0.15
+C {devices/lab_pin.sym} 920 430 0 1 {name=l61 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l62 sig_type=std_logic lab=EVALB}
+C {devices/lab_pin.sym} 920 370 0 1 {name=l63 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 920 400 0 1 {name=l64 sig_type=std_logic lab=VDD}
+T {drain switch, WL 2 um2 for matching} 960 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MXP
+L=1.0
+W=4.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l65 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l66 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l67 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l68 sig_type=std_logic lab=VDD}
+T {latch PMOS, WL 4 um2 for matching} 1260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MXN
+L=1.0
+W=4.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l69 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l70 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l71 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 1520 400 0 1 {name=l72 sig_type=std_logic lab=VDD}
+T {latch PMOS, WL 4 um2 for matching} 1560 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MLP
+L=1.0
 W=2.0
 nf=1
 mult=1
@@ -327,16 +365,35 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l65 sig_type=std_logic lab=RESETB}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l66 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l67 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {wide for a high trip point} 1260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MRIN
+C {devices/lab_pin.sym} 20 570 0 1 {name=l73 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l74 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l76 sig_type=std_logic lab=VSUB}
+T {latch NMOS, low Vth to regenerate early} 60 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=MLN
 L=1.0
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l77 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l78 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} 320 630 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 600 0 1 {name=l80 sig_type=std_logic lab=VSUB}
+T {latch NMOS, low Vth to regenerate early} 360 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MRXP
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -349,71 +406,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 370 0 1 {name=l69 sig_type=std_logic lab=RESETB}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l70 sig_type=std_logic lab=RESET}
-C {devices/lab_pin.sym} 1520 430 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 400 0 1 {name=l72 sig_type=std_logic lab=VSUB}
-T {long for a high trip point} 1560 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MQP1
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l73 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l74 sig_type=std_logic lab=SETB}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {NAND pull-up} 60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MQP2
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 630 0 1 {name=l77 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l78 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 320 570 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 600 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {NAND pull-up} 360 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MQN1
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l81 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l82 sig_type=std_logic lab=SETB}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l83 sig_type=std_logic lab=QS}
+C {devices/lab_pin.sym} 620 570 0 1 {name=l81 sig_type=std_logic lab=XP}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l82 sig_type=std_logic lab=EVALB}
+C {devices/lab_pin.sym} 620 630 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l84 sig_type=std_logic lab=VSUB}
-T {series pair, twice minimum} 660 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MQN2
+T {reset switch, minimum} 660 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MRXN
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -425,52 +425,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 570 0 1 {name=l85 sig_type=std_logic lab=QS}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l86 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 920 570 0 1 {name=l85 sig_type=std_logic lab=XN}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l86 sig_type=std_logic lab=EVALB}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 600 0 1 {name=l88 sig_type=std_logic lab=VSUB}
-T {series pair, twice minimum} 960 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=MQBP1
+T {reset switch, minimum} 960 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MRSP
 L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l89 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 1180 600 0 0 {name=l90 sig_type=std_logic lab=RESETB}
-C {devices/lab_pin.sym} 1220 570 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 600 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {NAND pull-up} 1260 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MQBP2
-L=0.15
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l93 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l94 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 600 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {NAND pull-up} 1560 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MQBN1
-L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -482,14 +444,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 770 0 1 {name=l97 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l98 sig_type=std_logic lab=RESETB}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l99 sig_type=std_logic lab=QBS}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l100 sig_type=std_logic lab=VSUB}
-T {series pair, twice minimum} 60 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MQBN2
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l89 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l90 sig_type=std_logic lab=EVALB}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l92 sig_type=std_logic lab=VSUB}
+T {reset switch, minimum} 1260 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MRSN
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -501,14 +463,52 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 770 0 1 {name=l101 sig_type=std_logic lab=QBS}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l102 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 320 830 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l93 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l94 sig_type=std_logic lab=EVALB}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 600 0 1 {name=l96 sig_type=std_logic lab=VSUB}
+T {reset switch, minimum} 1560 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=MSIP
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l97 sig_type=std_logic lab=SETB}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l98 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l100 sig_type=std_logic lab=VDD}
+T {pull-up held while the outputs share a common mode} 60 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MSIN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l101 sig_type=std_logic lab=SETB}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l102 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l103 sig_type=std_logic lab=RESET}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l104 sig_type=std_logic lab=VSUB}
-T {series pair, twice minimum} 360 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MBITP
+T {source on RESET, so only a resolved difference pulls SETB low} 360 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 800 0 0 {name=MRIP
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -517,15 +517,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 830 0 1 {name=l105 sig_type=std_logic lab=BIT}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l106 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l105 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l106 sig_type=std_logic lab=RESET}
 C {devices/lab_pin.sym} 620 770 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 800 0 1 {name=l108 sig_type=std_logic lab=VDD}
-T {drives 15 fF and a D pin} 660 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MBITN
+T {pull-up held while the outputs share a common mode} 660 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MRIN
 L=0.15
 W=0.42
 nf=1
@@ -539,14 +539,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 770 0 1 {name=l109 sig_type=std_logic lab=BIT}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l110 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 920 830 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l109 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l110 sig_type=std_logic lab=RESET}
+C {devices/lab_pin.sym} 920 830 0 1 {name=l111 sig_type=std_logic lab=SET}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l112 sig_type=std_logic lab=VSUB}
-T {drives 15 fF and a D pin} 960 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MBITBP
-L=0.15
-W=1.0
+T {source on SET, so only a resolved difference pulls RESETB low} 960 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MQP1
+L=1.0
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -558,12 +558,202 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l113 sig_type=std_logic lab=BITB}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l114 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l113 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l114 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {drives 15 fF} 1260 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MBITBN
+T {L 1 um with 75 fF, the latch needs 20 ns to flip} 1260 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=MQP2
+L=1.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 830 0 1 {name=l117 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l118 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 1520 770 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 800 0 1 {name=l120 sig_type=std_logic lab=VDD}
+T {L 1 um with 75 fF, the latch needs 20 ns to flip} 1560 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MQN1
+L=1.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l121 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l122 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l123 sig_type=std_logic lab=QS}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l124 sig_type=std_logic lab=VSUB}
+T {L 1 um with 75 fF, the latch needs 20 ns to flip} 60 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MQN2
+L=1.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 970 0 1 {name=l125 sig_type=std_logic lab=QS}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l126 sig_type=std_logic lab=SETB}
+C {devices/lab_pin.sym} 320 1030 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 1000 0 1 {name=l128 sig_type=std_logic lab=VSUB}
+T {L 1 um with 75 fF, the latch needs 20 ns to flip} 360 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MQBP1
+L=1.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l129 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l130 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} 620 970 0 1 {name=l131 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l132 sig_type=std_logic lab=VDD}
+T {L 1 um with 75 fF, the latch needs 20 ns to flip} 660 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MQBP2
+L=1.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 1030 0 1 {name=l133 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l134 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 920 970 0 1 {name=l135 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 1000 0 1 {name=l136 sig_type=std_logic lab=VDD}
+T {L 1 um with 75 fF, the latch needs 20 ns to flip} 960 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MQBN1
+L=1.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 970 0 1 {name=l137 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l138 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 1220 1030 0 1 {name=l139 sig_type=std_logic lab=QBS}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=l140 sig_type=std_logic lab=VSUB}
+T {L 1 um with 75 fF, the latch needs 20 ns to flip} 1260 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MQBN2
+L=1.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 970 0 1 {name=l141 sig_type=std_logic lab=QBS}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l142 sig_type=std_logic lab=RESETB}
+C {devices/lab_pin.sym} 1520 1030 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 1000 0 1 {name=l144 sig_type=std_logic lab=VSUB}
+T {L 1 um with 75 fF, the latch needs 20 ns to flip} 1560 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MCQ
+L=3.0
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l146 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l148 sig_type=std_logic lab=VSUB}
+T {75 fF on Q, a short disturbance cannot flip the latch} 60 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MCQB
+L=3.0
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1170 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l150 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 1200 0 1 {name=l152 sig_type=std_logic lab=VSUB}
+T {75 fF on QB, a short disturbance cannot flip the latch} 360 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 1200 0 0 {name=MBITP
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l153 sig_type=std_logic lab=BIT}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l154 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l155 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=l156 sig_type=std_logic lab=VDD}
+T {drives 15 fF, a D pin and the BITB inverter} 660 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MBITN
 L=0.15
 W=0.42
 nf=1
@@ -577,20 +767,58 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 770 0 1 {name=l117 sig_type=std_logic lab=BITB}
-C {devices/lab_pin.sym} 1480 800 0 0 {name=l118 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1520 830 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 800 0 1 {name=l120 sig_type=std_logic lab=VSUB}
-T {drives 15 fF} 1560 780 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1170 0 1 {name=l157 sig_type=std_logic lab=BIT}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l158 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 920 1230 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1200 0 1 {name=l160 sig_type=std_logic lab=VSUB}
+T {drives 15 fF, a D pin and the BITB inverter} 960 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1200 0 0 {name=MBITBP
+L=0.15
+W=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l161 sig_type=std_logic lab=BITB}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l162 sig_type=std_logic lab=BIT}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l163 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l164 sig_type=std_logic lab=VDD}
+T {BITB follows BIT within one gate delay} 1260 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=MBITBN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 1170 0 1 {name=l165 sig_type=std_logic lab=BITB}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=l166 sig_type=std_logic lab=BIT}
+C {devices/lab_pin.sym} 1520 1230 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 1200 0 1 {name=l168 sig_type=std_logic lab=VSUB}
+T {BITB follows BIT within one gate delay} 1560 1180 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1200 0 0 {name=CWA
 m=1
-value=35f}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l121 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l122 sig_type=std_logic lab=VSUB}
-T {estimate, StrongARM n-well 14 x 8 um} 30 1180 0 0 0.2 0.2 {}
+value=100f}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l169 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l170 sig_type=std_logic lab=VSUB}
+T {estimate, StrongARM n-well 25 x 20 um} 30 1180 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 1200 0 0 {name=CWL
 m=1
-value=16f}
-C {devices/lab_pin.sym} 300 1170 0 0 {name=l123 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 300 1230 0 0 {name=l124 sig_type=std_logic lab=VSUB}
-T {estimate, logic n-well 10 x 3 um} 330 1180 0 0 0.2 0.2 {}
+value=25f}
+C {devices/lab_pin.sym} 300 1170 0 0 {name=l171 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l172 sig_type=std_logic lab=VSUB}
+T {estimate, clock and logic n-well 14 x 5 um} 330 1180 0 0 0.2 0.2 {}

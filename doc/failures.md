@@ -24,7 +24,10 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Decisions followed the previous bit.** A 5 ns maximum time step in the block testbench was too coarse for the regeneration. The testbench now steps at 1 ns or less.
 - **Offset 3 sigma above 10 mV.** The latch devices were too small. The latch PMOS, latch NMOS and switches were enlarged to 4/1, 2/1 and 4/0.5 µm.
 - **Slow decisions at 0.87 V.** Latch NMOS at L = 2 µm took 1.2 µs and drew 231 nA on average. L is now 1 µm.
-- **Wrong first decision at ss.** In the channel at ss the latch sometimes flipped the wrong way and back within about 170 ns, with OUT 18.9 mV from VREF. Each event connects the wrong DAC half, and the ss count read 164 against 166 expected. The comparator bench now counts extra transitions per period at every corner.
+- **Wrong first decision at ss.** In the channel at ss the latch sometimes flipped the wrong way and back within about 170 ns, with OUT 18.9 mV from VREF. The flip happened inside one 45 ns time step while both latch inputs were still high, and it is gone with a 2 ns maximum step, so it was a time-step artefact of the slow evaluation and not a fault of the latch. The comparator bench now runs with a 2 ns maximum step.
+- **Count 163 at ss from slow decisions.** The first input pair (4/3 µm, standard threshold) carried only about 50 nA at 0.6 V at ss, so decisions took 200 ns when BIT rose and 540 ns when it fell. The unequal delays left a net charge on every pair of transitions, and the channel read 163 ones at ss with a 20 ns maximum step, although its DC currents balance at 166.0. Both inputs at 0.87 V never decided. The comparator now samples INP and INN onto 800 fF hold capacitors while the clock is low and evaluates with a low-threshold 6/6 µm pair, which decides in about 30 ns at ss. Its kickback stays inside the block, and the ss count is 166.
+- **Latch state lost during a slow evaluation.** With the sampled inputs the NAND latch could still be upset while both StrongARM outputs rose together. Each inverter ahead of the latch now has its NMOS source on the other StrongARM output, so SETB or RESETB falls only on a resolved difference, and the latch devices are 1 µm long with 75 fF on Q and QB. BITB is driven from BIT through one inverter so that the slower latch does not leave BIT equal to BITB.
+- **Leakage at ff.** Standard-threshold PMOS pull-ups at L = 0.15 µm leaked 32 nA each at ff and 70 °C, which brought the comparator to 201 nA. The logic pull-ups are now high-threshold devices.
 
 ## Benches
 
