@@ -24,12 +24,12 @@ Cases from the first review
      - serious
      - The channel bench started from an ordinary operating point begins with ELEC near a rail and counts its recovery.
      - The bench starts in regulation from ``.ic`` on ELEC, OUT and the latch. Its figure fails unless ELEC is within 2 mV of VREF, OUT within 0.33 to 0.87 V and BIT differs from BITB at every counted clock.
-     - CI at every corner. The other latch state gives 166 at tt (CI 166) and 163 at ss (CI 164), within one of each other (review run R2).
+     - CI at every corner. The other latch state gives 166 at tt (CI 167) and 166 at ss (CI 166), within one of each other (review run R2).
    * - R3
      - serious
      - A NAND latch behind a StrongARM whose outputs reset low drives BIT and BITB high for the whole reset half.
-     - An inverter on each StrongARM output precedes the NAND latch, so the latch holds during reset.
-     - The channel bench fails where BIT equals BITB at a counted clock. The comparator bench at every corner holds the longest equal time to 5 ns (1.7 ns at ss in CI) and counts extra transitions per period (see the comparator below).
+     - An inverter on each StrongARM output precedes the NAND latch, so the latch holds during reset. Each inverter's NMOS source sits on the other StrongARM output, so a common-mode rise of both outputs cannot set the latch.
+     - The channel bench fails where BIT equals BITB at a counted clock. The comparator bench at every corner holds the longest equal time to 5 ns (0.8 ns at ss in CI) and counts extra transitions per period (see the comparator below).
    * - R4
      - moderate
      - With 10.0 nA sources the typical count sits 0.6 below its upper limit.
@@ -44,7 +44,7 @@ Cases from the first review
      - moderate
      - "First crossing of VREF" reads 0 clocks even when the bias never starts.
      - settle_clocks is the first clock after which ELEC stays within 2 mV of VREF, OUT within 0.33 to 0.87 V and every 32 clocks hold 19 to 23 ones, to the end of a run at least 64 clocks longer. A run that never settles fails.
-     - startup bench in CI: 12 clocks at every corner. The planted fault tests/faults/bias_not_started.patch ties the gate of the bias's IREF pass device to VSS, so the bias never starts; the row then reads 128 clocks, the run's length, at every corner and fails (faults check in CI).
+     - startup bench in CI: 8 clocks at every corner. The planted fault tests/faults/bias_not_started.patch ties the gate of the bias's IREF pass device to VSS, so the bias never starts; the row then reads 128 clocks, the run's length, at every corner and fails (faults check in CI).
    * - R7
      - moderate
      - At cap low with the DAC high, full scale and a 25 mV comparator offset, OUT leaves the window in which the gain was checked.
@@ -64,12 +64,12 @@ Cases from the first review
      - serious
      - The connected sink's channel and the OTA's NMOS mirror couple the substrate into ELEC and OUT, over the limit.
      - The sink, its bias devices and the OTA's NMOS devices sit in a deep n-well on VDD with their p-well on VSS.
-     - bulk and bulk_tone in both DAC states at every corner: 0.082 µA/V at most (CI; 0.0815 with BIT 1 at ss). The diagnostic copy shows what the deep n-well removes (review run R10).
+     - bulk and bulk_tone in both DAC states at every corner: 0.083 µA/V at most (CI; 0.0829 with BIT 1 at ss). The diagnostic copy shows what the deep n-well removes (review run R10).
    * - R11
      - moderate
      - At ss the non-dominant poles leave 58 degrees if they were given 30.
      - Non-dominant poles kept well away from the crossover.
-     - ota bench at ss at 0.33 and 0.87 V: at least 73.3 degrees (CI). The crossover is near 3 MHz rather than the planned 6.5 MHz, because the pfet reaches only about 17/V of gm/Id.
+     - ota bench at ss at 0.33 and 0.87 V: at least 85.8 degrees (CI). The crossover lies between 1.1 and 2.1 MHz rather than the planned 6.5 MHz, because the pfet reaches only about 17/V of gm/Id and the comparator's hold capacitors load OUT while the clock is low.
 
 Cases from the second review
 ----------------------------
@@ -97,7 +97,7 @@ Cases from the second review
      - moderate
      - A decimator capturing BIT on the rising clock edge races the comparator's decision.
      - The decimator will capture bit_in on the falling edge of CLK, half a period after the decision, with bit_in constrained in the SDC by the comparator's measured delays.
-     - Not built yet (pending). The channel bench already loads BIT with a kit flip-flop clocked on the falling edge, and the comparator bench prints the longest decision delay at each corner (503 ns at ss in CI), well inside half a period.
+     - Not built yet (pending). The channel bench already loads BIT with a kit flip-flop clocked on the falling edge, and the comparator bench prints the longest decision delay at each corner (40 ns at ss in CI), well inside half a period.
    * - C4
      - moderate
      - The model's INL cannot fail, because it has no charge per BIT transition, while the switch pairs briefly join ELEC to VREF.
@@ -111,8 +111,8 @@ Review runs outside CI
 
 ``make review`` (review/run.sh) makes these runs in copies of the project under build/review. The figures below are from its last run on the schematic.
 
-- **R2, other latch state.** ``signoff sim signoff/channel.toml channel --corner tt --at start_bit=1`` gives 166 ones and 7.10 µW. At ss it gives 163 ones against 164 from the first state.
-- **R10, diagnostic copy at ss.** The NMOS p-wells of the DAC and of the OTA are moved onto their own ac sources while the deep n-well diodes stay on VSUB. The substrate paths give 0.0815 µA/V in both DAC states. The sink's p-well alone would add 0.098 µA/V with BIT 0 and 0.111 µA/V with BIT 1, and the OTA's NMOS p-well 0.398 µA/V, so without the deep n-well the sum would exceed the 0.25 µA/V limit.
+- **R2, other latch state.** ``signoff sim signoff/channel.toml channel --corner tt --at start_bit=1`` gives 166 ones and 7.11 µW, against 167 from the first state in CI. At ss it gives 166 ones, the same as CI.
+- **R10, diagnostic copy at ss.** The NMOS p-wells of the DAC and of the OTA are moved onto their own ac sources while the deep n-well diodes stay on VSUB. The substrate paths give 0.0829 µA/V in both DAC states. The sink's p-well alone would add 0.098 µA/V with BIT 0 and 0.111 µA/V with BIT 1, and the OTA's NMOS p-well 0.398 µA/V, so without the deep n-well the sum would exceed the 0.25 µA/V limit.
 - **R1, uncancelled copy.** review/no_cancel.patch leaves the faradaic DC at zero in the bulk bench. The bench then fails its operating-point check at tt, as it must.
 
 Not run yet: the 200-sample run of one sink unit (R8), the offset bench with five seeds (R9), and each block's shortest bench at the crossings of the supply, temperature and passive ranges.

@@ -24,22 +24,25 @@ The loop alone sets the DC point, so there is no feedback resistor. The OTA has 
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from the run of `signoff run signoff/channel.toml` that `make test` makes, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, low).
+All figures are from the schematic (no layout is drawn yet), from the run of `signoff run signoff/channel.toml` that `make test` makes, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Ones for +3.0 nA over 256 clocks | 165 to 167 at tt, 163 to 169 | 166 | 164 | 166 |
-| Power while converting | at most 14 µW at tt | 7.10 µW | | |
-| Clocks from a supply ramp to regulation | at most 32 | 12 | 12 | 12 |
+| Ones for +3.0 nA over 256 clocks | 165 to 167 at tt, 163 to 169 | 167 | 166 | 166 |
+| Power while converting | at most 14 µW at tt | 7.11 µW | | |
+| Clocks from a supply ramp to regulation | at most 32 | 8 | 8 | 8 |
 | Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | 160 pA | | |
 | OTA gain, OUT at 0.33, 0.6 and 0.87 V | at least 60 dB | 69.1 dB | 69.5 dB | 67.2 dB |
-| Integrator loop phase margin | at least 60° | 73.8° | 73.3° | 73.4° |
-| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.082 µA/V | 0.082 µA/V | 0.081 µA/V |
-| The same from transient tones | at most 0.25 µA/V | 0.082 µA/V | 0.082 µA/V | 0.081 µA/V |
-| Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.51 pA | 0.53 pA | |
+| Integrator loop phase margin | at least 60° | 85.6° | 85.8° | 85.2° |
+| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.083 µA/V | 0.083 µA/V | 0.083 µA/V |
+| The same from transient tones | at most 0.25 µA/V | 0.083 µA/V | 0.083 µA/V | 0.083 µA/V |
+| Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.51 pA | 0.53 pA | 0.48 pA |
 | OTA offset, 3 sigma of 30 samples (stretch) | ±5 mV | 4.6 mV | | |
+| DAC source and sink currents | above 10 nA | 10.10 nA | 10.10 nA | 10.10 nA |
+| DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 9.88 nA (missed) | | |
+| Longest time BIT equals BITB | at most 5 ns | 0.5 ns | 0.8 ns | 0.4 ns |
 
-Worst cases are given over both DAC states and all output levels. Rows that the lock holds and that are not built yet (the model, the decimator and its flow) are listed in signoff/pending, and so are the project's own rows that are still missed.
+Worst cases are given over both DAC states and all output levels. The last three rows are the project's own, from the design review. Rows that the lock holds and that are not built yet (the model, the decimator and its flow) are listed in signoff/pending, and so are the project's own rows that are still missed. The channel transient of 272 clocks took 2.8 minutes on one thread at ss, the slowest corner (the channel bench's deck run by ngspice outside signoff).
 
 ## Use
 
