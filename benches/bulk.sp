@@ -1,7 +1,7 @@
 * bulk: bulk-to-input transfer as the ratio of the .ac transfers Vout/Vbulk and Vout/Iin
 
 .include held_loop.inc
-.option abstol=1e-15 gmin=1e-15 chgtol=1e-16
+.option abstol=1e-15 gmin=1e-15 chgtol=1e-18
 
 .control
 set wr_singlescale

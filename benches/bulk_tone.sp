@@ -1,7 +1,7 @@
 * bulk_tone: bulk-to-input transfer from 1 MHz tones on the substrate and at the input
 
 .include held_loop.inc
-.option abstol=1e-15 gmin=1e-15 chgtol=1e-16
+.option abstol=1e-15 gmin=1e-15 chgtol=1e-18
 
 .control
 set wr_singlescale

@@ -1,7 +1,7 @@
 * noise: input-referred current noise from 1 to 12 Hz, .noise estimate with the DAC on
 
 .include held_loop.inc
-.option abstol=1e-15 gmin=1e-15 chgtol=1e-16
+.option abstol=1e-15 gmin=1e-15 chgtol=1e-18
 
 .control
 set wr_singlescale

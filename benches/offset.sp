@@ -1,7 +1,7 @@
 * offset: zero-input offset, the mean of the ELEC currents with BIT 0 and BIT 1 and ELEC held at VREF
 
 .include held_loop.inc
-.option abstol=1e-15 gmin=1e-15 chgtol=1e-16
+.option abstol=1e-15 gmin=1e-15 chgtol=1e-18
 
 .control
 set wr_singlescale

@@ -1,7 +1,7 @@
 * ota: integrator loop gain and phase margin with the sensor load, at three output levels
 
 .include held_loop.inc
-.option abstol=1e-15 gmin=1e-15 chgtol=1e-16
+.option abstol=1e-15 gmin=1e-15 chgtol=1e-18
 
 .control
 set wr_singlescale

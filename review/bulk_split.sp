@@ -1,7 +1,7 @@
 * bulk_split: bulk-to-input transfer with the p-wells of the sink and of the OTA on their own sources
 
 .include ../benches/held_loop.inc
-.option abstol=1e-15 gmin=1e-15 chgtol=1e-16
+.option abstol=1e-15 gmin=1e-15 chgtol=1e-18
 .global vsub_sink vsub_load
 .param acsink=0 acload=0
 

@@ -42,7 +42,7 @@ All figures are from the schematic (no layout is drawn yet), from the run of `si
 | DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 9.88 nA (missed) | | |
 | Longest time BIT equals BITB | at most 5 ns | 0.5 ns | 0.8 ns | 0.4 ns |
 
-Worst cases are given over both DAC states and all output levels. The last three rows are the project's own, from the design review. Rows that the lock holds and that are not built yet (the model, the decimator and its flow) are listed in signoff/pending, and so are the project's own rows that are still missed. The channel transient of 272 clocks took 2.8 minutes on one thread at ss, the slowest corner (the channel bench's deck run by ngspice outside signoff).
+Worst cases are given over both DAC states and all output levels. The last three rows are the project's own, from the design review. Rows that the lock holds and that are not built yet (the model, the decimator and its flow) are listed in signoff/pending, and so are the project's own rows that are still missed. The channel transient of 272 clocks took 3.7 minutes of CPU on one thread at tt, 4.2 at ff and 4.6 at ss (the channel bench's deck run by ngspice outside signoff), over its 3-minute budget, which is listed in signoff/pending.
 
 ## Use
 

@@ -8,7 +8,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Operating point aborted at ss.** A 0.42 by 20 µm NMOS failed the BSIM4 parameter check (negative Pclm) at ss. The device is now 1 µm wide.
 - **Source current 2.5% high.** One wide master cascode against 1 µm unit cascodes shifted the stack drains by 50 mV through the narrow-width threshold shift, with only 0.2 V across the stacks. Every unit now has its own 1 µm cascode, and the stacks see 0.27 to 0.31 V.
 - **Width trim not linear.** Trimming the unit width near 1 µm moved the two halves unequally (+0.5% W gave +0.18% Ip, −0.5% gave −0.65% In). The current is trimmed by the length of the source-end segment of each stack instead.
-- **False current into ELEC after every BIT edge.** With ngspice's default charge tolerance (10 fC) a decaying tail of −27 nA at 0.1 µs, still 0.4 nA at 50 µs, appeared with no node moving. In the channel at ff it showed as one sample with ELEC 2.04 mV from VREF and a count of 165 instead of 166. A chgtol of 1e-18 removed it but took the channel transient to 4.6 minutes at ss. Every bench now sets 1e-16, which gives the same count with ELEC within 0.03 mV of the 1e-18 run in 2.8 minutes.
+- **False current into ELEC after every BIT edge.** With ngspice's default charge tolerance (10 fC) a decaying tail of −27 nA at 0.1 µs, still 0.4 nA at 50 µs, appeared with no node moving. In the channel at ff it showed as one sample with ELEC 2.04 mV from VREF and a count of 165 instead of 166. Every bench now sets chgtol to 1e-18. A setting of 1e-16 ran the channel transient in 2.8 minutes instead of 4.6, but then the comparator decided wrongly for two clocks with 107 mV and 236 mV at its inputs at tt, starting from the other latch state, and the loop left regulation. The same deck at 1e-18 counts 166 with no fault, so 1e-18 stays and the channel transient misses its 3-minute budget.
 
 ## OTA
 
