@@ -54,7 +54,7 @@ Cases from the first review
      - serious
      - A sink sized with the plain NMOS mismatch coefficient is 1.7% instead of 1.1%.
      - The DAC units were sized with the kit's whole NMOS expression (each unit 1 µm wide and 99 µm long, as five series devices).
-     - The 200-sample run of one sink unit was not run. A 40-sample mismatch run of the whole DAC in the block testbench gave 0.52% for the sink and 0.79% for the source, and the offset bench in CI gives 0.70% for each over 30 samples.
+     - The 200-sample run of one sink unit was not run. A 40-sample mismatch run of the whole DAC in the block's design testbench, which is not part of the project and is not repeated by any command here, gave 0.52% for the sink and 0.79% for the source, and the offset bench in CI gives 0.70% for each over 30 samples.
    * - R9
      - serious
      - An offset design exactly on budget fails on 30 samples in 12% of draws.
@@ -102,7 +102,7 @@ Cases from the second review
      - moderate
      - The model's INL cannot fail, because it has no charge per BIT transition, while the switch pairs briefly join ELEC to VREF.
      - The model will take the charge into ELEC per BIT rise and fall, measured on transistors with ELEC offset by the OTA's 3 sigma offset at each corner.
-     - Not built yet (pending). The DAC's block testbench measured 0.39 fC into ELEC on the rising edge and 0.40 fC out on the falling edge with ELEC at VREF; the offset case was not run.
+     - Not built yet (pending). The DAC's design testbench (not part of the project) measured 0.39 fC into ELEC on the rising edge and 0.40 fC out on the falling edge with ELEC at VREF; the offset case was not run.
 
 The first review also worked these cases through and found them to hold: the loop polarity, the count formula, the 4.9 pA step, the power budget, the noise of the DAC halves, the headroom of the OTA and DAC at ss, leakage at ff, comparator metastability at 100 kHz, charge injection and kickback, and the decimator's counter widths.
 

@@ -20,7 +20,7 @@ iglow-delta is one channel of an implantable neurochemical sensor on SKY130. It 
                                            +-----------------+
 ```
 
-The loop alone sets the DC point, so there is no feedback resistor. The OTA has a PMOS input pair whose n-well sits on its common source, so VREF can be 0.6 V and the pair has no body transconductance. The DAC sink, the bias devices and the OTA's NMOS devices sit in a deep n-well on VDD with the p-well on VSS, and every other NMOS bulk and substrate tap is the pin VSUB.
+The OTA's positive input, the comparator's reference and the DAC's dump node are all VREF. The loop alone sets the DC point, so there is no feedback resistor. The OTA has a PMOS input pair whose n-well sits on its common source, so VREF can be 0.6 V and the pair has no body transconductance. The DAC sink, the bias devices and the OTA's NMOS devices sit in a deep n-well on VDD with the p-well on VSS, and every other NMOS bulk and substrate tap is the pin VSUB.
 
 ## Results
 
