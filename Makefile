@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists sim test review clean
+.PHONY: all netlists sim test review crossings clean
 
 all: netlists
 
@@ -31,6 +31,10 @@ test: netlists
 # runs of the design review that stay outside CI
 review: netlists
 	review/run.sh
+
+# each block's shortest bench at the crossings of the specification's ranges
+crossings: netlists
+	review/crossings.sh
 
 clean:
 	rm -rf build

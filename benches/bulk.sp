@@ -24,7 +24,7 @@ foreach state 0 1
   op
   let bitstate = $state
   let target = 0.6
-  wrdata bulk-op-{$state}.dat v(out) v(elec) v(vref) bitstate target
+  wrdata bulk-op-{$state}.dat v(out) v(elec) v(vref) bitstate target v(xcomparator.q) v(xcomparator.qb)
   alterparam acsub = 1
   reset
   ac dec 10 1k 100meg

@@ -24,7 +24,7 @@ foreach state 0 1
   op
   let bitstate = $state
   let target = 0.6
-  wrdata tone-op-{$state}.dat v(out) v(elec) v(vref) bitstate target
+  wrdata tone-op-{$state}.dat v(out) v(elec) v(vref) bitstate target v(xcomparator.q) v(xcomparator.qb)
   * 10 mV on the substrate, then 1 nA at the input
   alterparam asub = 10m
   reset

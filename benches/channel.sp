@@ -1,9 +1,9 @@
-* channel: +3.0 nA counted over 256 clocks, started in regulation
+* channel: the loop started in regulation, a step of input current, ones counted over 256 clocks
 
 .include ../spice/channel.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param period=10u first_edge=5u start_bit=0
+.param period=10u first_edge=5u start_bit=0 iin=3n clocks=272
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18
 
 * SUPPLIES AND REFERENCES
@@ -18,7 +18,7 @@ rref vref_source vref 1k
 
 * ELECTRODE AND FARADAIC SOURCE
 celectrode elec 0 1p
-ifaradaic 0 elec 3n
+ifaradaic 0 elec {iin}
 
 * CLOCK THROUGH A KIT BUFFER
 vclock clock_source 0 pulse(0 {vdd} {first_edge} 1n 1n {period/2-1n} {period})
@@ -35,7 +35,9 @@ xchannel vdd vss vsub vref elec iref clk bit channel
 .ic v(elec)={vref} v(xchannel.out)={vref}
 + v(xchannel.xcomparator.q)={start_bit*vdd} v(xchannel.xcomparator.qb)={(1-start_bit)*vdd}
 
-.tran 100n 2.73m
+* The latch regenerates 10 to 60 ns after each rising edge, and a latch that regenerates inside one long
+* time step can resolve the wrong way, so the step is held to 20 ns.
+.tran 100n {first_edge+clocks*period+1u} 0 20n
 
 .control
 set wr_singlescale

@@ -3,7 +3,7 @@
 .include ../spice/channel.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param bitstate=0 ifar=0 rhold=1 rbench=1e20 acsub=0 acin=0 acref=0 asub=0 ain=0
+.param bitstate=0 clockstate=0 ifar=0 rhold=1 rbench=1e20 acsub=0 acin=0 acref=0 asub=0 ain=0
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -25,14 +25,26 @@ vhold hold vref 0
 rhold elec hold {rhold}
 rbench elec out {rbench}
 
-* BIT FROM KIT BUFFERS, CLOCK HELD LOW
+* BIT FROM KIT BUFFERS, CLOCK HELD
 vbit bit_source 0 {bitstate*vdd}
 xbitbuffer bit_source 0 0 vbench vbench bit sky130_fd_sc_hd__buf_2
 xbitinverter bit_source 0 0 vbench vbench bitb sky130_fd_sc_hd__inv_2
-xclockbuffer 0 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_2
+vclock clock_source 0 {clockstate*vdd}
+xclockbuffer clock_source 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_2
 
 * CHANNEL WITH THE BIT PATH BROKEN
 xbias vdd vss vsub iref psrc pcas nsnk ncas otap otan bias
 xintegrator vdd vss vsub vref elec out bit bitb psrc pcas nsnk ncas otap otan integrator
 xcomparator vdd vss vsub clk vref out comparator_bit comparator_bitb comparator
 xwires vsub out bit bitb psrc pcas nsnk ncas otap otan wires
+
+* LATCH STATE
+* The latch is bistable at DC, and the operating point's gmin stepping ignores a .nodeset and leaves it
+* between the rails, so 10 kOhm to a rail sets it to the state that drives the DAC. With the clock held high
+* the StrongARM outputs are set the same way. Once a node sits at its rail its resistor carries no current.
+vlatch latch_level 0 {bitstate*vdd}
+rlatch xcomparator.q latch_level 10k
+vset set_level 0 {clockstate*bitstate*vdd}
+rset xcomparator.set set_level 10k
+vreset reset_level 0 {clockstate*(1-bitstate)*vdd}
+rreset xcomparator.reset reset_level 10k

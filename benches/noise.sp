@@ -22,7 +22,7 @@ foreach state 0 1
   op
   let bitstate = $state
   let target = 0.6
-  wrdata noise-op-{$state}.dat v(out) v(elec) v(vref) bitstate target
+  wrdata noise-op-{$state}.dat v(out) v(elec) v(vref) bitstate target v(xcomparator.q) v(xcomparator.qb)
   noise v(out) ifaradaic dec 50 1 20
   * the spectra are the plot before the integrated noise
   setplot previous

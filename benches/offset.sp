@@ -13,7 +13,7 @@ foreach state 0 1
   op
   let bitstate = $state
   let current = i(vhold)
-  wrdata offset-{$state}.dat current v(elec) v(vref) bitstate
+  wrdata offset-{$state}.dat current v(elec) v(vref) bitstate v(xcomparator.q) v(xcomparator.qb)
 end
 .endc
 .end

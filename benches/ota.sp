@@ -8,8 +8,10 @@ set wr_singlescale
 set wr_vecnames
 alterparam acref = 1
 
+foreach clock 0 1
 foreach state 0 1
   foreach target 0.33 0.6 0.87
+    alterparam clockstate = $clock
     alterparam bitstate = $state
     alterparam rhold = 1
     alterparam rbench = 1e20
@@ -24,10 +26,11 @@ foreach state 0 1
     op
     let bitstate = $state
     let target = $target
-    wrdata ota-op-{$state}-{$target}.dat v(out) v(elec) v(vref) bitstate target
+    wrdata ota-op-{$clock}-{$state}-{$target}.dat v(out) v(elec) v(vref) bitstate target v(xcomparator.q) v(xcomparator.qb)
     ac dec 20 0.1 1g
-    wrdata ota-ac-{$state}-{$target}.dat v(out) v(elec) v(vref)
+    wrdata ota-ac-{$clock}-{$state}-{$target}.dat v(out) v(elec) v(vref)
   end
+end
 end
 .endc
 .end

@@ -1,51 +1,91 @@
 import argparse
+import os
 import sys
+
+import numpy as np
 
 from measure import figures
 from measure.common import run, supply_voltage
 from measure.waves import MeasurementError, column, print_figure, read_table, run_folder, value_at
 
 
-def sampled(table, names, instants):
-    time = column(table, "time")
-    return [value_at(time, column(table, name), instants) for name in names]
+def waves(table, names):
+    return [column(table, name) for name in names]
+
+
+def listed(faults, skip=0):
+    return "; ".join(f"clock {skip + index}: {reason}" for index, reason in faults[:5])
+
+
+def input_current():
+    """The bench's faradaic current, which a row sets through the parameter iin."""
+    value = os.environ.get("SIGNOFF_IIN")
+    if value is None:
+        raise MeasurementError("SIGNOFF_IIN is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_IIN is not a number: {value}") from None
 
 
 def channel(arguments):
     vdd = supply_voltage()
     table = read_table(run_folder() / arguments.data)
-    instants = figures.sample_instants(arguments.first_edge, arguments.period, arguments.skip, arguments.count)
-    bit, bitb, elec, vref, out = sampled(table, arguments.names, instants)
-    bit = figures.logic_levels(bit, vdd)
-    bitb = figures.logic_levels(bitb, vdd)
-    faults = figures.regulation_faults(elec, vref, out, bit, bitb)
+    time = column(table, "time")
+    bit, bitb, elec, vref, out = waves(table, arguments.names)
+    timing = (arguments.first_edge, arguments.period, arguments.skip, arguments.count)
+
+    wrong = figures.decision_faults(time, bit, vref, out, vdd, *timing)
+    if wrong:
+        described = "; ".join(f"clock {k}: BIT {b} with VREF - OUT {1e3 * d:+.1f} mV" for k, d, b in wrong[:5])
+        raise MeasurementError(f"{len(wrong)} decision faults ({described})")
+    reasons = figures.period_faults(time, elec, vref, out, bit, bitb, vdd, *timing, blank=arguments.blank)
+    faults = [(index, reason) for index, reason in enumerate(reasons) if reason]
     if faults:
-        listed = "; ".join(f"clock {arguments.skip + index}: {reason}" for index, reason in faults[:5])
-        raise MeasurementError(f"{len(faults)} regulation faults ({listed})")
-    print_figure("ones", int(bit.sum()))
+        raise MeasurementError(f"{len(faults)} regulation faults ({listed(faults, arguments.skip)})")
+
+    instants = figures.sample_instants(*timing, phase=1.0) - arguments.period / 2 - 1e-9
+    ones = figures.logic_levels(value_at(time, bit, instants), vdd)
+    print_figure("ones", int(ones.sum()))
+    if arguments.halves:
+        expected = figures.expected_ones(input_current(), *(1e-9 * h for h in arguments.halves), arguments.count)
+        print_figure("expected_ones", expected)
+        print_figure("count_error", int(ones.sum()) - expected)
 
     start = arguments.first_edge + arguments.skip * arguments.period
     stop = start + arguments.count * arguments.period
-    current = column(table, arguments.supply)
-    power = figures.average_power(column(table, "time"), current, vdd, start, stop)
-    print_figure("power_uw", power * 1e6)
+    print_figure("elec_peak_mv", 1e3 * figures.elec_peak(time, elec, vref, start, stop))
+    if arguments.power:
+        power = figures.average_power(time, column(table, arguments.supply), vdd, start, stop)
+        print_figure("power_uw", power * 1e6)
 
 
 def startup(arguments):
     vdd = supply_voltage()
     table = read_table(run_folder() / arguments.data)
-    instants = figures.sample_instants(arguments.first_edge, arguments.period, 0, arguments.count)
-    bit, bitb, elec, vref, out = sampled(table, arguments.names, instants)
+    time = column(table, "time")
+    bit, bitb, elec, vref, out = waves(table, arguments.names)
+    timing = (arguments.first_edge, arguments.period, 0, arguments.count)
 
-    # levels before the supply is up count as out of regulation, not as a failed measurement
-    valid = ~figures.undecided_levels(bit, vdd) & ~figures.undecided_levels(bitb, vdd)
-    bit = (bit > vdd / 2).astype(int)
-    valid &= bit != (bitb > vdd / 2).astype(int)
-    settled = figures.settle_clock(elec, vref, out, bit, valid)
+    # each clock is judged on every stored point of its period; levels before the supply is up count as out
+    # of regulation, not as a failed measurement
+    reasons = figures.period_faults(time, elec, vref, out, bit, bitb, vdd, *timing, blank=arguments.blank)
+    instants = figures.sample_instants(*timing, phase=1.0) - arguments.period / 2 - 1e-9
+    levels = value_at(time, bit, instants)
+    valid = np.array([reason is None for reason in reasons]) & ~figures.undecided_levels(levels, vdd)
+    bits = (levels > vdd / 2).astype(int)
+    settled = figures.settle_clock(bits, valid)
     if settled is None:
         # a loop that never settles is given the run's length, which no limit of this row allows
         print(f"the loop never settles within {arguments.count} clocks", file=sys.stderr)
-        settled = arguments.count
+        print_figure("settle_clocks", arguments.count)
+        return
+
+    wrong = figures.decision_faults(time, bit, vref, out, vdd, arguments.first_edge, arguments.period, settled,
+                                    arguments.count - settled)
+    if wrong:
+        described = "; ".join(f"clock {k}: BIT {b} with VREF - OUT {1e3 * d:+.1f} mV" for k, d, b in wrong[:5])
+        raise MeasurementError(f"{len(wrong)} decision faults after clock {settled} ({described})")
     print_figure("settle_clocks", settled)
 
 
@@ -57,9 +97,13 @@ def main():
     parser.add_argument("--period", type=float, required=True)
     parser.add_argument("--skip", type=int, default=0)
     parser.add_argument("--count", type=int, required=True)
+    parser.add_argument("--blank", type=float, default=5e-9, help="time not judged after each clock edge")
     parser.add_argument("--names", nargs=5, default=["v(bit)", "v(xchannel.bitb)", "v(elec)", "v(vref)",
                                                      "v(xchannel.out)"])
     parser.add_argument("--supply", default="i(vdd)")
+    parser.add_argument("--no-power", dest="power", action="store_false")
+    parser.add_argument("--halves", nargs=2, type=float, metavar=("SOURCE_NA", "SINK_NA"),
+                        help="nominal DAC halves, for the expected count at the input the row sets")
     arguments = parser.parse_args()
     run(lambda: channel(arguments) if arguments.bench == "channel" else startup(arguments))
 

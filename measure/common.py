@@ -1,7 +1,7 @@
 import os
 import sys
 
-from measure.waves import MeasurementError, column, read_table
+from measure.waves import MeasurementError, column, print_figure, read_table
 
 
 def supply_voltage():
@@ -14,9 +14,20 @@ def supply_voltage():
         raise MeasurementError(f"SIGNOFF_VDD is not a number: {value}") from None
 
 
+def latch_state(table, name):
+    """The comparator latch's state at a held operating point, which must sit at a rail."""
+    q = column(table, "v(xcomparator.q)")[0]
+    qb = column(table, "v(xcomparator.qb)")[0]
+    vdd = supply_voltage()
+    if abs(q - qb) < 0.8 * vdd:
+        raise MeasurementError(f"{name}: latch undecided, Q at {q:.3f} V and QB at {qb:.3f} V")
+    return int(q > qb)
+
+
 def held_operating_point(path, out_window=20e-3, elec_window=1e-3):
-    """The second operating point of a held-loop bench, which must sit on its target."""
+    """The second operating point of a held-loop bench, which must sit on its target with a decided latch."""
     table = read_table(path)
+    print_figure("latch_q", latch_state(table, path.name))
     out = column(table, "v(out)")[0]
     elec = column(table, "v(elec)")[0]
     vref = column(table, "v(vref)")[0]

@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.waves import MeasurementError
+from measure.waves import MeasurementError, monotonic_time, value_at
 
 
 # CLOCKED SAMPLES
@@ -27,17 +27,83 @@ def logic_levels(voltages, vdd):
     return (voltages >= 0.7 * vdd).astype(int)
 
 
-def regulation_faults(elec, vref, out, bit, bitb, elec_window=2e-3, out_low=0.33, out_high=0.87):
-    """Indices and reasons of the samples at which the loop is out of regulation."""
-    faults = []
-    for index, (e, r, o, b, bb) in enumerate(zip(elec, vref, out, bit, bitb)):
-        if abs(e - r) > elec_window:
-            faults.append((index, f"ELEC {1e3 * (e - r):+.2f} mV from VREF"))
-        if not out_low <= o <= out_high:
-            faults.append((index, f"OUT at {o:.3f} V"))
-        if b == bb:
-            faults.append((index, "BIT equals BITB"))
-    return faults
+def decision_faults(time, bit, vref, out, vdd, first_edge, period, first, count, margin=10e-3):
+    """Clocks whose bit disagrees with the sign of VREF - OUT at their rising edge by more than the margin.
+
+    The bit of clock k is read just before the following falling edge, where the decimator captures it.
+    """
+    edges = first_edge + np.arange(first, first + count) * period
+    difference = value_at(time, vref, edges) - value_at(time, out, edges)
+    captured = value_at(time, bit, edges + period / 2 - 1e-9) > vdd / 2
+    wrong = (np.abs(difference) > margin) & (captured != (difference > 0))
+    return [(first + int(k), float(difference[k]), int(captured[k])) for k in np.flatnonzero(wrong)]
+
+
+def period_faults(time, elec, vref, out, bit, bitb, vdd, first_edge, period, first, count, blank=5e-9,
+                  elec_window=2e-3, out_low=0.33, out_high=0.87, equal_limit=2e-9):
+    """For each clock, the first reason found on the stored points of its period, or None where it regulates.
+
+    Points within the blanking time after either clock edge are not judged. BIT and BITB may sit on the same
+    side of VDD/2 only while one of them switches, for at most equal_limit.
+    """
+    time = monotonic_time(time)
+    elec, vref, out = (np.asarray(x, dtype=float) for x in (elec, vref, out))
+    high = np.asarray(bit, dtype=float) > vdd / 2
+    highb = np.asarray(bitb, dtype=float) > vdd / 2
+    reasons = []
+    for index in range(first, first + count):
+        edge = first_edge + index * period
+        if edge < time[0] or edge + period > time[-1] + 1e-6 * period:
+            raise MeasurementError(f"clock {index} lies outside the simulated time")
+        window = (time >= edge) & (time < edge + period)
+        judged = window & ~((time < edge + blank) | ((time >= edge + period / 2) & (time < edge + period / 2 + blank)))
+        if np.count_nonzero(judged) < 2:
+            raise MeasurementError(f"clock {index}: too few stored points in the period")
+        reason = None
+        error = elec[judged] - vref[judged]
+        worst = int(np.argmax(np.abs(error)))
+        if abs(error[worst]) > elec_window:
+            reason = f"ELEC {1e3 * error[worst]:+.2f} mV from VREF at {1e6 * time[judged][worst]:.4f} us"
+        elif not np.all((out[judged] >= out_low) & (out[judged] <= out_high)):
+            level = out[judged][np.argmax(np.abs(out[judged] - 0.5 * (out_low + out_high)))]
+            reason = f"OUT at {level:.3f} V"
+        else:
+            equal = judged & (high == highb)
+            longest = _longest_run(time, equal)
+            if longest > equal_limit:
+                reason = f"BIT equals BITB for {1e9 * longest:.1f} ns"
+        reasons.append(reason)
+    return reasons
+
+
+def _longest_run(time, mask):
+    """Longest stretch over which a mask of stored points stays true, from midpoint to midpoint of the steps."""
+    mask = np.asarray(mask, dtype=bool)
+    if not mask.any():
+        return 0.0
+    bounds = np.concatenate([[time[0]], 0.5 * (time[1:] + time[:-1]), [time[-1]]])
+    edges = np.diff(np.concatenate([[0], mask.astype(int), [0]]))
+    starts, stops = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)
+    return float(np.max(bounds[stops] - bounds[starts]))
+
+
+def elec_peak(time, elec, vref, start, stop):
+    """Largest |ELEC - VREF| on every stored point within [start, stop]."""
+    time = monotonic_time(time)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the counted clocks lie outside the simulated time")
+    window = (time >= start) & (time <= stop)
+    return float(np.max(np.abs(np.asarray(elec, dtype=float)[window] - np.asarray(vref, dtype=float)[window])))
+
+
+def expected_ones(current, source, sink, clocks):
+    """Ones that charge balance gives over a window: clocks (Iin + Ip) / (Ip + In)."""
+    if source <= 0 or sink <= 0:
+        raise MeasurementError("DAC halves must be positive")
+    density = (current + source) / (source + sink)
+    if not 0 <= density <= 1:
+        raise MeasurementError(f"{current:.3g} A lies outside the range of the DAC halves")
+    return clocks * density
 
 
 def average_power(time, supply_current, vdd, start, stop):
@@ -51,19 +117,18 @@ def average_power(time, supply_current, vdd, start, stop):
     return -vdd * charge / (stop - start)
 
 
-def settle_clock(elec, vref, out, bits, valid=None, elec_window=2e-3, out_low=0.33, out_high=0.87,
-                 window=32, ones_low=19, ones_high=23, margin=64):
-    """First clock after which the loop stays in regulation and every window of ones stays in range, or None."""
+def settle_clock(bits, regulated, window=32, ones_low=19, ones_high=23, margin=64):
+    """First clock after which every clock regulates and every window of ones stays in range, or None."""
     bits = np.asarray(bits, dtype=int)
+    regulated = np.asarray(regulated, dtype=bool)
+    if regulated.size != bits.size:
+        raise MeasurementError("bits and regulation flags differ in length")
     clocks = bits.size
-    ok = np.ones(clocks, dtype=bool) if valid is None else np.asarray(valid, dtype=bool).copy()
-    ok &= (np.abs(np.asarray(elec) - np.asarray(vref)) <= elec_window)
-    ok &= (np.asarray(out) >= out_low) & (np.asarray(out) <= out_high)
     ones = np.convolve(bits, np.ones(window, dtype=int), mode="valid")
     window_ok = (ones >= ones_low) & (ones <= ones_high)
     settled = None
     for start in range(clocks - 1, -1, -1):
-        if not ok[start]:
+        if not regulated[start]:
             break
         if start + window <= clocks and not window_ok[start]:
             break

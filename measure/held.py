@@ -1,27 +1,29 @@
 import argparse
+import itertools
 
 import numpy as np
 
 from measure import figures
-from measure.common import held_operating_point, run
+from measure.common import held_operating_point, latch_state, run
 from measure.waves import MeasurementError, column, print_figure, read_table, run_folder
 
 STATES = (0, 1)
 LEVELS = ("0.33", "0.6", "0.87")
+CLOCK_PHASES = (0, 1)
 
 
 def ota(folder):
-    for state in STATES:
-        for level in LEVELS:
-            held_operating_point(folder / f"ota-op-{state}-{level}.dat")
-            table = read_table(folder / f"ota-ac-{state}-{level}.dat")
-            freq = np.real(column(table, "frequency"))
-            out, elec, vref = (column(table, name) for name in ("v(out)", "v(elec)", "v(vref)"))
-            error = vref - elec
-            print_figure("gain_db", float(figures.gain_db(out[:1], error[:1])[0]))
-            crossing, margin = figures.unity_crossing(freq, elec / error)
-            print_figure("unity_mhz", crossing / 1e6)
-            print_figure("pm_deg", margin)
+    # every clock phase, DAC state and level prints its figures, and the rows take the worst
+    for phase, state, level in itertools.product(CLOCK_PHASES, STATES, LEVELS):
+        held_operating_point(folder / f"ota-op-{phase}-{state}-{level}.dat")
+        table = read_table(folder / f"ota-ac-{phase}-{state}-{level}.dat")
+        freq = np.real(column(table, "frequency"))
+        out, elec, vref = (column(table, name) for name in ("v(out)", "v(elec)", "v(vref)"))
+        error = vref - elec
+        print_figure("gain_db", float(figures.gain_db(out[:1], error[:1])[0]))
+        crossing, margin = figures.unity_crossing(freq, elec / error)
+        print_figure("unity_mhz", crossing / 1e6)
+        print_figure("pm_deg", margin)
 
 
 def bulk(folder):
@@ -76,6 +78,7 @@ def offset(folder):
     currents = []
     for state in STATES:
         table = read_table(folder / f"offset-{state}.dat")
+        print_figure("latch_q", latch_state(table, f"offset-{state}.dat"))
         elec = column(table, "v(elec)")[0]
         vref = column(table, "v(vref)")[0]
         if abs(elec - vref) > 1e-6:

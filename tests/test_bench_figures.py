@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tests.test_figures import modulator_bits
+from tests.test_figures import modulator_bits, square_run
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -19,23 +19,13 @@ def write_table(path, names, columns):
 
 
 def clocked_run(path, bits, current=-4e-6, elec_offset=0.0):
-    """A channel run whose BIT changes 5 ns after each rising edge and holds to the next."""
-    times, bit, bitb = [], [], []
-    level = 0
-    for index, value in enumerate(bits):
-        edge = FIRST_EDGE + index * PERIOD
-        times += [edge, edge + 5e-9]
-        bit += [level * VDD, value * VDD]
-        level = value
-    times.append(FIRST_EDGE + (len(bits) + 0.5) * PERIOD)
-    bit.append(level * VDD)
-    time = np.array(times)
-    bit = np.array(bit)
-    bitb = VDD - bit
-    elec = np.full(time.size, 0.6 + elec_offset)
-    out = np.full(time.size, 0.55)
+    """A regulating channel run whose BIT settles 20 ns after each rising edge and holds to the next."""
+    run = square_run(bits, period=PERIOD, first_edge=FIRST_EDGE, vdd=VDD)
+    time = run["time"]
     write_table(path, ["time", "v(bit)", "v(xchannel.bitb)", "v(elec)", "v(vref)", "v(xchannel.out)", "i(vdd)"],
-                [time, bit, bitb, elec, np.full(time.size, 0.6), out, np.full(time.size, current)])
+                [time, run["bit"], run["bitb"], run["elec"] + elec_offset, run["vref"], run["out"],
+                 np.full(time.size, current)])
+    return run
 
 
 def post(folder, *arguments):
@@ -56,6 +46,7 @@ def test_channel_counts_the_bit_of_each_period(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert int(figures["ones"]) == bits[16:].sum()
     assert float(figures["power_uw"]) == pytest.approx(7.2, rel=1e-3)
+    assert float(figures["elec_peak_mv"]) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_channel_fails_out_of_regulation(tmp_path):
@@ -65,6 +56,39 @@ def test_channel_fails_out_of_regulation(tmp_path):
     assert "ELEC" in result.stderr
 
 
+def test_channel_fails_on_a_wrong_decision(tmp_path):
+    bits = np.concatenate([np.zeros(16, dtype=int), modulator_bits(0.6485, 256)])
+    run = square_run(bits, period=PERIOD, first_edge=FIRST_EDGE, vdd=VDD)
+    # clock 100 keeps the previous bit although OUT sits 20 mV on the other side of VREF
+    clock = 100 + int(np.argmax(bits[100:] != bits[99:-1]))
+    edge = FIRST_EDGE + clock * PERIOD
+    late = (run["time"] >= edge + 20e-9) & (run["time"] < edge + PERIOD + 20e-9)
+    run["bit"][late] = VDD * bits[clock - 1]
+    run["bitb"] = VDD - run["bit"]
+    write_table(tmp_path / "channel.dat",
+                ["time", "v(bit)", "v(xchannel.bitb)", "v(elec)", "v(vref)", "v(xchannel.out)", "i(vdd)"],
+                [run["time"], run["bit"], run["bitb"], run["elec"], run["vref"], run["out"],
+                 np.full(run["time"].size, -4e-6)])
+    result = post(tmp_path, *CHANNEL)
+    assert result.returncode != 0
+    assert f"clock {clock}: BIT {bits[clock - 1]}" in result.stderr
+
+
+def test_channel_fails_on_a_spike_after_mid_period(tmp_path):
+    bits = np.concatenate([np.zeros(16, dtype=int), modulator_bits(0.6485, 256)])
+    run = clocked_run(tmp_path / "channel.dat", bits)
+    # 3 mV on ELEC 2 us after the falling edge of clock 50, where a mid-period sample does not look
+    spike = int(np.argmin(np.abs(run["time"] - (FIRST_EDGE + 50.7 * PERIOD))))
+    table = (tmp_path / "channel.dat").read_text().splitlines()
+    fields = table[spike + 1].split()
+    fields[3] = f"{0.603:.9e}"
+    table[spike + 1] = " ".join(fields)
+    (tmp_path / "channel.dat").write_text("\n".join(table) + "\n")
+    result = post(tmp_path, *CHANNEL)
+    assert result.returncode != 0
+    assert "clock 50: ELEC +3.00 mV" in result.stderr
+
+
 def test_channel_fails_on_missing_data(tmp_path):
     result = post(tmp_path, *CHANNEL)
     assert result.returncode != 0
@@ -72,13 +96,15 @@ def test_channel_fails_on_missing_data(tmp_path):
 
 def test_offset_takes_the_mean_of_both_states(tmp_path):
     for state, current in ((0, 10.15e-9), (1, -10.05e-9)):
-        write_table(tmp_path / f"offset-{state}.dat", ["current", "v(elec)", "v(vref)", "bitstate"],
-                    [np.array([current]), np.array([0.6]), np.array([0.6]), np.array([state])])
-    environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": ""}
+        write_table(tmp_path / f"offset-{state}.dat", ["current", "v(elec)", "v(vref)", "bitstate",
+                                                        "v(xcomparator.q)", "v(xcomparator.qb)"],
+                    [np.array([current]), np.array([0.6]), np.array([0.6]), np.array([state]),
+                     np.array([VDD * state]), np.array([VDD * (1 - state)])])
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "PATH": ""}
     result = subprocess.run([sys.executable, "-m", "measure.held", "offset"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if not line.startswith("latch_q"))
     assert float(figures["offset_pa"]) == pytest.approx(50.0)
     assert float(figures["source_na"]) == pytest.approx(10.15)
     assert float(figures["sink_na"]) == pytest.approx(10.05)
@@ -86,10 +112,13 @@ def test_offset_takes_the_mean_of_both_states(tmp_path):
 
 def test_offset_refuses_swapped_states(tmp_path):
     for state, current in ((0, -10.05e-9), (1, 10.15e-9)):
-        write_table(tmp_path / f"offset-{state}.dat", ["current", "v(elec)", "v(vref)", "bitstate"],
-                    [np.array([current]), np.array([0.6]), np.array([0.6]), np.array([state])])
+        write_table(tmp_path / f"offset-{state}.dat", ["current", "v(elec)", "v(vref)", "bitstate",
+                                                        "v(xcomparator.q)", "v(xcomparator.qb)"],
+                    [np.array([current]), np.array([0.6]), np.array([0.6]), np.array([state]),
+                     np.array([VDD * state]), np.array([VDD * (1 - state)])])
     result = subprocess.run([sys.executable, "-m", "measure.held", "offset"], cwd=ROOT,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""}, capture_output=True, text=True)
+                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "PATH": ""},
+                            capture_output=True, text=True)
     assert result.returncode != 0
 
 

@@ -26,13 +26,95 @@ def test_logic_levels():
         figures.logic_levels([0.0, 0.9], 1.8)
 
 
-def test_regulation_faults_each_reason():
-    good = dict(elec=[0.6, 0.6015], vref=[0.6, 0.6], out=[0.34, 0.86], bit=[1, 0], bitb=[0, 1])
-    assert figures.regulation_faults(**good) == []
-    assert [i for i, _ in figures.regulation_faults(**{**good, "elec": [0.6, 0.5975]})] == [1]
-    assert [i for i, _ in figures.regulation_faults(**{**good, "out": [0.32, 0.6]})] == [0]
-    assert [i for i, _ in figures.regulation_faults(**{**good, "out": [0.6, 0.88]})] == [1]
-    assert [i for i, _ in figures.regulation_faults(**{**good, "bitb": [1, 1]})] == [0]
+def square_run(bits, period=10e-6, first_edge=5e-6, vdd=1.8, step=0.02, points=41):
+    """Waves of a regulating loop: BIT settles 20 ns after each edge, OUT sits on the side its bit asks for."""
+    time = np.concatenate([first_edge + k * period + np.linspace(0, period, points, endpoint=False)
+                           for k in range(len(bits))] + [[first_edge + len(bits) * period + 1e-6]])
+    index = np.clip(np.floor((time - first_edge) / period + 1e-9).astype(int), 0, len(bits) - 1)
+    settled = (time - first_edge - index * period) >= 20e-9
+    previous = np.concatenate([[bits[0]], bits[:-1]])[index]
+    bit = vdd * np.where(settled, np.asarray(bits)[index], previous)
+    out = 0.6 - step * (2 * np.asarray(bits)[index] - 1)
+    return dict(time=time, bit=bit, bitb=vdd - bit, elec=np.full(time.size, 0.6), vref=np.full(time.size, 0.6),
+                out=out)
+
+
+def test_decision_faults_name_the_wrong_clock():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1]
+    run = square_run(bits)
+    assert figures.decision_faults(run["time"], run["bit"], run["vref"], run["out"], 1.8, 5e-6, 10e-6, 0, 7) == []
+
+    # clock 4 decides 0 while OUT sits 20 mV below VREF at its edge
+    wrong = square_run(bits)
+    fourth = (wrong["time"] >= 45e-6 + 20e-9) & (wrong["time"] < 55e-6)
+    wrong["bit"][fourth] = 0.0
+    faults = figures.decision_faults(wrong["time"], wrong["bit"], wrong["vref"], wrong["out"], 1.8,
+                                     5e-6, 10e-6, 0, 7)
+    assert [(k, b) for k, _, b in faults] == [(4, 0)]
+    assert faults[0][1] == pytest.approx(0.02)
+
+    # a disagreement inside the offset budget is not a fault
+    small = square_run(bits, step=0.005)
+    small["bit"][fourth] = 0.0
+    assert figures.decision_faults(small["time"], small["bit"], small["vref"], small["out"], 1.8,
+                                   5e-6, 10e-6, 0, 7) == []
+
+
+def test_period_faults_judge_every_stored_point():
+    run = square_run([1, 0, 1, 1, 0])
+    arguments = (run["time"], run["elec"], run["vref"], run["out"], run["bit"], run["bitb"], 1.8, 5e-6, 10e-6, 0, 5)
+    assert figures.period_faults(*arguments) == [None] * 5
+
+    # a spike after mid-period, where one sample a period would not look, fails its clock
+    spiked = dict(run)
+    spiked["elec"] = run["elec"].copy()
+    late = np.argmin(np.abs(run["time"] - (25e-6 + 7.5e-6)))
+    spiked["elec"][late] += 3e-3
+    reasons = figures.period_faults(spiked["time"], spiked["elec"], run["vref"], run["out"], run["bit"],
+                                    run["bitb"], 1.8, 5e-6, 10e-6, 0, 5)
+    assert [k for k, reason in enumerate(reasons) if reason] == [2]
+    assert "ELEC +3.00 mV" in reasons[2]
+
+    # the same spike inside the blanking after the falling edge is not judged
+    blanked = np.concatenate([run["time"], [25e-6 + 5e-6 + 2e-9]])
+    order = np.argsort(blanked)
+    elec = np.concatenate([run["elec"], [0.6 + 3e-3]])[order]
+    rest = [np.concatenate([run[name], [run[name][late]]])[order] for name in ("vref", "out", "bit", "bitb")]
+    assert figures.period_faults(blanked[order], elec, rest[0], rest[1], rest[2], rest[3], 1.8, 5e-6, 10e-6,
+                                 0, 5) == [None] * 5
+
+
+def test_period_faults_each_reason():
+    run = square_run([1, 0, 1])
+    low = run["out"].copy()
+    low[np.argmin(np.abs(run["time"] - 18e-6))] = 0.32
+    reasons = figures.period_faults(run["time"], run["elec"], run["vref"], low, run["bit"], run["bitb"], 1.8,
+                                    5e-6, 10e-6, 0, 3)
+    assert [k for k, reason in enumerate(reasons) if reason] == [1] and "OUT at 0.320" in reasons[1]
+
+    equal = run["bitb"].copy()
+    equal[(run["time"] > 27e-6) & (run["time"] < 28e-6)] = run["bit"][(run["time"] > 27e-6) & (run["time"] < 28e-6)]
+    reasons = figures.period_faults(run["time"], run["elec"], run["vref"], run["out"], run["bit"], equal, 1.8,
+                                    5e-6, 10e-6, 0, 3)
+    assert [k for k, reason in enumerate(reasons) if reason] == [2] and "BIT equals BITB" in reasons[2]
+
+    with pytest.raises(MeasurementError):
+        figures.period_faults(run["time"], run["elec"], run["vref"], run["out"], run["bit"], run["bitb"], 1.8,
+                              5e-6, 10e-6, 0, 4)
+
+
+def test_elec_peak_takes_the_largest_excursion_either_way():
+    time = np.linspace(0, 10e-6, 11)
+    vref = np.full(11, 0.6)
+    elec = vref.copy()
+    elec[3], elec[7] = 0.6 + 1e-3, 0.6 - 2e-3
+    assert figures.elec_peak(time, elec, vref, 0, 10e-6) == pytest.approx(2e-3)
+    elec[3], elec[7] = 0.6 + 2e-3, 0.6 - 1e-3
+    assert figures.elec_peak(time, elec, vref, 0, 10e-6) == pytest.approx(2e-3)
+    assert figures.elec_peak(time, elec, vref, 0, 5e-6) == pytest.approx(2e-3)
+    assert figures.elec_peak(time, elec, vref, 5e-6, 10e-6) == pytest.approx(1e-3)
+    with pytest.raises(MeasurementError):
+        figures.elec_peak(time, elec, vref, 0, 11e-6)
 
 
 def test_average_power_uses_its_window():
@@ -51,77 +133,40 @@ def test_modulator_density_gives_the_expected_count():
 
 def test_settle_clock_finds_the_first_settled_clock():
     bits = np.concatenate([np.ones(10, dtype=int), modulator_bits(0.6485, 118)])
-    elec = np.full(bits.size, 0.6)
-    elec[:10] = 0.3
-    out = np.full(bits.size, 0.6)
-    assert figures.settle_clock(elec, np.full(bits.size, 0.6), out, bits) == 10
+    regulated = np.ones(bits.size, dtype=bool)
+    regulated[:10] = False
+    assert figures.settle_clock(bits, regulated) == 10
 
-    late = out.copy()
-    late[40] = 0.9
-    assert figures.settle_clock(elec, np.full(bits.size, 0.6), late, bits) == 41
+    regulated[40] = False
+    assert figures.settle_clock(bits, regulated) == 41
 
 
 def test_settle_clock_needs_the_ones_window():
     bits = np.concatenate([np.ones(20, dtype=int), modulator_bits(0.6485, 108)])
-    level = np.full(bits.size, 0.6)
-    # ELEC and OUT are fine from the start, but the window of ones is not until the ones have passed
-    settled = figures.settle_clock(level, level, level, bits)
+    # every clock regulates from the start, but the window of ones is not in range until the ones have passed
+    settled = figures.settle_clock(bits, np.ones(bits.size, dtype=bool))
     assert 5 <= settled <= 20
 
 
 def test_settle_clock_fails_when_never_settled_or_too_late():
     bits = modulator_bits(0.6485, 128)
-    level = np.full(128, 0.6)
-    bad = level.copy()
-    bad[-1] = 0.0
-    assert figures.settle_clock(bad, level, level, bits) is None
-    late = level.copy()
-    late[:80] = 0.0
+    regulated = np.ones(128, dtype=bool)
+    regulated[-1] = False
+    assert figures.settle_clock(bits, regulated) is None
+    late = np.ones(128, dtype=bool)
+    late[:80] = False
     with pytest.raises(MeasurementError):
-        figures.settle_clock(late, level, level, bits)
-
-
-def test_unity_crossing_of_an_integrator_with_delay():
-    freq = np.logspace(3, 9, 1201)
-    unity, delay_corner = 6.5e6, 40e6
-    loop = unity / (1j * freq) * np.exp(-1j * freq / delay_corner)
-    crossing, margin = figures.unity_crossing(freq, loop)
-    assert crossing == pytest.approx(unity, rel=1e-3)
-    assert margin == pytest.approx(90 - np.degrees(unity / delay_corner), abs=0.05)
-
-
-def test_unity_crossing_fails_without_one():
-    freq = np.logspace(3, 6, 31)
+        figures.settle_clock(bits, late)
     with pytest.raises(MeasurementError):
-        figures.unity_crossing(freq, 0.5 / (1 + 1j * freq / 1e4))
+        figures.settle_clock(bits, np.ones(127, dtype=bool))
+
+
+def test_expected_ones_follows_charge_balance():
+    assert figures.expected_ones(3e-9, 10.1e-9, 10.1e-9, 256) == pytest.approx(166.02, abs=0.01)
+    assert figures.expected_ones(10e-9, 10.1e-9, 10.1e-9, 256) == pytest.approx(254.73, abs=0.01)
+    assert figures.expected_ones(-10e-9, 10.1e-9, 10.1e-9, 256) == pytest.approx(1.27, abs=0.01)
+    # the source sets the ones for a negative input, the sink for a positive one
+    assert figures.expected_ones(-10e-9, 10.2e-9, 10.0e-9, 128) == pytest.approx(128 * 0.2 / 20.2)
+    assert figures.expected_ones(-10e-9, 10.0e-9, 10.2e-9, 128) == pytest.approx(0.0)
     with pytest.raises(MeasurementError):
-        figures.unity_crossing(freq, np.full(freq.size, 10.0))
-
-
-def test_gain_db():
-    assert figures.gain_db([1000.0], [1.0])[0] == pytest.approx(60.0)
-    assert figures.gain_db([-1j * 100], [2.0])[0] == pytest.approx(20 * np.log10(50))
-
-
-def test_magnitude_at_interpolates_in_log_frequency():
-    freq = np.array([1e5, 1e7])
-    assert figures.magnitude_at(freq, 1 / freq, 1e6) == pytest.approx(1e-6)
-    with pytest.raises(MeasurementError):
-        figures.magnitude_at(freq, 1 / freq, 1e8)
-
-
-def test_integrated_noise_flat_and_flicker():
-    freq = np.logspace(0, np.log10(12), 55)
-    assert figures.integrated_noise(freq, np.full(freq.size, 1e-12), 1, 12) == pytest.approx(np.sqrt(11) * 1e-12, rel=1e-6)
-    flicker = np.sqrt(4e-24 / freq)
-    assert figures.integrated_noise(freq, flicker, 1, 12) == pytest.approx(np.sqrt(4e-24 * np.log(12)), rel=2e-3)
-    with pytest.raises(MeasurementError):
-        figures.integrated_noise(freq[5:], flicker[5:], 1, 12)
-
-
-def test_tone_amplitude_ignores_offset_and_harmonics():
-    time = np.linspace(0, 12e-6, 12001)
-    signal = 0.4 + 3e-3 * np.sin(2 * np.pi * 1e6 * time + 0.3) + 1e-3 * np.sin(2 * np.pi * 3e6 * time)
-    assert figures.tone_amplitude(time, signal, 1e6, 10) == pytest.approx(3e-3, rel=1e-4)
-    with pytest.raises(MeasurementError):
-        figures.tone_amplitude(time, signal, 1e6, 13)
+        figures.expected_ones(10.5e-9, 10.1e-9, 10.1e-9, 256)

@@ -36,8 +36,12 @@ def test_value_at_interpolates_and_refuses_outside():
         value_at(time[::-1], signal, [0.5])
 
 
-def test_held_operating_point_window():
+def test_held_operating_point_window(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     out, elec, vref = held_operating_point(CASES / "held_op_on_target.dat")
     assert out == pytest.approx(0.335)
     with pytest.raises(MeasurementError):
         held_operating_point(CASES / "held_op_railed.dat")
+    # a latch left between the rails at the operating point fails, whatever OUT and ELEC read
+    with pytest.raises(MeasurementError, match="latch undecided"):
+        held_operating_point(CASES / "held_op_metastable.dat")
