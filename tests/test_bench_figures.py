@@ -140,3 +140,34 @@ def test_startup_that_never_settles_reads_the_run_length(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "settle_clocks = 128"
     assert "never settles" in result.stderr
+
+
+FULL_SCALE = ["channel", "--data", "channel.dat", "--first-edge", "5e-6", "--period", "10e-6", "--skip", "16",
+              "--count", "128", "--no-power", "--halves", "10.10", "10.10"]
+
+
+def test_full_scale_compares_the_count_with_charge_balance(tmp_path):
+    # +10 nA against 10.1 nA halves gives a density of 20.1 / 20.2, 127.37 ones in 128 clocks
+    bits = np.concatenate([np.zeros(16, dtype=int), modulator_bits(20.1 / 20.2, 128)])
+    clocked_run(tmp_path / "channel.dat", bits)
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "SIGNOFF_IIN": "1e-8", "PATH": ""}
+    result = subprocess.run([sys.executable, "-m", "measure.channel", *FULL_SCALE], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["expected_ones"]) == pytest.approx(127.37, abs=0.01)
+    assert float(figures["count_error"]) == pytest.approx(bits[16:].sum() - 127.37, abs=0.01)
+
+    # the same bits read against -10 nA are 126 ones too many
+    environment["SIGNOFF_IIN"] = "-1e-8"
+    result = subprocess.run([sys.executable, "-m", "measure.channel", *FULL_SCALE], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["count_error"]) == pytest.approx(bits[16:].sum() - 128 * 0.1 / 20.2, abs=0.01)
+
+
+def test_full_scale_needs_the_input_current(tmp_path):
+    clocked_run(tmp_path / "channel.dat", np.concatenate([np.zeros(16, dtype=int), np.ones(128, dtype=int)]))
+    result = post(tmp_path, *FULL_SCALE)
+    assert result.returncode != 0
+    assert "SIGNOFF_IIN" in result.stderr
