@@ -31,5 +31,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 ## Benches
 
+- **Wrong decisions between breakpoints.** In place of a maximum step, breakpoints every 4 ns over the first 128 ns after each rising edge were tried, so that only the decision is resolved finely. A repeated PWL dropped some of its breakpoints in some periods, and with pulse sources placing every breakpoint the comparator still decided wrongly three times in 40 clocks at tt (BIT 0 with OUT 104 mV and 167 mV below VREF, and BIT 1 with OUT 31 mV above), although every step through those decisions was shorter than 4 ns. The StrongARM had evaluated with 100 ns steps through the rest of the period. A maximum step of 20 ns over the whole period made no wrong decision in 256 clocks at tt, so every transient bench holds the step to 20 ns (5.3 minutes of CPU for the channel transient at tt).
+- **Latch between the rails in the held benches.** A `.nodeset` on the latch nodes did not survive the operating point, because the operating point of the held loop needs gmin stepping, which drops the node set, and the latch settled at Q = QB (0.62 V at ss, 0.70 V at tt, 0.78 V at ff). A 100 kOhm resistor to the wanted rail left Q at 0.78 V at ff. The held benches now tie Q (and, with the clock held high, the StrongARM outputs) to their rail through 10 kOhm, which carries no current once the node sits there, and fail unless the latch is decided.
+
 - **Operating point of the held loop.** The first small-signal decks used ngspice variable names followed by `-` and `.`, which ngspice took as part of the name, so no data was written. File names now use `{$name}`.
 - **Noise spectrum plot.** The name of the noise plot depends on the plots made before it, so the deck selects the plot before the integrated noise instead of a fixed name.
