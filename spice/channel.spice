@@ -6,8 +6,8 @@
 
 .subckt channel VDD VSS VSUB VREF ELEC IREF CLK BIT
 
-xbias VDD VSS VSUB IREF psrc pcas nsnk ncas otap otan bias
-xintegrator VDD VSS VSUB VREF ELEC out BIT bitb psrc pcas nsnk ncas otap otan integrator
+xbias VDD VSS VSUB psrc pcas nsnk ncas otap otan bias
+xintegrator VDD VSS VSUB VREF ELEC out BIT bitb IREF psrc pcas nsnk ncas otap otan integrator
 xcomparator VDD VSS VSUB CLK VREF out BIT bitb comparator
 xwires VSUB out BIT bitb psrc pcas nsnk ncas otap otan wires
 
