@@ -4,8 +4,10 @@ LEAVES := bias ota dac comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlists sim test review clean
+.PHONY: all netlists layout plot sim test review clean
 
 all: netlists
 
@@ -19,10 +21,25 @@ build/xschem/%.spice: xschem/%.sch
 	grep -q '^\.subckt $* ' $@
 	grep -q '^\.ends' $@
 
+# Magic exits 0 after a script error, so the GDS is removed first and its log is checked.
+layout: build/layout/integrator.gds
+
+build/layout/integrator.gds: layout/integrator.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl > build/layout/magic.log 2>&1 < /dev/null
+	! grep -n "Error" build/layout/magic.log
+	test -s $@
+
+plot: doc/integrator_layout.png
+
+doc/integrator_layout.png: build/layout/integrator.gds layout/plot.py
+	$(PLOT_PYTHON) layout/plot.py $< $@
+
 sim: netlists
 	signoff sim signoff/channel.toml channel --corner tt
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"

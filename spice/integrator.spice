@@ -11,12 +11,4 @@ xdac VDD VSS VSUB ELEC VREF BIT BITB PSRC PCAS NSNK NCAS dac
 * 22.4 um square for 1 pF; top plate on ELEC keeps the bottom plate's substrate capacitance on OUT
 xcint ELEC OUT sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
 
-* ESTIMATED WIRE AND PLATE LOADS
-* MIM bottom plate on metal 3 over field oxide, about 500 um2
-cbottom OUT VSUB 15f
-* ELEC kept short on upper metal
-celec ELEC VSUB 3f
-cout OUT VSUB 4f
-cdump VREF VSUB 6f
-
 .ends integrator

@@ -525,33 +525,3 @@ C {lab_pin.sym} 400 560 2 0 {name=l106 sig_type=std_logic lab=OTAN}
 C {lab_pin.sym} 440 590 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 560 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {MVCP sink, copy of MBN2} 480 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} -300 840 0 0 {name=DPW
-model=model__parasitic__diode_pw2dn
-area=260
-perim=64
-spiceprefix=X
-}
-C {lab_pin.sym} -300 870 0 0 {name=l109 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -300 810 0 0 {name=l110 sig_type=std_logic lab=VDD}
-T {p-well in deep n-well, 16 x 16 um estimate} -270 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 60 840 0 0 {name=DPS
-model=model__parasitic__diode_ps2dn
-area=400
-perim=80
-spiceprefix=X
-}
-C {lab_pin.sym} 60 870 0 0 {name=l111 sig_type=std_logic lab=VSUB}
-C {lab_pin.sym} 60 810 0 0 {name=l112 sig_type=std_logic lab=VDD}
-T {deep n-well to substrate, 20 x 20 um estimate} 90 820 0 0 0.2 0.2 {}
-C {capa.sym} 420 840 0 0 {name=CWCS
-m=1
-value=50f}
-C {lab_pin.sym} 420 810 0 0 {name=l113 sig_type=std_logic lab=CS}
-C {lab_pin.sym} 420 870 0 0 {name=l114 sig_type=std_logic lab=VSUB}
-T {pair n-well 22 x 12 um to substrate, estimate} 450 820 0 0 0.2 0.2 {}
-C {capa.sym} 780 840 0 0 {name=CWDD
-m=1
-value=70f}
-C {lab_pin.sym} 780 810 0 0 {name=l115 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 780 870 0 0 {name=l116 sig_type=std_logic lab=VSUB}
-T {VDD n-well 30 x 15 um to substrate, estimate} 810 820 0 0 0.2 0.2 {}

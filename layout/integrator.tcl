@@ -1,0 +1,435 @@
+# Integrator core: telescopic OTA, steered DAC and the 1 pF integrating MIM.
+
+set count 0
+set buses [dict create]
+set tracks [dict create]
+set reach [dict create]
+
+# PAINT HELPERS
+proc g {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
+
+proc extent {} { lmap v [box values] { magic::i2u $v } }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [g [expr {min($x0, $x1)}]]um [g [expr {min($y0, $y1)}]]um \
+        [g [expr {max($x0, $x1)}]]um [g [expr {max($y0, $y1)}]]um
+    paint $layer
+}
+
+# kit via helpers paint the cut with its metal enclosures around the box
+proc via {kind x y {size 0}} {
+    set half [expr {$size > 0 ? $size / 2.0 : [dict get {mcon 0.085 via1 0.13 via2 0.15 via3 0.17} $kind]}]
+    box values [g [expr {$x - $half}]]um [g [expr {$y - $half}]]um [g [expr {$x + $half}]]um [g [expr {$y + $half}]]um
+    sky130::${kind}_draw
+}
+
+proc pin {net layer x y} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label $net c $layer
+    port make
+}
+
+# A bus is a met2 line at height y that runs from its leftmost tap to the net's track.
+proc tap {net x y} {
+    global buses
+    set key [list $net [g $y]]
+    if {![dict exists $buses $key] || $x < [dict get $buses $key]} { dict set buses $key $x }
+}
+
+# DEVICES
+# Every device carries its own guard ring, whose centreline is the generated cell's fixed box.
+proc device {model x y w l nf args} {
+    global count
+    incr count
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    magic::gencell sky130::$model D$count w $w l $l nf $nf guard 1 {*}$args
+    lassign [extent] x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set length [expr {($nf > 1 && $l < 0.19) ? 0.19 : $l}]
+    set pitch [expr {$length + 0.29}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend strips [g [expr {$cx + ($k - $nf / 2.0) * $pitch}]] }
+    set poly [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
+    return [dict create cx $cx cy $cy half [expr {($x1 - $x0) / 2.0 - 0.265}] w $w pitch $pitch \
+        strips $strips top [expr {$cy + $w / 2.0 + $poly}] bottom [expr {$cy - $w / 2.0 - $poly}]]
+}
+
+# gate contacts of one side joined by a met1 bar
+proc gatebar {piece side {from 0} {to end}} {
+    set strips [lrange [dict get $piece strips] $from [expr {$to eq "end" ? "end" : $to + 1}]]
+    set y [dict get $piece $side]
+    rect m1 [expr {[lindex $strips 0] + 0.1}] [expr {$y - 0.13}] [expr {[lindex $strips end] - 0.1}] [expr {$y + 0.13}]
+    return [list [expr {([lindex $strips 0] + [lindex $strips end]) / 2.0}] $y]
+}
+
+# A row holds devices side by side with shared guard rings, their top gate contacts on one line.
+# Each piece is {model w l nf gate strips ?options?}: gate is NET/top, NET/bottom, -/none or two
+# nets A,B/split (fingers of a minimum-length pair, contacts below and above); strips names the
+# net of every strip, "." for none. Options: jog ties the gate to strip 0, link joins strip 0 to
+# the last strip of the piece before it on met1 across the shared ring, ring adds a contact from
+# that link to the ring; other options go to the generator.
+proc row {x ytop levels ring pieces} {
+    set placed {}
+    set lowest $ytop
+    foreach spec $pieces {
+        lassign $spec model w l nf gate nets
+        set options [lrange $spec 6 end]
+        set keys [lsearch -all -inline -not -regexp $options {^(link|ring|jog)$}]
+        set poly [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
+        set extra {}
+        if {$placed eq {} && $ring ne ""} { set extra {viagl 100} }
+        set y [expr {$ytop - $w - 2 * $poly - 0.51}]
+        # Pieces of unequal width stand apart, with their rings joined on li along the top.
+        if {$placed ne {} && $w != [dict get [lindex $placed end] w]} {
+            rect li [expr {$x - 0.085}] [expr {$ytop + 0.425}] [expr {$x + 0.585}] [expr {$ytop + 0.595}]
+            set x [expr {$x + 0.5}]
+        }
+        set piece [device $model $x $y $w $l $nf {*}$extra {*}$keys]
+        set x [expr {[dict get $piece cx] + [dict get $piece half]}]
+        set lowest [expr {min($lowest, $y)}]
+        set strips [dict get $piece strips]
+        set low [expr {[dict get $piece cy] - $w / 2.0}]
+        set high [expr {[dict get $piece cy] + $w / 2.0}]
+
+        # gate
+        lassign [split $gate /] net side
+        switch $side {
+            top - bottom - none {
+                foreach edge {top bottom} {
+                    lassign [gatebar $piece $edge] gx gy
+                    if {$edge eq $side} {
+                        via via1 $gx $gy
+                        tap $net $gx $gy
+                    }
+                }
+            }
+            split {
+                # the contacts leave on met1 past the ring, clear of the strip's own bus
+                lassign [split $net ,] first second
+                lassign [gatebar $piece bottom 0 0] gx gy
+                rect m1 [expr {$gx - 0.115}] [expr {$gy - 0.45}] [expr {$gx + 0.115}] $gy
+                via via1 $gx [expr {$gy - 0.45}]
+                tap $first $gx [expr {$gy - 0.45}]
+                lassign [gatebar $piece top 1 1] gx gy
+                rect m1 [expr {$gx - 0.115}] $gy [expr {$gx + 0.115}] [expr {$gy + 0.45}]
+                via via1 $gx [expr {$gy + 0.45}]
+                tap $second $gx [expr {$gy + 0.45}]
+            }
+        }
+
+        # gate tied to strip 0
+        if {[lsearch -exact $options jog] >= 0} {
+            set s0 [lindex $strips 0]
+            rect m1 [expr {$s0 - 0.115}] [expr {$high - 0.1}] [expr {$s0 + 0.115}] [dict get $piece top]
+            rect m1 [expr {$s0 - 0.115}] [expr {[dict get $piece top] - 0.13}] [expr {$s0 + 0.3}] [expr {[dict get $piece top] + 0.13}]
+        }
+
+        # strips
+        foreach sx $strips net $nets {
+            if {$net eq "."} continue
+            set sy [expr {$ytop + [dict get $levels $net]}]
+            if {$sy < $low + 0.179 || $sy > $high - 0.179} { error "level of $net outside its strip" }
+            via via1 $sx $sy
+            tap $net $sx $sy
+        }
+
+        # link across the shared ring
+        if {[lsearch -exact $options link] >= 0} {
+            set previous [lindex $placed end]
+            set from [lindex [dict get $previous strips] end]
+            set top [expr {min($high, [dict get $previous cy] + [dict get $previous w] / 2.0)}]
+            set ly [expr {$top - 0.21}]
+            rect m1 [expr {$from - 0.115}] [expr {$ly - 0.13}] [expr {[lindex $strips 0] + 0.115}] [expr {$ly + 0.13}]
+            if {[lsearch -exact $options ring] >= 0} {
+                via mcon [expr {[dict get $piece cx] - [dict get $piece half]}] $ly
+            }
+        }
+        lappend placed $piece
+    }
+
+    # ring tie on the left side of the first piece
+    if {$ring ne ""} {
+        set first [lindex $placed 0]
+        set rx [expr {[dict get $first cx] - [dict get $first half]}]
+        set ry [expr {$ytop + [dict get $levels $ring]}]
+        via via1 $rx $ry
+        tap $ring $rx $ry
+    }
+    return [list $x $lowest $placed]
+}
+
+# Buses run right to the track of their net; tracks are vertical met3 lines of the channel.
+proc finish {} {
+    global buses tracks reach
+    dict for {key x} $buses {
+        lassign $key net y
+        set tx [dict get $tracks $net]
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$tx + 0.15}] [expr {$y + 0.13}]
+        via via2 $tx $y
+        extend $net $y
+    }
+    dict for {net span} $reach {
+        lassign $span low high
+        set tx [dict get $tracks $net]
+        rect m3 [expr {$tx - 0.2}] [expr {$low - 0.5}] [expr {$tx + 0.2}] [expr {$high + 0.5}]
+    }
+}
+
+proc extend {net y} {
+    global reach
+    if {[dict exists $reach $net]} {
+        lassign [dict get $reach $net] low high
+        dict set reach $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set reach $net [list $y $y]
+    }
+}
+
+# OTA
+# Rows from the top: tail mirror, input pair in its own n-well on CS (two rows, common centroid)
+# and PMOS cascodes; below, in the deep n-well, the NMOS cascodes with the cascode-gate bias and
+# the load mirror. Rows are read out on met2 buses into the channel on their right.
+set pfet sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set nfet sky130_fd_pr__nfet_01v8
+set ytop 100.0
+
+set tail [list $pfet 2 1]
+lassign [row 0 $ytop {OTAP -0.7 CS -1.3 VDD -1.9} VDD [list \
+    [list {*}$tail 1 VDD/none {VDD VDD} jog] \
+    [list {*}$tail 6 OTAP/top {CS VDD CS VDD CS VDD CS}] \
+    [list {*}$tail 1 OTAP/top {OTAP VDD}] \
+    [list {*}$tail 7 OTAP/top {CS VDD CS VDD CS VDD CS VDD}] \
+    [list {*}$tail 1 VDD/none {VDD VDD} jog]]] right(tail) bottom
+
+# input pair: four 32 um pieces a side, ABBA over BAAB, dummies at the ends
+set pair [list $pfet 8 0.35]
+set a [list {*}$pair 4 INP/top {D1 CS D1 CS D1}]
+set b [list {*}$pair 4 INN/bottom {D2 CS D2 CS D2}]
+set dummy [list {*}$pair 1 CS/none {CS CS} jog]
+set levels {D1 -1.0 CS -4.3 D2 -7.6}
+lassign [row 0 [expr {$bottom - 2.0 - 0.51}] $levels CS [list $dummy $a $b $b $a $dummy]] right(pair) bottom
+lassign [row 0 [expr {$bottom - 0.51}] $levels "" [list $dummy $b $a $a $b $dummy]] right(pair) bottom
+
+set cascode [list $plvt 10 3 2 VCP/top]
+lassign [row 0 [expr {$bottom - 2.0 - 0.51}] {CS -0.67 X1 -1.6 OUT -3.0 D1 -4.4 D2 -5.8 VDD -7.2} VDD [list \
+    [list {*}$cascode {X1 D1 X1}] \
+    [list {*}$cascode {OUT D2 OUT}] \
+    [list {*}$cascode {OUT D2 OUT}] \
+    [list {*}$cascode {X1 D1 X1}] \
+    [list $plvt 0.7 4 1 VCP/top {. CS} jog]]] right(casc) pbottom
+
+# The deep n-well's edge lies 2.4 um below the PMOS rows, whose n-well reaches over to its ring.
+set dtop [expr {$pbottom - 2.4}]
+set ntop [expr {$dtop - 1.6}]
+set ncascode [list $nfet 5 1 1 OTAN/top]
+lassign [row 0 [expr {$ntop - 0.51}] {VCP -0.7 X1 -1.4 OUT -2.2 N1 -3.0 N2 -3.8 VSS -4.6} VSS [list \
+    [list {*}$ncascode {X1 N1}] \
+    [list {*}$ncascode {OUT N2}] \
+    [list {*}$ncascode {N2 OUT}] \
+    [list {*}$ncascode {N1 X1}] \
+    [list $nfet 1.6 0.5 1 OTAN/top {. .} jog] \
+    [list $nfet 0.42 10 1 OTAN/top {. .} link] \
+    [list $nfet 0.42 10 1 OTAN/top {. .} link ring] \
+    [list $nfet 1.6 0.5 1 OTAN/top {. VCP} link]]] right(ncas) bottom
+
+# load mirror ABBA with dummies
+set load [list $nfet 4 4 1 X1/top]
+set dummy [list $nfet 4 4 1 VSS/none {VSS VSS} jog]
+lassign [row 0 [expr {$bottom - 1.0 - 0.51}] {N1 -1.0 N2 -2.0 VSS -3.0} VSS [list \
+    $dummy [list {*}$load {N1 VSS}] [list {*}$load {N2 VSS}] [list {*}$load {VSS N2}] [list {*}$load {VSS N1}] $dummy]] \
+    right(load) nbottom
+rect nwell -1.2 [expr {$dtop - 0.5}] [expr {$right(casc) + 0.265}] [expr {$pbottom + 0.1}]
+
+# OTA CHANNEL AND INTEGRATING CAPACITOR
+# ELEC and OUT take the two tracks nearest the MIM, whose bottom plate (OUT) is fed on met3 and
+# whose top plate (ELEC) on met4. The MIM sits just above the deep n-well's edge, beside the DAC
+# switches. Its bottom plate also reaches met4 along its right side, which ELEC must avoid.
+set channel [expr {max($right(tail), $right(pair), $right(casc), $right(ncas), $right(load)) + 3.6}]
+set nets {VDD VSS CS OTAP OTAN VCP D1 D2 N1 N2 X1 INP INN OUT}
+foreach net $nets { dict set tracks $net [g [expr {$channel + 1.0 * [lsearch $nets $net]}]] }
+
+set elecy [expr {$dtop + 1.2}]
+set mimx [expr {[dict get $tracks OUT] + 3.0}]
+box values [g $mimx]um [g [expr {$elecy + 1.0}]]um [g $mimx]um [g [expr {$elecy + 1.0}]]um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 22.4 l 22.4 bconnect 0
+lassign [extent] mx0 my0 mx1 my1
+set outy [expr {$my0 + 12.0}]
+extend OUT $outy
+rect m3 [expr {[dict get $tracks OUT] - 0.2}] [expr {$outy - 1.0}] [expr {$mx0 + 1.0}] [expr {$outy + 1.0}]
+set inny [expr {$my0 + 6.0}]
+extend INN $inny
+via via3 [dict get $tracks INN] $inny 0.4
+rect m4 [expr {[dict get $tracks INN] - 0.25}] [expr {$inny - 1.0}] [expr {$mx0 + 2.0}] [expr {$inny + 1.0}]
+
+# DAC
+# Every unit is a stack of long segments with its cascode, one row each. The rows of a half abut
+# in one column, the units of a ratio placed symmetrically about its middle. The switch pairs
+# sit at the foot of the columns, on either side of the deep n-well's edge, with ELEC between.
+set segments {19 20 20 20 20}      ;# stack segment lengths from the supply end
+set unitwidth 1
+set cascode {1 1}                  ;# length and fingers
+
+# column rows from the switch outwards: {gate source cascode-gate drain}
+set prows {
+    {d.PSRC d.VDD d.PCAS d.psource}
+}
+set nrows {
+    {d.NSNK d.VSS d.NCAS d.nsink}
+}
+
+# a stack row: segments of equal length grouped into one device, its cascode last
+proc stack {model w lengths gate source bias drain} {
+    global cascode
+    set groups {}
+    foreach l $lengths {
+        if {[llength $groups] && [lindex $groups end 0] == $l} {
+            lset groups end 1 [expr {[lindex $groups end 1] + 1}]
+        } else {
+            lappend groups [list $l 1]
+        }
+    }
+    set pieces {}
+    foreach group $groups {
+        lassign $group l n
+        set nets [lrepeat [expr {$n + 1}] .]
+        set options {}
+        if {$pieces eq {}} { lset nets 0 $source } else { set options link }
+        lappend pieces [list $model $w $l $n $gate/top $nets {*}$options]
+    }
+    lappend pieces [list $model $w {*}$cascode $bias/bottom [list . $drain] link]
+    return $pieces
+}
+
+# Rows abut, so a column steps by one row height; direction -1 stacks downwards.
+proc column {model x ytop direction rows} {
+    global segments unitwidth
+    set poly [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
+    set pitch [expr {$unitwidth + 2 * $poly + 1.02}]
+    set right $x
+    set low $ytop
+    foreach spec $rows {
+        lassign $spec gate source bias drain
+        # met2 lines of a row stay 0.475 um apart, the least that clears a via2 beside a line
+        set levels [list $source [expr {min(-$poly - 0.18, -0.475)}] \
+            $drain [expr {max(-$poly - $unitwidth + 0.18, -2 * $poly - $unitwidth + 0.475)}]]
+        lassign [row $x $ytop $levels $source [stack $model $unitwidth $segments $gate $source $bias $drain]] edge bottom
+        set right [expr {max($right, $edge)}]
+        set low [expr {min($low, $bottom)}]
+        set ytop [expr {$ytop + $direction * $pitch}]
+    }
+    return [list $right $low [expr {$ytop - $direction * $pitch + 0.51}]]
+}
+
+set dx [expr {$mx1 + 4.0}]
+set pswitch [expr {$pbottom + 0.42 + 0.64 + 0.51}]
+set nswitch [expr {$ntop - 0.51}]
+lassign [column $pfet $dx [expr {$pswitch + 0.51 + 2.0 + 0.51 + $unitwidth + 0.64}] 1 $prows] right(psrc) - ptop
+lassign [column $nfet $dx [expr {$nswitch - 0.42 - 0.55 - 0.51 - 2.0 - 0.51}] -1 $nrows] right(nsnk) nlow
+
+# switch pairs, whose outer strips leave on met1: DUMP away from and ELEC towards the edge
+lassign [row $dx $pswitch {d.psource -0.53} "" [list [list $pfet 0.42 0.15 2 d.BITB,d.BIT/split {. d.psource .}]]] \
+    right(pswitch) - switches
+set piece [lindex $switches 0]
+lassign [dict get $piece strips] dump - elec
+set dumpy [expr {$pswitch + 1.1}]
+rect m1 [expr {$dump - 0.115}] [dict get $piece cy] [expr {$dump + 0.115}] $dumpy
+via via1 $dump $dumpy
+tap d.DUMP $dump $dumpy
+rect m1 [expr {$elec - 0.115}] [dict get $piece cy] [expr {$elec + 0.115}] $elecy
+set electaps [list $elec]
+rect li [expr {$dx - 0.085}] [expr {$pswitch + 0.51}] [expr {$dx + 0.085}] [expr {$pswitch + 2.51}]
+rect nwell [expr {$dx - 0.8}] [expr {$dtop - 0.5}] [expr {$right(pswitch) + 0.265}] [expr {$pbottom + 0.1}]
+
+lassign [row $dx $nswitch {d.nsink -0.485} "" [list [list $nfet 0.42 0.15 2 d.BIT,d.BITB/split {. d.nsink .}]]] \
+    right(nswitch) - switches
+set piece [lindex $switches 0]
+lassign [dict get $piece strips] elec - dump
+rect m1 [expr {$elec - 0.115}] [dict get $piece cy] [expr {$elec + 0.115}] $elecy
+lappend electaps $elec
+set dumpy [expr {$nswitch - 0.42 - 0.55 - 1.1}]
+rect m1 [expr {$dump - 0.115}] [dict get $piece cy] [expr {$dump + 0.115}] $dumpy
+via via1 $dump $dumpy
+tap d.DUMP $dump $dumpy
+rect li [expr {$dx - 0.085}] [expr {$nswitch - 0.42 - 0.55 - 0.51}] [expr {$dx + 0.085}] [expr {$nswitch - 0.42 - 0.55 - 2.51}]
+
+# ELEC on met4 from the MIM's top plate down past its bottom-plate contact on the right, then
+# over both switches
+foreach x $electaps {
+    via via1 $x $elecy
+    via via2 $x $elecy
+    rect m3 [expr {$x - 0.3}] [expr {$elecy - 0.3}] [expr {$x + 0.3}] [expr {$elecy + 0.3}]
+    via via3 $x $elecy 0.4
+}
+rect m4 [expr {$mx1 - 4.5}] [expr {$elecy - 0.3}] [expr {$mx1 - 3.5}] [expr {$my0 + 2.0}]
+rect m4 [expr {$mx1 - 4.5}] [expr {$elecy - 0.3}] [expr {[tcl::mathfunc::max {*}$electaps] + 0.3}] [expr {$elecy + 0.3}]
+
+set dchannel [expr {max($right(psrc), $right(nsnk)) + 3.6}]
+set nets {d.VDD d.VSS d.PSRC d.PCAS d.NSNK d.NCAS d.psource d.nsink d.BIT d.BITB d.DUMP}
+foreach net $nets { dict set tracks $net [g [expr {$dchannel + 1.0 * [lsearch $nets $net]}]] }
+
+# DEEP N-WELL
+# One deep n-well holds every NMOS device; its n-well ring is tapped to VDD on the right.
+set dx0 -1.6
+set dx1 [expr {$dchannel - 1.6}]
+set dy0 [expr {min($nbottom, $nlow) - 1.6}]
+box values ${dx0}um [g $dy0]um [g $dx1]um [g $dtop]um
+sky130::deep_nwell_draw
+rect pwell [expr {$dx0 + 1.03}] [expr {$dy0 + 1.03}] [expr {$dx1 - 1.03}] [expr {$dtop - 1.03}]
+box values [g [expr {$dx1 + 0.03 - 0.085}]]um [g [expr {$dy0 + 0.5}]]um [g [expr {$dx1 + 0.03 + 0.085}]]um [g [expr {$dy0 + 1.5}]]um
+sky130::mcon_draw
+via via1 [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
+tap d.VDD [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
+
+# SUPPLIES AND VREF BETWEEN THE CHANNELS
+# met4 straps along the top and the bottom; VREF feeds the DAC's dump node
+set high [expr {max($ytop, $ptop) + 3.0}]
+set low [expr {$dy0 - 2.0}]
+set straps [list VDD d.VDD $high INP d.DUMP [expr {$high + 1.5}] VSS d.VSS $low]
+foreach {west east y} $straps {
+    extend $west $y
+    extend $east $y
+}
+
+finish
+
+foreach {west east y} $straps {
+    via via3 [dict get $tracks $west] $y 0.4
+    via via3 [dict get $tracks $east] $y 0.4
+    rect m4 [expr {[dict get $tracks $west] - 0.3}] [expr {$y - 0.5}] [expr {[dict get $tracks $east] + 0.3}] [expr {$y + 0.5}]
+}
+
+# PORTS
+# labels on met3 just beyond the end of each track
+proc trackpin {net track end} {
+    global tracks reach
+    lassign [dict get $reach $track] low high
+    set y [expr {$end eq "high" ? $high + 0.3 : $low - 0.3}]
+    pin $net m3 [dict get $tracks $track] $y
+}
+trackpin VDD VDD high
+trackpin VSS VSS low
+trackpin VREF INP high
+trackpin OTAP OTAP high
+trackpin OTAN OTAN low
+foreach net {BIT BITB PSRC PCAS NSNK NCAS} { trackpin $net d.$net high }
+pin OUT m3 [expr {$mx0 - 0.5}] $outy
+pin ELEC m4 [expr {$mx1 - 1.0}] $elecy
+
+# SUBSTRATE RING
+# p+ taps around the core on VSUB, the only substrate contact
+set sx0 -6.0
+set sy0 [expr {$low - 3.0}]
+set sx1 [expr {[dict get $tracks d.DUMP] + 4.0}]
+set sy1 [expr {$high + 4.5}]
+box values [g $sx0]um [g $sy0]um [g $sx1]um [g $sy1]um
+sky130::subconn_guard_draw
+box values [g [expr {$sx0 + 2.0}]]um [g [expr {$sy1 - 0.085}]]um [g [expr {$sx0 + 6.0}]]um [g [expr {$sy1 + 0.085}]]um
+sky130::mcon_draw
+pin VSUB m1 [expr {$sx0 + 5.5}] $sy1
+
+cellname rename (UNNAMED) integrator
+file mkdir build/layout
+gds write build/layout/integrator.gds
+quit -noprompt
