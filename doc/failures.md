@@ -33,3 +33,13 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Operating point of the held loop.** The first small-signal decks used ngspice variable names followed by `-` and `.`, which ngspice took as part of the name, so no data was written. File names now use `{$name}`.
 - **Noise spectrum plot.** The name of the noise plot depends on the plots made before it, so the deck selects the plot before the integrated noise instead of a fixed name.
+
+## Layout
+
+- **Every via drawn 1000 times too small.** The kit's via helpers read the box in internal units, and the script had switched Magic to micron units, so each helper refused its box. The script keeps Magic's default units and converts the box values itself.
+- **Metal1 minimum area at unused gate contacts.** The generator gives every finger its own small poly contact pad (0.07 µm² of met1), under the 0.083 µm² minimum wherever it stays unconnected. A met1 bar now joins the pads on both sides of every device, used or not.
+- **Guard rings of unequal height between subcells.** Devices of different widths abutted on a shared ring, and Magic refuses contact layers that partly overlap between subcells. Such devices now stand 0.5 µm apart with their rings joined on local interconnect along the top.
+- **Source reached VSS only through the p-well.** The shared ring of the two long bias devices, tied to VSS by a contact, was an island once the devices beside it stood apart, and LVS found the source joined to VSS only through the well. The local-interconnect bridge above joins it to the rest.
+- **ELEC shorted to OUT.** The MIM generator always draws a via3 strip from the bottom plate to met4 along its right side. An ELEC strap on met4 that left the top plate to the right crossed it. ELEC now leaves the top plate downwards and passes below the strip.
+- **Met2 lines clashing at the channel.** A gate line and a source line 0.455 µm apart in a 1 µm wide stack row met the via2 of the other at its track. Lines of one row now stay at least 0.475 µm apart.
+- **One met2 line in a minimum switch pair.** The 0.42 µm wide switch pair holds a single met2 line across its strips, which the common node needs. Its gate contacts leave on met1 beyond the guard ring, and ELEC and DUMP leave on the outer strips' met1.
