@@ -162,12 +162,23 @@ proc row {x ytop levels ring pieces} {
 # Buses run right to the track of their net; tracks are vertical met3 lines of the channel.
 proc finish {} {
     global buses tracks reach
+    set ends [dict create]
     dict for {key x} $buses {
         lassign $key net y
         set tx [dict get $tracks $net]
         rect m2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$tx + 0.15}] [expr {$y + 0.13}]
         via via2 $tx $y
         extend $net $y
+        dict lappend ends $net $y
+    }
+
+    # via2 pads of one net closer than their spacing merge into one shape
+    dict for {net ys} $ends {
+        set ys [lsort -real $ys]
+        set tx [dict get $tracks $net]
+        foreach lower [lrange $ys 0 end-1] upper [lrange $ys 1 end] {
+            if {$upper - $lower < 0.6} { rect m2 [expr {$tx - 0.15}] $lower [expr {$tx + 0.15}] $upper }
+        }
     }
     dict for {net span} $reach {
         lassign $span low high
@@ -265,23 +276,55 @@ rect m4 [expr {[dict get $tracks INN] - 0.25}] [expr {$inny - 1.0}] [expr {$mx0 
 
 # DAC
 # Every unit is a stack of long segments with its cascode, one row each. The rows of a half abut
-# in one column, the units of a ratio placed symmetrically about its middle. The switch pairs
-# sit at the foot of the columns, on either side of the deep n-well's edge, with ELEC between.
+# in one column in common-centroid order between dummy rows. The switch pairs sit at the foot of
+# the columns, on either side of the deep n-well's edge, with ELEC between them.
 set segments {19 20 20 20 20}      ;# stack segment lengths from the supply end
 set unitwidth 1
 set cascode {1 1}                  ;# length and fingers
 
-# column rows from the switch outwards: {gate source cascode-gate drain}
-set prows {
-    {d.PSRC d.VDD d.PCAS d.psource}
+# unit roles {gate source cascode-gate drain} and their counts; the dummy D sits at both ends
+set proles {
+    D {d.VDD d.VDD d.VDD d.VDD}
+    S {d.PSRC d.VDD d.PCAS d.psource}
 }
-set nrows {
-    {d.NSNK d.VSS d.NCAS d.nsink}
+set pcounts {S 1}
+set nroles {
+    D {d.VSS d.VSS d.VSS d.VSS}
+    S {d.NSNK d.VSS d.NCAS d.nsink}
+}
+set ncounts {S 1}
+
+# Half of each role is spread evenly over the first half of the column and mirrored into the
+# second; the odd units stand in the middle.
+proc centroid {counts} {
+    set total 0
+    set middle {}
+    dict for {role n} $counts {
+        incr total [expr {$n / 2}]
+        if {$n % 2} { lappend middle $role }
+        dict set placed $role 0
+    }
+    set half {}
+    for {set i 1} {$i <= $total} {incr i} {
+        set best ""
+        set lag -1.0
+        dict for {role n} $counts {
+            set behind [expr {($n / 2) * $i / double($total) - [dict get $placed $role]}]
+            if {[dict get $placed $role] < $n / 2 && $behind > $lag} {
+                set best $role
+                set lag $behind
+            }
+        }
+        lappend half $best
+        dict incr placed $best
+    }
+    return [concat D $half $middle [lreverse $half] D]
 }
 
 # a stack row: segments of equal length grouped into one device, its cascode last
 proc stack {model w lengths gate source bias drain} {
     global cascode
+    set dummy [expr {$gate eq $drain && $gate eq $source}]
     set groups {}
     foreach l $lengths {
         if {[llength $groups] && [lindex $groups end 0] == $l} {
@@ -293,28 +336,30 @@ proc stack {model w lengths gate source bias drain} {
     set pieces {}
     foreach group $groups {
         lassign $group l n
-        set nets [lrepeat [expr {$n + 1}] .]
+        set nets [lrepeat [expr {$n + 1}] [expr {$dummy ? $source : "."}]]
         set options {}
         if {$pieces eq {}} { lset nets 0 $source } else { set options link }
         lappend pieces [list $model $w $l $n $gate/top $nets {*}$options]
     }
-    lappend pieces [list $model $w {*}$cascode $bias/bottom [list . $drain] link]
+    lappend pieces [list $model $w {*}$cascode $bias/bottom [list [expr {$dummy ? $source : "."}] $drain] link]
     return $pieces
 }
 
 # Rows abut, so a column steps by one row height; direction -1 stacks downwards.
-proc column {model x ytop direction rows} {
+proc column {model x ytop direction roles counts} {
     global segments unitwidth
     set poly [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
     set pitch [expr {$unitwidth + 2 * $poly + 1.02}]
     set right $x
     set low $ytop
-    foreach spec $rows {
-        lassign $spec gate source bias drain
+    set first $ytop
+    foreach role [centroid $counts] {
+        lassign [dict get $roles $role] gate source bias drain
         # met2 lines of a row stay 0.475 um apart, the least that clears a via2 beside a line
         set levels [list $source [expr {min(-$poly - 0.18, -0.475)}] \
             $drain [expr {max(-$poly - $unitwidth + 0.18, -2 * $poly - $unitwidth + 0.475)}]]
-        lassign [row $x $ytop $levels $source [stack $model $unitwidth $segments $gate $source $bias $drain]] edge bottom
+        # the abutted rings need one tie, on the first row
+        lassign [row $x $ytop $levels [expr {$ytop == $first ? $source : ""}] [stack $model $unitwidth $segments $gate $source $bias $drain]] edge bottom
         set right [expr {max($right, $edge)}]
         set low [expr {min($low, $bottom)}]
         set ytop [expr {$ytop + $direction * $pitch}]
@@ -325,8 +370,8 @@ proc column {model x ytop direction rows} {
 set dx [expr {$mx1 + 4.0}]
 set pswitch [expr {$pbottom + 0.42 + 0.64 + 0.51}]
 set nswitch [expr {$ntop - 0.51}]
-lassign [column $pfet $dx [expr {$pswitch + 0.51 + 2.0 + 0.51 + $unitwidth + 0.64}] 1 $prows] right(psrc) - ptop
-lassign [column $nfet $dx [expr {$nswitch - 0.42 - 0.55 - 0.51 - 2.0 - 0.51}] -1 $nrows] right(nsnk) nlow
+lassign [column $pfet $dx [expr {$pswitch + 0.51 + 2.0 + 0.51 + $unitwidth + 0.64}] 1 $proles $pcounts] right(psrc) - ptop
+lassign [column $nfet $dx [expr {$nswitch - 0.42 - 0.55 - 0.51 - 2.0 - 0.51}] -1 $nroles $ncounts] right(nsnk) nlow
 
 # switch pairs, whose outer strips leave on met1: DUMP away from and ELEC towards the edge
 lassign [row $dx $pswitch {d.psource -0.53} "" [list [list $pfet 0.42 0.15 2 d.BITB,d.BIT/split {. d.psource .}]]] \
