@@ -29,11 +29,16 @@ proc pin {net layer x y} {
     port make
 }
 
-# A bus is a met2 line at height y that runs from its leftmost tap to the net's track.
+# A bus is a met2 line at height y that runs over all its taps to the net's track.
 proc tap {net x y} {
     global buses
     set key [list $net [g $y]]
-    if {![dict exists $buses $key] || $x < [dict get $buses $key]} { dict set buses $key $x }
+    if {[dict exists $buses $key]} {
+        lassign [dict get $buses $key] low high
+        dict set buses $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set buses $key [list $x $x]
+    }
 }
 
 # DEVICES
@@ -64,9 +69,10 @@ proc gatebar {piece side {from 0} {to end}} {
 }
 
 # A row holds devices side by side with shared guard rings, their top gate contacts on one line.
+# The ring is tied to a net on the left of the row, or on its right for NET/right.
 # Each piece is {model w l nf gate strips ?options?}: gate is NET/top, NET/bottom, -/none or two
 # nets A,B/split (fingers of a minimum-length pair, contacts below and above); strips names the
-# net of every strip, "." for none. Options: jog ties the gate to strip 0, link joins strip 0 to
+# net of every strip, "." for none, NET@y for a level of its own. Options: jog ties the gate to strip 0, link joins strip 0 to
 # the last strip of the piece before it on met1 across the shared ring, ring adds a contact from
 # that link to the ring; other options go to the generator.
 proc row {x ytop levels ring pieces} {
@@ -77,8 +83,13 @@ proc row {x ytop levels ring pieces} {
         set options [lrange $spec 6 end]
         set keys [lsearch -all -inline -not -regexp $options {^(link|ring|jog)$}]
         set poly [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
+        lassign [split $ring /] ringnet ringside
         set extra {}
-        if {$placed eq {} && $ring ne ""} { set extra {viagl 100} }
+        if {$ringnet ne "" && $ringside eq "right" && [llength $placed] == [llength $pieces] - 1} {
+            set extra {viagr 100}
+        } elseif {$ringnet ne "" && $ringside ne "right" && $placed eq {}} {
+            set extra {viagl 100}
+        }
         set y [expr {$ytop - $w - 2 * $poly - 0.51}]
         # Pieces of unequal width stand apart, with their rings joined on li along the top.
         if {$placed ne {} && $w != [dict get [lindex $placed end] w]} {
@@ -128,7 +139,9 @@ proc row {x ytop levels ring pieces} {
         # strips
         foreach sx $strips net $nets {
             if {$net eq "."} continue
-            set sy [expr {$ytop + [dict get $levels $net]}]
+            lassign [split $net @] net level
+            if {$level eq ""} { set level [dict get $levels $net] }
+            set sy [expr {$ytop + $level}]
             if {$sy < $low + 0.179 || $sy > $high - 0.179} { error "level of $net outside its strip" }
             via via1 $sx $sy
             tap $net $sx $sy
@@ -148,13 +161,18 @@ proc row {x ytop levels ring pieces} {
         lappend placed $piece
     }
 
-    # ring tie on the left side of the first piece
-    if {$ring ne ""} {
-        set first [lindex $placed 0]
-        set rx [expr {[dict get $first cx] - [dict get $first half]}]
-        set ry [expr {$ytop + [dict get $levels $ring]}]
+    # ring tie on the left side of the first piece, or the right side of the last
+    if {$ringnet ne ""} {
+        if {$ringside eq "right"} {
+            set end [lindex $placed end]
+            set rx [expr {[dict get $end cx] + [dict get $end half]}]
+        } else {
+            set end [lindex $placed 0]
+            set rx [expr {[dict get $end cx] - [dict get $end half]}]
+        }
+        set ry [expr {$ytop + [dict get $levels $ringnet]}]
         via via1 $rx $ry
-        tap $ring $rx $ry
+        tap $ringnet $rx $ry
     }
     return [list $x $lowest $placed]
 }
@@ -163,10 +181,11 @@ proc row {x ytop levels ring pieces} {
 proc finish {} {
     global buses tracks reach
     set ends [dict create]
-    dict for {key x} $buses {
+    dict for {key span} $buses {
         lassign $key net y
+        lassign $span low high
         set tx [dict get $tracks $net]
-        rect m2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$tx + 0.15}] [expr {$y + 0.13}]
+        rect m2 [expr {min($low, $tx) - 0.15}] [expr {$y - 0.13}] [expr {max($high, $tx) + 0.15}] [expr {$y + 0.13}]
         via via2 $tx $y
         extend $net $y
         dict lappend ends $net $y
@@ -275,28 +294,40 @@ via via3 [dict get $tracks INN] $inny 0.4
 rect m4 [expr {[dict get $tracks INN] - 0.25}] [expr {$inny - 1.0}] [expr {$mx0 + 2.0}] [expr {$inny + 1.0}]
 
 # DAC
-# Every unit is a stack of long segments with its cascode, one row each. The rows of a half abut
-# in one column in common-centroid order between dummy rows. The switch pairs sit at the foot of
-# the columns, on either side of the deep n-well's edge, with ELEC between them.
-set segments {19 20 20 20 20}      ;# stack segment lengths from the supply end
-set unitwidth 1
-set cascode {1 1}                  ;# length and fingers
+# Every unit is a stack of long segments with its cascode, one row each, the supply end at the
+# left and the cascode at the right beside the DAC's channel. The rows of a half form one column
+# in common-centroid order between dummy rows: the PMOS column above the OTA, the NMOS column in
+# the deep n-well below it. The switch pairs sit right of the MIM, on either side of the deep
+# n-well's edge, with ELEC between them.
+set cascode {1 1 1}                ;# width, length and fingers of every cascode
+set long [lrepeat 10 20]
+set trimmed [list 17.9 {*}[lrepeat 9 20]]
 
-# unit roles {gate source cascode-gate drain} and their counts; the dummy D sits at both ends
+# unit roles {gate source middle cascode-gate drain}, their segment lengths from the supply end
+# and their counts; a middle node shared by the units of a role gets its own line
+set pwidth 8
 set proles {
-    D {d.VDD d.VDD d.VDD d.VDD}
-    S {d.PSRC d.VDD d.PCAS d.psource}
+    D {d.VDD d.VDD d.VDD d.VDD d.VDD}
+    M {d.PSRC d.VDD d.pmaster d.PCAS d.PSRC}
+    S {d.PSRC d.VDD . d.PCAS d.psource}
 }
-set pcounts {S 1}
+set psegments [list D $long M $long S $trimmed]
+set pcounts {M 5 S 1}
+
+set nwidth 4
 set nroles {
-    D {d.VSS d.VSS d.VSS d.VSS}
-    S {d.NSNK d.VSS d.NCAS d.nsink}
+    D {d.VSS d.VSS d.VSS d.VSS d.VSS}
+    M {d.IREF d.VSS d.nmaster d.NCAS d.IREF}
+    F {d.NSNK d.VSS d.nfeed d.NCAS d.PSRC}
+    S {d.NSNK d.VSS . d.NCAS d.nsink}
 }
-set ncounts {S 1}
+set nsegments [list D $long M $long F $long S $trimmed]
+set ncounts {M 10 F 5 S 1}
 
 # Half of each role is spread evenly over the first half of the column and mirrored into the
-# second; the odd units stand in the middle.
+# second; the odd units stand in the middle, the rarest last.
 proc centroid {counts} {
+    set counts [lsort -stride 2 -index 1 -integer -decreasing $counts]
     set total 0
     set middle {}
     dict for {role n} $counts {
@@ -321,10 +352,12 @@ proc centroid {counts} {
     return [concat D $half $middle [lreverse $half] D]
 }
 
-# a stack row: segments of equal length grouped into one device, its cascode last
-proc stack {model w lengths gate source bias drain} {
+# A stack row: segments of equal length grouped into one device, the cascode last. A dummy has
+# every strip and gate on its source.
+proc stack {model w lengths role drainlevel} {
     global cascode
-    set dummy [expr {$gate eq $drain && $gate eq $source}]
+    lassign $role gate source middle bias drain
+    set dummy [expr {$gate eq $source}]
     set groups {}
     foreach l $lengths {
         if {[llength $groups] && [lindex $groups end 0] == $l} {
@@ -337,41 +370,68 @@ proc stack {model w lengths gate source bias drain} {
     foreach group $groups {
         lassign $group l n
         set nets [lrepeat [expr {$n + 1}] [expr {$dummy ? $source : "."}]]
-        set options {}
-        if {$pieces eq {}} { lset nets 0 $source } else { set options link }
-        lappend pieces [list $model $w $l $n $gate/top $nets {*}$options]
+        if {$pieces eq {}} { lset nets 0 $source }
+        if {[llength $pieces] == [llength $groups] - 1 && $middle ne "."} { lset nets end $middle }
+        lappend pieces [list $model $w $l $n $gate/top $nets {*}[expr {$pieces eq {} ? "" : "link"}]]
     }
-    lappend pieces [list $model $w {*}$cascode $bias/bottom [list [expr {$dummy ? $source : "."}] $drain] link]
+    lassign $cascode cw cl cf
+    lappend pieces [list $model $cw $cl $cf $bias/bottom [list . $drain@$drainlevel] link]
     return $pieces
 }
 
-# Rows abut, so a column steps by one row height; direction -1 stacks downwards.
-proc column {model x ytop direction roles counts} {
-    global segments unitwidth
+# Rows of equal make-up abut; a row of another make-up stands 0.5 um off, its ring joined on
+# local interconnect at the left. Direction -1 stacks downwards.
+proc column {model x ytop direction w roles segments counts} {
+    global cascode
     set poly [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
-    set pitch [expr {$unitwidth + 2 * $poly + 1.02}]
+    set pitch [expr {$w + 2 * $poly + 1.02}]
+
+    # Met2 lines of a row stay 0.475 um apart, the least that clears a via2 beside a line. The
+    # cascode's lines start at the cascode; the stack's pass over it, below its gate contacts.
+    set cascodegate [expr {-2 * $poly - [lindex $cascode 0]}]
+    set drainlevel [expr {$cascodegate / 2.0}]
+    set middlelevel [expr {$cascodegate - 0.55}]
+    set sourcelevel [expr {$cascodegate - 1.05}]
+
     set right $x
     set low $ytop
-    set first $ytop
+    set high $ytop
+    set previous ""
     foreach role [centroid $counts] {
-        lassign [dict get $roles $role] gate source bias drain
-        # met2 lines of a row stay 0.475 um apart, the least that clears a via2 beside a line
-        set levels [list $source [expr {min(-$poly - 0.18, -0.475)}] \
-            $drain [expr {max(-$poly - $unitwidth + 0.18, -2 * $poly - $unitwidth + 0.475)}]]
-        # the abutted rings need one tie, on the first row
-        lassign [row $x $ytop $levels [expr {$ytop == $first ? $source : ""}] [stack $model $unitwidth $segments $gate $source $bias $drain]] edge bottom
+        set spec [dict get $roles $role]
+        lassign $spec gate source middle
+        if {$previous ne "" && [dict get $segments $role] ne [dict get $segments $previous]} {
+            set ytop [expr {$ytop + $direction * 0.5}]
+            set near [expr {$direction > 0 ? $ytop - $pitch + 0.51 : $ytop + 0.51}]
+            rect li [expr {$x - 0.085}] $near [expr {$x + 0.085}] [expr {$near - $direction * 0.5}]
+        }
+        set levels [list $source $sourcelevel]
+        if {$middle ne "."} { dict set levels $middle $middlelevel }
+        set ring [expr {$previous eq "" ? $source : ""}]
+        lassign [row $x $ytop $levels $ring [stack $model $w [dict get $segments $role] $spec $drainlevel]] edge bottom
         set right [expr {max($right, $edge)}]
         set low [expr {min($low, $bottom)}]
+        set high [expr {max($high, $ytop + 0.51)}]
         set ytop [expr {$ytop + $direction * $pitch}]
+        set previous $role
     }
-    return [list $right $low [expr {$ytop - $direction * $pitch + 0.51}]]
+    return [list $right $low $high]
 }
 
 set dx [expr {$mx1 + 4.0}]
 set pswitch [expr {$pbottom + 0.42 + 0.64 + 0.51}]
 set nswitch [expr {$ntop - 0.51}]
-lassign [column $pfet $dx [expr {$pswitch + 0.51 + 2.0 + 0.51 + $unitwidth + 0.64}] 1 $proles $pcounts] right(psrc) - ptop
-lassign [column $nfet $dx [expr {$nswitch - 0.42 - 0.55 - 0.51 - 2.0 - 0.51}] -1 $nroles $ncounts] right(nsnk) nlow
+
+# PMOS column above the supply straps, NMOS column below the OTA's NMOS rows and the NMOS switch
+set pstart [expr {$ytop + 5.0 + 0.51 + $pwidth + 0.64}]
+lassign [column $pfet 0 $pstart 1 $pwidth $proles $psegments $pcounts] right(psrc) - ptop
+set nstart [expr {min($nbottom, $nswitch - 0.42 - 0.55 - 0.51 - 2.0) - 3.0 - 0.51}]
+lassign [column $nfet 0 $nstart -1 $nwidth $nroles $nsegments $ncounts] right(nsnk) nlow
+
+# IREF pass device below the NMOS column, gate on VDD
+lassign [row 0 [expr {$nlow - 1.0 - 0.51}] {d.IREF -1.075 d.NSNK -0.5} "" \
+    [list [list $nfet 1 20 1 d.VDD/top {d.IREF d.NSNK}]]] right(pass) passlow
+rect li -0.085 $nlow 0.085 [expr {$nlow - 1.0}]
 
 # switch pairs, whose outer strips leave on met1: DUMP away from and ELEC towards the edge
 lassign [row $dx $pswitch {d.psource -0.53} "" [list [list $pfet 0.42 0.15 2 d.BITB,d.BIT/split {. d.psource .}]]] \
@@ -384,11 +444,12 @@ via via1 $dump $dumpy
 tap d.DUMP $dump $dumpy
 rect m1 [expr {$elec - 0.115}] [dict get $piece cy] [expr {$elec + 0.115}] $elecy
 set electaps [list $elec]
-rect li [expr {$dx - 0.085}] [expr {$pswitch + 0.51}] [expr {$dx + 0.085}] [expr {$pswitch + 2.51}]
 rect nwell [expr {$dx - 0.8}] [expr {$dtop - 0.5}] [expr {$right(pswitch) + 0.265}] [expr {$pbottom + 0.1}]
+# its ring reaches VDD through the tap ring of the deep n-well
+rect li [expr {$dx - 0.085}] [expr {$dtop - 0.055}] [expr {$dx + 0.085}] $pbottom
 
 lassign [row $dx $nswitch {d.nsink -0.485} "" [list [list $nfet 0.42 0.15 2 d.BIT,d.BITB/split {. d.nsink .}]]] \
-    right(nswitch) - switches
+    right(nswitch) nswitchlow switches
 set piece [lindex $switches 0]
 lassign [dict get $piece strips] elec - dump
 rect m1 [expr {$elec - 0.115}] [dict get $piece cy] [expr {$elec + 0.115}] $elecy
@@ -397,7 +458,8 @@ set dumpy [expr {$nswitch - 0.42 - 0.55 - 1.1}]
 rect m1 [expr {$dump - 0.115}] [dict get $piece cy] [expr {$dump + 0.115}] $dumpy
 via via1 $dump $dumpy
 tap d.DUMP $dump $dumpy
-rect li [expr {$dx - 0.085}] [expr {$nswitch - 0.42 - 0.55 - 0.51}] [expr {$dx + 0.085}] [expr {$nswitch - 0.42 - 0.55 - 2.51}]
+# its ring reaches VSS through the ring of the NMOS column's top row
+rect li [expr {$dx - 0.085}] [expr {$nstart + 0.51}] [expr {$dx + 0.085}] $nswitchlow
 
 # ELEC on met4 from the MIM's top plate down past its bottom-plate contact on the right, then
 # over both switches
@@ -410,15 +472,11 @@ foreach x $electaps {
 rect m4 [expr {$mx1 - 4.5}] [expr {$elecy - 0.3}] [expr {$mx1 - 3.5}] [expr {$my0 + 2.0}]
 rect m4 [expr {$mx1 - 4.5}] [expr {$elecy - 0.3}] [expr {[tcl::mathfunc::max {*}$electaps] + 0.3}] [expr {$elecy + 0.3}]
 
-set dchannel [expr {max($right(psrc), $right(nsnk)) + 3.6}]
-set nets {d.VDD d.VSS d.PSRC d.PCAS d.NSNK d.NCAS d.psource d.nsink d.BIT d.BITB d.DUMP}
-foreach net $nets { dict set tracks $net [g [expr {$dchannel + 1.0 * [lsearch $nets $net]}]] }
-
 # DEEP N-WELL
 # One deep n-well holds every NMOS device; its n-well ring is tapped to VDD on the right.
 set dx0 -1.6
-set dx1 [expr {$dchannel - 1.6}]
-set dy0 [expr {min($nbottom, $nlow) - 1.6}]
+set dx1 [expr {max($right(nsnk), $right(pass), $right(nswitch), $right(load), $right(ncas)) + 1.6}]
+set dy0 [expr {$passlow - 1.6}]
 box values ${dx0}um [g $dy0]um [g $dx1]um [g $dtop]um
 sky130::deep_nwell_draw
 rect pwell [expr {$dx0 + 1.03}] [expr {$dy0 + 1.03}] [expr {$dx1 - 1.03}] [expr {$dtop - 1.03}]
@@ -427,11 +485,13 @@ sky130::mcon_draw
 via via1 [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
 tap d.VDD [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
 
+set dchannel [expr {max($right(psrc), $right(pswitch), $dx1) + 3.6}]
+set nets {d.VDD d.VSS d.IREF d.PSRC d.PCAS d.NSNK d.NCAS d.pmaster d.nmaster d.nfeed d.psource d.nsink d.BIT d.BITB d.DUMP}
+foreach net $nets { dict set tracks $net [g [expr {$dchannel + 1.0 * [lsearch $nets $net]}]] }
+
 # SUPPLIES AND VREF BETWEEN THE CHANNELS
-# met4 straps along the top and the bottom; VREF feeds the DAC's dump node
-set high [expr {max($ytop, $ptop) + 3.0}]
-set low [expr {$dy0 - 2.0}]
-set straps [list VDD d.VDD $high INP d.DUMP [expr {$high + 1.5}] VSS d.VSS $low]
+# met4 straps above and below the OTA; VREF feeds the DAC's dump node
+set straps [list VDD d.VDD [expr {$ytop + 1.7}] INP d.DUMP [expr {$ytop + 3.4}] VSS d.VSS [expr {$nbottom - 1.5}]]
 foreach {west east y} $straps {
     extend $west $y
     extend $east $y
@@ -458,16 +518,16 @@ trackpin VSS VSS low
 trackpin VREF INP high
 trackpin OTAP OTAP high
 trackpin OTAN OTAN low
-foreach net {BIT BITB PSRC PCAS NSNK NCAS} { trackpin $net d.$net high }
+foreach net {BIT BITB IREF PSRC PCAS NSNK NCAS} { trackpin $net d.$net high }
 pin OUT m3 [expr {$mx0 - 0.5}] $outy
 pin ELEC m4 [expr {$mx1 - 1.0}] $elecy
 
 # SUBSTRATE RING
 # p+ taps around the core on VSUB, the only substrate contact
 set sx0 -6.0
-set sy0 [expr {$low - 3.0}]
+set sy0 [expr {$dy0 - 3.0}]
 set sx1 [expr {[dict get $tracks d.DUMP] + 4.0}]
-set sy1 [expr {$high + 4.5}]
+set sy1 [expr {$ptop + 3.0}]
 box values [g $sx0]um [g $sy0]um [g $sx1]um [g $sy1]um
 sky130::subconn_guard_draw
 box values [g [expr {$sx0 + 2.0}]]um [g [expr {$sy1 - 0.085}]]um [g [expr {$sx0 + 6.0}]]um [g [expr {$sy1 + 0.085}]]um
