@@ -532,7 +532,8 @@ box values [g $sx0]um [g $sy0]um [g $sx1]um [g $sy1]um
 sky130::subconn_guard_draw
 box values [g [expr {$sx0 + 2.0}]]um [g [expr {$sy1 - 0.085}]]um [g [expr {$sx0 + 6.0}]]um [g [expr {$sy1 + 0.085}]]um
 sky130::mcon_draw
-pin VSUB m1 [expr {$sx0 + 5.5}] $sy1
+rect m1 [expr {$sx0 + 3.0}] $sy1 [expr {$sx0 + 5.0}] [expr {$sy1 + 1.0}]
+pin VSUB m1 [expr {$sx0 + 4.0}] [expr {$sy1 + 0.7}]
 
 cellname rename (UNNAMED) integrator
 file mkdir build/layout

@@ -43,3 +43,4 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **ELEC shorted to OUT.** The MIM generator always draws a via3 strip from the bottom plate to met4 along its right side. An ELEC strap on met4 that left the top plate to the right crossed it. ELEC now leaves the top plate downwards and passes below the strip.
 - **Met2 lines clashing at the channel.** A gate line and a source line 0.455 µm apart in a 1 µm wide stack row met the via2 of the other at its track. Lines of one row now stay at least 0.475 µm apart.
 - **One met2 line in a minimum switch pair.** The 0.42 µm wide switch pair holds a single met2 line across its strips, which the common node needs. Its gate contacts leave on met1 beyond the guard ring, and ELEC and DUMP leave on the outer strips' met1.
+- **ELEC shorted to BITB.** Taking the PMOS switch pair's BITB contact further down, to keep its line off the ELEC strip, ran it into the NMOS pair's ELEC strip, which rises at the same place. The contact stays just below the pair, and its line crosses the ELEC strip on met2 (0.2 fF from BITB to ELEC in extraction).
