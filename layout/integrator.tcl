@@ -1,5 +1,3 @@
-# Integrator core: telescopic OTA, steered DAC and the 1 pF integrating MIM.
-
 set count 0
 set buses [dict create]
 set tracks [dict create]

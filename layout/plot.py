@@ -1,5 +1,3 @@
-"""Render the integrator GDS to doc/integrator_layout.png (run with the Python that has klayout)."""
-
 import argparse
 import sys
 
@@ -21,6 +19,7 @@ LAYERS = [
 ]
 
 
+# `make plot` runs this with $PYTHON_EXE, which has klayout, to make doc/integrator_layout.png
 def main():
     parser = argparse.ArgumentParser(description="PNG view of a GDS layout")
     parser.add_argument("gds")
