@@ -52,4 +52,23 @@ else
   failed=1
 fi
 
+# R8: one sink unit over 200 mismatch samples at tt, against the hand estimate of 0.22 %
+copy_project sink_unit
+(
+  cd build/review/sink_unit
+  printf '\n[[bench]]\nname = "sink_unit"\ndeck = "review/sink_unit.sp"\n' >> signoff/channel.toml
+  printf '\n[[spec]]\nname = "sink_unit_spread"\nfigure = "sink_unit.current_na"\nmax = 0.003\n' >> signoff/channel.toml
+  printf 'about = "sigma over mean of one sink unit"\nsamples = 200\nstatistic = "sigma/mean"\n' >> signoff/channel.toml
+  signoff sim signoff/channel.toml sink_unit --corner tt -j 2
+) > build/review/sink_unit_tt.log 2>&1 || failed=1
+grep "sink_unit_spread" build/review/sink_unit_tt.log || failed=1
+
+# R9: the offset bench on five further draws of 30 samples at tt
+for seed in 1 2 3 4 5; do
+  signoff sim signoff/channel.toml offset --corner tt --seed "$seed" -j 2 --out "build/review/offset_seed_$seed" \
+    > "build/review/offset_seed_$seed.log" 2>&1 || failed=1
+  echo "seed $seed:"
+  grep -E "^row (offset|full_scale_source_spread|full_scale_sink_spread)," "build/review/offset_seed_$seed.log" || failed=1
+done
+
 exit $failed

@@ -9,6 +9,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Source current 2.5% high.** One wide master cascode against 1 µm unit cascodes shifted the stack drains by 50 mV through the narrow-width threshold shift, with only 0.2 V across the stacks. Every unit now has its own 1 µm cascode, and the stacks see 0.27 to 0.31 V.
 - **Width trim not linear.** Trimming the unit width near 1 µm moved the two halves unequally (+0.5% W gave +0.18% Ip, −0.5% gave −0.65% In). The current is trimmed by the length of the source-end segment of each stack instead.
 - **False current into ELEC after every BIT edge.** With ngspice's default charge tolerance (10 fC) a decaying tail of −27 nA at 0.1 µs, still 0.4 nA at 50 µs, appeared with no node moving. In the channel at ff it showed as one sample with ELEC 2.04 mV from VREF and a count of 165 instead of 166. Every bench now sets chgtol to 1e-18. A setting of 1e-16 ran the channel transient in 2.8 minutes instead of 4.6, but then the comparator decided wrongly for two clocks with 107 mV and 236 mV at its inputs at tt, starting from the other latch state, and the loop left regulation. The same deck at 1e-18 counts 166 with no fault, so 1e-18 stays and the channel transient misses its 3-minute budget.
+- **DAC halves outside the full scale over mismatch.** Units of 1 by 100 µm gave 0.70% sigma per half with the mirrors, and mean less 3 sigma of 30 samples fell to 9.90 nA (source) and 9.88 nA (sink). The units are now 4 by 200 µm (sink) and 8 by 200 µm (source), each as ten series segments, for 0.23% and 0.25% per half by hand.
+- **Start-up of 79 clocks.** The larger units put about eight times the gate area of the first cut on NSNK and sixteen times on PSRC. IREF alone took about 300 µs to charge NSNK, the 50 nA feed about 600 µs to pull PSRC down, and the startup bench settled at clock 79. A start-up aid in the bias now charges NSNK through a follower and pulls PSRC to VSS until NCAS comes up, and the bench settles at clock 23 at tt.
+- **Start-up aid stuck on at ff.** With its pull-up gated by NCAS, the aid stayed on at ff, because the pull-up still had 1.24 V across its gate at 1.98 V, and NSNK sat 24 mV high. With both detector devices on NCAS, the pull-up's own gate area coupled NCAS to 0.6 V during the supply ramp, and the aid stopped before NSNK was up. The pull-up is now gated by NSNK and the pull-down by NCAS, so the aid is off once the cascode gates are up at every corner.
 
 ## OTA
 
