@@ -44,7 +44,7 @@ Cases from the first review
      - moderate
      - "First crossing of VREF" reads 0 clocks even when the bias never starts.
      - settle_clocks is the first clock after which ELEC stays within 2 mV of VREF, OUT within 0.33 to 0.87 V and every 32 clocks hold 19 to 23 ones, to the end of a run at least 64 clocks longer. A run that never settles fails.
-     - startup bench in CI: 8 clocks at every corner. The planted fault tests/faults/bias_not_started.patch ties the gate of the bias's IREF pass device to VSS, so the bias never starts; the row then reads 128 clocks, the run's length, at every corner and fails (faults check in CI).
+     - startup bench (``signoff sim signoff/channel.toml startup --corner C``) with the resized DAC and its start-up aid: 23 clocks at tt, 17 at ss and 14 at ff, with the deck's default 100 ns maximum step. A copy of the deck with a 20 ns maximum step settles at clock 4 at tt, so the longer figures come from wrong latch decisions (L1). The planted fault tests/faults/bias_not_started.patch ties the gate of the DAC's IREF pass device to VSS, which cuts the NSNK line off from the master's diode; in a patched copy the row reads 128 clocks, the run's length, at tt and fails. The faults check of CI runs it at every corner.
    * - R7
      - moderate
      - At cap low with the DAC high, full scale and a 25 mV comparator offset, OUT leaves the window in which the gain was checked.
@@ -53,13 +53,13 @@ Cases from the first review
    * - R8
      - serious
      - A sink sized with the plain NMOS mismatch coefficient is 1.7% instead of 1.1%.
-     - The DAC units were sized with the kit's whole NMOS expression (each unit 1 µm wide and 99 µm long, as five series devices).
-     - The 200-sample run of one sink unit was not run. A 40-sample mismatch run of the whole DAC in the block's design testbench, which is not part of the project and is not repeated by any command here, gave 0.52% for the sink and 0.79% for the source, and the offset bench in CI gives 0.70% for each over 30 samples.
+     - The DAC units are sized with the kit's whole NMOS expression. Each sink unit is 4 µm wide and 200 µm long as ten series devices, 0.22% by hand (the width factor is 1.03 at 4 µm), and each source unit 8 by 200 µm, 0.20%. With the ten-unit master, and for the source the five-unit PMOS master and its five-unit feed, that is 0.23% for the sink and 0.25% for the source.
+     - A 200-sample operating point of one sink unit at tt (review/sink_unit.sp, review run R8) gives 0.224% against 0.22% by hand. The offset bench at tt gives 0.22% for the sink and 0.29% for the source over its 30 samples, and 0.22 to 0.26% and 0.21 to 0.28% over five further draws (R9).
    * - R9
      - serious
      - An offset design exactly on budget fails on 30 samples in 12% of draws.
      - Budget sigma of (Ip - In)/2 at 65 pA and its mean at 40 pA.
-     - CI on 30 samples: mean plus 3 sigma 160 pA. The five-seed run was not run yet.
+     - Offset bench at tt on 30 samples (``signoff sim signoff/channel.toml offset --corner tt``): mean plus 3 sigma 50 pA. Five further draws (R9): 54, 44, 60, 56 and 48 pA.
    * - R10
      - serious
      - The connected sink's channel and the OTA's NMOS mirror couple the substrate into ELEC and OUT, over the limit.
@@ -86,8 +86,8 @@ Cases from the second review
    * - C1
      - serious
      - With 3% corner error or 3 sigma of mismatch a DAC half falls below 10 nA, and an input inside ±10 nA then overloads the loop while the +3.0 nA count still reads right.
-     - Not fixed in the first cut. The sources are within 0.02% of 10.1 nA at every corner, because the reference is ideal and the mirrors are pure ratios, but mismatch of 0.70% per half leaves mean less 3 sigma at 9.90 nA (source) and 9.88 nA (sink). Larger DAC units are the next attempt.
-     - Rows full_scale_source and full_scale_sink (met at every corner, CI) and full_scale_source_spread and full_scale_sink_spread (missed, listed in signoff/pending). The ±10 nA channel run at every corner is listed in signoff/pending.
+     - The first cut had 0.70% of mismatch per half and left mean less 3 sigma at 9.90 nA (source) and 9.88 nA (sink). The DAC units are now several times larger (R8), for about 0.25% per half, and the mirror masters sit in the dac leaf beside their units. Both halves are 10.10 nA at tt, ss and ff, so Ip + In stays at 20.20 nA.
+     - Offset bench at tt, 30 samples: mean less 3 sigma 10.017 nA (source) and 10.035 nA (sink), and at least 10.012 nA and 10.027 nA over five further draws (R9). Nominal rows at tt, ss and ff: 10.10 nA for each half. The ±10 nA channel run at every corner is listed in signoff/pending.
    * - C2
      - serious
      - Offset and bulk transfer are judged only on the schematic, so a layout with more capacitance from ELEC to the substrate would pass.
@@ -109,10 +109,41 @@ The first review also worked these cases through and found them to hold: the loo
 Review runs outside CI
 ----------------------
 
-``make review`` (review/run.sh) makes these runs in copies of the project under build/review. The figures below are from its last run on the schematic.
+``make review`` (review/run.sh) makes these runs in copies of the project under build/review. The R2, R10 and R1 figures below are from its last whole run, on the schematic of the first-cut DAC.
 
 - **R2, other latch state.** ``signoff sim signoff/channel.toml channel --corner tt --at start_bit=1`` gives 166 ones and 7.11 µW, against 167 from the first state in CI. At ss it gives 166 ones, the same as CI.
 - **R10, diagnostic copy at ss.** The NMOS p-wells of the DAC and of the OTA are moved onto their own ac sources while the deep n-well diodes stay on VSUB. The substrate paths give 0.0829 µA/V in both DAC states. The sink's p-well alone would add 0.098 µA/V with BIT 0 and 0.111 µA/V with BIT 1, and the OTA's NMOS p-well 0.398 µA/V, so without the deep n-well the sum would exceed the 0.25 µA/V limit.
 - **R1, uncancelled copy.** review/no_cancel.patch leaves the faradaic DC at zero in the bulk bench. The bench then fails its operating-point check at tt, as it must.
 
-Not run yet: the 200-sample run of one sink unit (R8), the offset bench with five seeds (R9), and each block's shortest bench at the crossings of the supply, temperature and passive ranges.
+- **R8, one sink unit.** review/sink_unit.sp holds one sink unit at the NSNK and drain voltages of the offset bench at tt. Over 200 mismatch samples its current has sigma over mean of 0.224%, against 0.22% by hand.
+- **R9, five draws of the offset bench.** ``signoff sim signoff/channel.toml offset --corner tt --seed N`` for N from 1 to 5 gives these figures, each over 30 samples.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Seed
+       - Offset, mean plus 3 sigma
+       - Source, mean less 3 sigma
+       - Sink, mean less 3 sigma
+     * - 1
+       - 54 pA
+       - 10.019 nA
+       - 10.034 nA
+     * - 2
+       - 44 pA
+       - 10.030 nA
+       - 10.030 nA
+     * - 3
+       - 60 pA
+       - 10.031 nA
+       - 10.027 nA
+     * - 4
+       - 56 pA
+       - 10.012 nA
+       - 10.035 nA
+     * - 5
+       - 48 pA
+       - 10.042 nA
+       - 10.036 nA
+
+The R8 and R9 figures come from those two parts of review/run.sh run on their own, not from a whole ``make review``. Not run yet: each block's shortest bench at the crossings of the supply, temperature and passive ranges.
