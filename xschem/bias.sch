@@ -387,7 +387,7 @@ C {lab_pin.sym} 3620 -1270 0 0 {name=l79 sig_type=std_logic lab=msu_2}
 C {lab_pin.sym} 3580 -1240 2 0 {name=l80 sig_type=std_logic lab=NSNK}
 C {lab_pin.sym} 3620 -1210 0 0 {name=l81 sig_type=std_logic lab=start}
 C {lab_pin.sym} 3620 -1240 0 0 {name=l82 sig_type=std_logic lab=VDD}
-T {start-up pull-up, off once NCAS is up} 3660 -1420 0 0 0.2 0.2 {}
+T {start-up pull-up, 3 x 20 um for about 40 nA at tt; gated by NSNK because its gate area would couple NCAS up during the supply ramp} 3660 -1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1800 0 0 {name=MSD
 W=4
 L=1
@@ -406,7 +406,7 @@ C {lab_pin.sym} 3620 1770 0 0 {name=l83 sig_type=std_logic lab=start}
 C {lab_pin.sym} 3580 1800 2 0 {name=l84 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 3620 1830 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 1800 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {start-up detector on NSNK} 3660 1780 0 0 0.2 0.2 {}
+T {holds start low once NCAS is up} 3660 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1800 0 0 {name=MSN
 W=1
 L=2
@@ -444,4 +444,4 @@ C {lab_pin.sym} 4420 1770 0 0 {name=l91 sig_type=std_logic lab=PSRC}
 C {lab_pin.sym} 4380 1800 2 0 {name=l92 sig_type=std_logic lab=start}
 C {lab_pin.sym} 4420 1830 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4420 1800 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {pulls PSRC toward NSNK while start is high} 4460 1780 0 0 0.2 0.2 {}
+T {pulls PSRC to VSS while start is high, so that the PMOS master returns it from below} 4460 1780 0 0 0.2 0.2 {}
