@@ -299,7 +299,7 @@ rect m4 [expr {[dict get $tracks INN] - 0.25}] [expr {$inny - 1.0}] [expr {$mx0 
 # n-well's edge, with ELEC between them.
 set cascode {1 1 1}                ;# width, length and fingers of every cascode
 set long [lrepeat 10 20]
-set trimmed [list 17.9 {*}[lrepeat 9 20]]
+set trimmed [list 17.35 {*}[lrepeat 9 20]]
 
 # unit roles {gate source middle cascode-gate drain}, their segment lengths from the supply end
 # and their counts; a middle node shared by the units of a role gets its own line
