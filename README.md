@@ -3,24 +3,28 @@
 iglow-delta is one channel of an implantable neurochemical sensor on SKY130. It holds an electrode at its redox potential and digitises the electrode's current (±10 nA, 4.9 pA step over 4096 clocks at 100 kHz) with a current-input, first-order, single-bit delta-sigma loop. A telescopic OTA integrates the current onto a 1 pF MIM capacitor, a StrongARM comparator with an SR latch compares the integrator output with VREF at each rising clock edge, and the latched bit steers a 10.1 nA PMOS source or NMOS sink into the summing node for the next period. Bulk-node interference is referred to the input as the ratio of the transfers Vout/Vbulk and Vout/Iin, after the input referral of Gan, Salman and Stanaćević in "Methodology to Determine Dominant Noise Source in a System-On-Chip Based Implantable Device" (Section III-A).
 
 ```
-      IREF 100 nA                           VREF 0.6 V
-          |                                     |
-      +--------+  PSRC PCAS NSNK NCAS   +-------+------------------+
-      |  bias  |------------------------|  dac (source, sink)      |--- dump to VREF
-      |        |  OTAP OTAN  +-------+  +-----------+--------------+
-      +--------+-------------|  ota  |              | ELEC
-                             | -  +  |--+ OUT       |
-   ELEC o--------------------|       |  |           |
-   (electrode)   +-----------+-------+  |           |
-                 +-------||-------------+           |
-                     Cint 1 pF MIM      |     BIT, BITB
+    IREF 100 nA                           VREF 0.6 V
+        |                                     |
+        |         +---------------------------+--------------+
+        +---------|  dac: masters, source, sink, switches    |--- dump to VREF
+                  +--+------------+----------+---------------+
+        PSRC, NSNK   |            ^ PCAS,    | ELEC
+      +--------+<----+            | NCAS     |
+      |  bias  |------------------+          |
+      +--------+  OTAP OTAN  +-------+       |
+                    +------->|  ota  |       |
+                             | -  +  |--+ OUT|
+   ELEC o--------------------|       |  |    |
+   (electrode)   +-----------+-------+  |    |
+                 +-------||-------------+    |
+                     Cint 1 pF MIM      |    | BIT, BITB
                                         |  +-----------------+
                                         +--| comparator      |
                                  CLK o-----| StrongARM, latch|--o BIT
                                            +-----------------+
 ```
 
-The OTA's positive input, the comparator's reference and the DAC's dump node are all VREF. The loop alone sets the DC point, so there is no feedback resistor. The OTA has a PMOS input pair whose n-well sits on its common source, so VREF can be 0.6 V and the pair has no body transconductance. The DAC sink, the bias devices and the OTA's NMOS devices sit in a deep n-well on VDD with the p-well on VSS, and every other NMOS bulk and substrate tap is the pin VSUB.
+The OTA's positive input, the comparator's reference and the DAC's dump node are all VREF. The loop alone sets the DC point, so there is no feedback resistor. The OTA has a PMOS input pair whose n-well sits on its common source, so VREF can be 0.6 V and the pair has no body transconductance. The DAC takes IREF into its own NMOS master, so the mirrors that set the two halves are drawn beside their units, and hands PSRC and NSNK to the bias, which makes the cascode and OTA bias lines. The NMOS devices of the drawn core (OTA, DAC and its masters) share one deep n-well on VDD with the p-well on VSS, and every other NMOS bulk and every substrate tap is the pin VSUB.
 
 ## Results
 
