@@ -41,10 +41,9 @@ xwires vsub out bit bitb psrc pcas nsnk ncas otap otan wires
 * LATCH STATE
 * The latch is bistable at DC, and the operating point's gmin stepping ignores a .nodeset and leaves it
 * between the rails, so 10 kOhm to a rail sets it to the state that drives the DAC. With the clock held high
-* the StrongARM outputs are set the same way. Once a node sits at its rail its resistor carries no current.
+* the self-timed end of the decision is set the same way, as it stands once a decision has resolved. Once a
+* node sits at its rail its resistor carries no current.
 vlatch latch_level 0 {bitstate*vdd}
 rlatch xcomparator.q latch_level 10k
-vset set_level 0 {clockstate*bitstate*vdd}
-rset xcomparator.set set_level 10k
-vreset reset_level 0 {clockstate*(1-bitstate)*vdd}
-rreset xcomparator.reset reset_level 10k
+vend end_level 0 {clockstate*vdd}
+rend xcomparator.end end_level 10k
