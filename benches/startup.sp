@@ -30,7 +30,7 @@ xcapture clkb bit 0 0 vbench vbench captured sky130_fd_sc_hd__dfxtp_1
 xchannel vdd vss vsub vref elec iref clk bit channel
 
 * The step is held to 20 ns so that the latch never regenerates inside one step.
-.tran 100n 1.29m 0 20n uic
+.tran 100n 1.01m 0 20n uic
 
 .control
 set wr_singlescale
