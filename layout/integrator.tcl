@@ -470,6 +470,31 @@ foreach x $electaps {
 rect m4 [expr {$mx1 - 4.5}] [expr {$elecy - 0.3}] [expr {$mx1 - 3.5}] [expr {$my0 + 2.0}]
 rect m4 [expr {$mx1 - 4.5}] [expr {$elecy - 0.3}] [expr {[tcl::mathfunc::max {*}$electaps] + 0.3}] [expr {$elecy + 0.3}]
 
+# STEERING LINES
+# BIT and BITB leave the switch gates on short met2 stubs to met4 risers just right of the
+# switches and take no track in the DAC channel. Their edges must stay off the DUMP and
+# cascode-drain buses, which would carry them into VREF and, through the closed switch, ELEC.
+set risers [dict create d.BIT 1.0 d.BITB 2.0]
+set riserx [expr {max($right(pswitch), $right(nswitch))}]
+dict for {net offset} $risers {
+    set rx [expr {$riserx + $offset}]
+    set ys {}
+    dict for {key span} $buses {
+        lassign $key busnet y
+        if {$busnet ne $net} continue
+        rect m2 [expr {[lindex $span 0] - 0.15}] [expr {$y - 0.13}] [expr {$rx + 0.15}] [expr {$y + 0.13}]
+        via via2 $rx $y
+        rect m3 [expr {$rx - 0.3}] [expr {$y - 0.3}] [expr {$rx + 0.3}] [expr {$y + 0.3}]
+        via via3 $rx $y 0.4
+        lappend ys $y
+        dict unset buses $key
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    rect m4 [expr {$rx - 0.2}] [expr {$low - 0.4}] [expr {$rx + 0.2}] [expr {$high + 0.4}]
+    pin [string range $net 2 end] m4 $rx [expr {($low + $high) / 2.0}]
+}
+
 # DEEP N-WELL
 # One deep n-well holds every NMOS device; its n-well ring is tapped to VDD on the right.
 set dx0 -1.6
@@ -484,7 +509,7 @@ via via1 [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
 tap d.VDD [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
 
 set dchannel [expr {max($right(psrc), $right(pswitch), $dx1) + 3.6}]
-set nets {d.VDD d.VSS d.IREF d.PSRC d.PCAS d.NSNK d.NCAS d.pmaster d.nmaster d.nfeed d.psource d.nsink d.BIT d.BITB d.DUMP}
+set nets {d.VDD d.VSS d.IREF d.PSRC d.PCAS d.NSNK d.NCAS d.pmaster d.nmaster d.nfeed d.psource d.nsink d.DUMP}
 foreach net $nets { dict set tracks $net [g [expr {$dchannel + 1.0 * [lsearch $nets $net]}]] }
 
 # SUPPLIES AND VREF BETWEEN THE CHANNELS
@@ -516,7 +541,7 @@ trackpin VSS VSS low
 trackpin VREF INP high
 trackpin OTAP OTAP high
 trackpin OTAN OTAN low
-foreach net {BIT BITB IREF PSRC PCAS NSNK NCAS} { trackpin $net d.$net high }
+foreach net {IREF PSRC PCAS NSNK NCAS} { trackpin $net d.$net high }
 pin OUT m3 [expr {$mx0 - 0.5}] $outy
 pin ELEC m4 [expr {$mx1 - 1.0}] $elecy
 
