@@ -34,7 +34,7 @@ copy_project bulk_split
   grep -q ' vsub_load sky130_fd_pr__nfet_01v8' build/xschem/ota.spice
   printf '\n[[bench]]\nname = "bulk_split"\ndeck = "review/bulk_split.sp"\npost = "python3 -m measure.held split"\n' \
     >> signoff/channel.toml
-  signoff sim signoff/channel.toml bulk_split --corner ss
+  signoff sim signoff/channel.toml bulk_split --corner ss --schematic
 ) > build/review/bulk_split_ss.log 2>&1 || failed=1
 tail -n 5 build/review/bulk_split_ss.log
 

@@ -10,8 +10,8 @@ vdrain drain 0 {vdrain}
 vss vss 0 0
 
 * SINK UNIT
-* As XMNS_1 to XMNS_10 of the DAC: 4 um wide, ten segments, the source-end one trimmed to 17.9 um
-xs1 s1 nsnk vss vss sky130_fd_pr__nfet_01v8 W=4 L=17.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* As XMNS_1 to XMNS_10 of the DAC: 4 um wide, ten segments, the source-end one trimmed to 17.35 um
+xs1 s1 nsnk vss vss sky130_fd_pr__nfet_01v8 W=4 L=17.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xs2 s2 nsnk s1 vss sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xs3 s3 nsnk s2 vss sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xs4 s4 nsnk s3 vss sky130_fd_pr__nfet_01v8 W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
