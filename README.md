@@ -26,6 +26,12 @@ iglow-delta is one channel of an implantable neurochemical sensor on SKY130. It 
 
 The OTA's positive input, the comparator's reference and the DAC's dump node are all VREF. The loop alone sets the DC point, so there is no feedback resistor. The OTA has a PMOS input pair whose n-well sits on its common source, so VREF can be 0.6 V and the pair has no body transconductance. The DAC takes IREF into its own NMOS master, so the mirrors that set the two halves are drawn beside their units, and hands PSRC and NSNK to the bias, which makes the cascode and OTA bias lines. The NMOS devices of the drawn core (OTA, DAC and its masters) share one deep n-well on VDD with the p-well on VSS, and every other NMOS bulk and every substrate tap is the pin VSUB.
 
+## Layout
+
+The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is drawn by layout/integrator.tcl with the PDK's device generators and is about 236 by 254 µm. The DAC's units, masters and feed form two common-centroid columns between dummy rows, PMOS above the OTA and NMOS below it in the core's one deep n-well, whose p-well is tied to VSS. The OTA's input pair (ABBA over BAAB) and load mirror are common-centroid with dummies. ELEC runs on metal 4 from the MIM's top plate to the two switch pairs, and BIT and BITB rise on metal 4 beside the switches, away from the dump and cascode-drain wiring. The only substrate tap is a ring on VSUB.
+
+![integrator core](doc/integrator_layout.png)
+
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), from the run of `signoff run signoff/channel.toml` that `make test` makes, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low).
@@ -53,11 +59,11 @@ Worst cases are given over both DAC states and all output levels. The last three
 Two commands cover the work:
 
 - `make sim` netlists the schematics and runs the channel bench at tt, printing the count and the power.
-- `make test` builds every netlist from source, runs the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ and prints signoff/pending. CI runs it through `.ci/run`.
+- `make test` builds every netlist and the integrator's layout from source, runs the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ (channel and integrator) and prints signoff/pending. CI runs it through `.ci/run`.
 
-`make review` repeats the design-review runs that stay outside CI (doc/design_review.rst).
+`make review` repeats the design-review runs that stay outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/design_review.rst), and `make plot` redraws doc/integrator_layout.png from the GDS.
 
-The project needs these tools on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF PASS is signed off), ngspice, xschem with the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest. `.ci/run` installs the Python packages.
+The project needs these tools on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF PASS is signed off), ngspice, xschem, Magic and Netgen with the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest (and KLayout's Python module for the layout picture). `.ci/run` installs the Python packages that the tests import.
 
 ## Layout of the project
 
@@ -65,9 +71,10 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 |---|---|
 | xschem/ | leaf schematics: bias, ota, dac, comparator |
 | spice/ | integrator and channel netlists |
+| layout/ | Magic Tcl script of the integrator core and its plot script |
 | benches/ | ngspice testbenches |
 | measure/ | Python measurement code for the benches |
-| signoff/ | configuration, locked limits and the pending list |
-| review/ | design-review runs kept outside CI |
-| tests/ | pytest cases, with their inputs in tests/cases/ |
-| doc/ | design review and failure log |
+| signoff/ | configurations, locked limits and the pending list |
+| review/ | design-review runs and the crossings kept outside CI |
+| tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review, failure log and the layout picture |
