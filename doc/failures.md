@@ -28,6 +28,14 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Count 163 at ss from slow decisions.** The first input pair (4/3 µm, standard threshold) carried only about 50 nA at 0.6 V at ss, so decisions took 200 ns when BIT rose and 540 ns when it fell. The unequal delays left a net charge on every pair of transitions, and the channel read 163 ones at ss with a 20 ns maximum step, although its DC currents balance at 166.0. Both inputs at 0.87 V never decided. The comparator now samples INP and INN onto 800 fF hold capacitors while the clock is low and evaluates with a low-threshold 6/6 µm pair, which decides in about 30 ns at ss. Its kickback stays inside the block, and the ss count is 166.
 - **Latch state lost during a slow evaluation.** With the sampled inputs the NAND latch could still be upset while both StrongARM outputs rose together. Each inverter ahead of the latch now has its NMOS source on the other StrongARM output, so SETB or RESETB falls only on a resolved difference, and the latch devices are 1 µm long with 75 fF on Q and QB. BITB is driven from BIT through one inverter so that the slower latch does not leave BIT equal to BITB.
 - **Leakage at ff.** Standard-threshold PMOS pull-ups at L = 0.15 µm leaked 32 nA each at ff and 70 °C, which brought the comparator to 201 nA. The logic pull-ups are now high-threshold devices.
+- **Electrode steps at the falling clock edge.** The hold capacitors kept the input sampled at the rising edge through the whole high half-period while OUT integrated on. Reconnecting them at the falling edge put about 30 fC into OUT, and ELEC stepped by 10.6 mV below and 20.9 mV above VREF at +3.0 nA at tt, every period. The sampling gates now reopen within the decision: the StrongARM resets itself once the latch holds the bit, and the gates reopen when that reset is complete. The largest step on ELEC is now about 2.4 mV at tt, at the opening of the gates and the DAC's switching.
+- **Reconnecting on a resolved decision stepped OUT.** A first version reopened the gates as soon as SETB or RESETB fell. The input pair's drains were still recovering then, and the gate charge that they had pulled held GN 22 mV below OUT, which went into OUT and moved ELEC by 4.4 mV. Reconnecting only after the reset removed it.
+- **Bit lost by an early reset.** The reset was first taken from BIT, which switches when QB crosses its threshold, before Q has fallen. The StrongARM released RESETB too early and the latch returned to its old state. The reset now waits for the latch's second node: BITB low after a 1 and Q low (through QN and QNN) after a 0.
+- **Keeper fight at ss.** The NMOS keeper of END (0.42/1 µm) held END at 0.49 V against the high-threshold set path at ss and drew 12 µA. The keepers are now 0.42/8 µm and 0.42/4 µm, and the set paths have standard-threshold devices.
+- **Delay stage of long devices.** A delay built from always-on 1/20 µm NMOS devices in series showed an internal node at 19 V in the transient, which no real circuit does. The delay was dropped in favour of the completion detection above.
+- **Offset of 64 mV sigma.** The first core fed the input pair's drains through clocked drain switches. At balance the latch PMOS and NMOS took nearly all of the supply, the input pair sat in deep triode with about 0.15 V across it, and the drain switches and latch PMOS set the branch current. A 2 mV gate shift of either moved the threshold by 18 mV, a gain of about 9. Over 30 samples at tt the threshold spread to 3 sigma of 192 mV. The core is now a StrongARM with a tail switch and the pair's drains on XP and XN, reset low, so the pair integrates in saturation before the latch engages. The latch devices then reach the input with gains below 0.1, and 3 sigma is -6.4 to +5.0 mV.
+- **Channel charge of the pair stepped OUT.** With the tail off, the common source first floated during reset and drifted down to the pair's threshold. Each decision then charged the pair's channel, which lifted GP and GN by 60 to 90 mV, and the charge had not returned when the gates reopened, so ELEC stepped by 10 to 16 mV. The common source is now reset to VSS with XP and XN.
+- **Slow integration at ss.** With 85 fF integration capacitors and a 6/6 µm pair the decision took 89 ns at ss. Capacitors of 2/2 µm, low-threshold latch PMOS devices and the pair as two 6/3 µm fingers (the same area) bring it to 42 ns.
 
 ## Benches
 
