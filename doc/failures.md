@@ -28,7 +28,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Count 163 at ss from slow decisions.** The first input pair (4/3 µm, standard threshold) carried only about 50 nA at 0.6 V at ss, so decisions took 200 ns when BIT rose and 540 ns when it fell. The unequal delays left a net charge on every pair of transitions, and the channel read 163 ones at ss with a 20 ns maximum step, although its DC currents balance at 166.0. Both inputs at 0.87 V never decided. The comparator now samples INP and INN onto 800 fF hold capacitors while the clock is low and evaluates with a low-threshold 6/6 µm pair, which decides in about 30 ns at ss. Its kickback stays inside the block, and the ss count is 166.
 - **Latch state lost during a slow evaluation.** With the sampled inputs the NAND latch could still be upset while both StrongARM outputs rose together. Each inverter ahead of the latch now has its NMOS source on the other StrongARM output, so SETB or RESETB falls only on a resolved difference, and the latch devices are 1 µm long with 75 fF on Q and QB. BITB is driven from BIT through one inverter so that the slower latch does not leave BIT equal to BITB.
 - **Leakage at ff.** Standard-threshold PMOS pull-ups at L = 0.15 µm leaked 32 nA each at ff and 70 °C, which brought the comparator to 201 nA. The logic pull-ups are now high-threshold devices.
-- **Electrode steps at the falling clock edge.** The hold capacitors kept the input sampled at the rising edge through the whole high half-period while OUT integrated on. Reconnecting them at the falling edge put about 30 fC into OUT, and ELEC stepped by 10.6 mV below and 20.9 mV above VREF at +3.0 nA at tt, every period. The sampling gates now reopen within the decision: the StrongARM resets itself once the latch holds the bit, and the gates reopen when that reset is complete. The largest step on ELEC is now about 2.4 mV at tt, at the opening of the gates and the DAC's switching.
+- **Electrode steps at the falling clock edge.** The hold capacitors kept the input sampled at the rising edge through the whole high half-period while OUT integrated on. Reconnecting them at the falling edge put about 30 fC into OUT, and ELEC stepped by 10.6 mV below and 20.9 mV above VREF at +3.0 nA at tt, every period. The sampling gates now reopen within the decision: the StrongARM resets itself once the latch holds the bit, and the gates reopen when that reset is complete. Over the 256 counted periods at +3.0 nA, |ELEC - VREF| now stays within 2.5 mV at tt and 3.0 mV at ff, set by the opening of the gates, the DAC's switching and the integrator's own tracking error.
 - **Reconnecting on a resolved decision stepped OUT.** A first version reopened the gates as soon as SETB or RESETB fell. The input pair's drains were still recovering then, and the gate charge that they had pulled held GN 22 mV below OUT, which went into OUT and moved ELEC by 4.4 mV. Reconnecting only after the reset removed it.
 - **Bit lost by an early reset.** The reset was first taken from BIT, which switches when QB crosses its threshold, before Q has fallen. The StrongARM released RESETB too early and the latch returned to its old state. The reset now waits for the latch's second node: BITB low after a 1 and Q low (through QN and QNN) after a 0.
 - **Keeper fight at ss.** The NMOS keeper of END (0.42/1 µm) held END at 0.49 V against the high-threshold set path at ss and drew 12 µA. The keepers are now 0.42/8 µm and 0.42/4 µm, and the set paths have standard-threshold devices.
