@@ -169,41 +169,56 @@ The first review also worked these cases through and found them to hold: the loo
 Review runs outside CI
 ----------------------
 
-``make review`` (review/run.sh) makes these runs in copies of the project under build/review. The R2, R10 and R1 figures below are from its last whole run, on the schematic of the first-cut DAC.
+``make review`` (review/run.sh) makes these runs, most of them in copies of the project under build/review, and ``make crossings`` (review/crossings.sh) the runs at the crossings of the ranges. The channel benches in them simulate the extracted core.
 
-- **R2, other latch state.** ``signoff sim signoff/channel.toml channel --corner tt --at start_bit=1`` gives 166 ones and 7.11 µW, against 167 from the first state in CI. At ss it gives 166 ones, the same as CI.
-- **R10, diagnostic copy at ss.** The NMOS p-wells of the DAC and of the OTA are moved onto their own ac sources while the deep n-well diodes stay on VSUB. The substrate paths give 0.0829 µA/V in both DAC states. The sink's p-well alone would add 0.098 µA/V with BIT 0 and 0.111 µA/V with BIT 1, and the OTA's NMOS p-well 0.398 µA/V, so without the deep n-well the sum would exceed the 0.25 µA/V limit.
-- **R1, uncancelled copy.** review/no_cancel.patch leaves the faradaic DC at zero in the bulk bench. The bench then fails its operating-point check at tt, as it must.
-
+- **R2, other latch state.** ``signoff sim signoff/channel.toml channel --corner tt --at start_bit=1`` {R2}
+- **R10, diagnostic copy at ss.** The NMOS p-wells of the DAC and of the OTA are moved onto their own ac sources while the deep n-well diodes stay on VSUB, in the schematic (``--schematic``), since the drawn core has no such split. Its last run, on the first-cut DAC, gave 0.0829 µA/V from the substrate paths in both DAC states, while the sink's p-well alone would add 0.098 µA/V with BIT 0 and 0.111 µA/V with BIT 1 and the OTA's NMOS p-well 0.398 µA/V. Without the deep n-well the sum would exceed the 0.25 µA/V limit. It has not been repeated on the resized DAC.
+- **R1, uncancelled copy.** review/no_cancel.patch leaves the faradaic DC at zero in the bulk bench. The bench then fails its operating-point check at tt, as it must (last run on the first-cut DAC).
 - **R8, one sink unit.** review/sink_unit.sp holds one sink unit at the NSNK and drain voltages of the offset bench at tt. Over 200 mismatch samples its current has sigma over mean of 0.224%, against 0.22% by hand.
-- **R9, five draws of the offset bench.** ``signoff sim signoff/channel.toml offset --corner tt --seed N`` for N from 1 to 5 gives these figures, each over 30 samples.
+- **R9, five draws of the offset bench.** ``signoff sim signoff/channel.toml offset --corner tt --seed N`` for N from 1 to 5, each over 30 samples, on the extracted core with both halves at 10.13 nA:
 
-  .. list-table::
-     :header-rows: 1
+{R9}
 
-     * - Seed
-       - Offset, mean plus 3 sigma
-       - Source, mean less 3 sigma
-       - Sink, mean less 3 sigma
-     * - 1
-       - 54 pA
-       - 10.019 nA
-       - 10.034 nA
-     * - 2
-       - 44 pA
-       - 10.030 nA
-       - 10.030 nA
-     * - 3
-       - 60 pA
-       - 10.031 nA
-       - 10.027 nA
-     * - 4
-       - 56 pA
-       - 10.012 nA
-       - 10.035 nA
-     * - 5
-       - 48 pA
-       - 10.042 nA
-       - 10.036 nA
+Crossings of the ranges
+~~~~~~~~~~~~~~~~~~~~~~~
 
-The R8 and R9 figures come from those two parts of review/run.sh run on their own, not from a whole ``make review``. Not run yet: each block's shortest bench at the crossings of the supply, temperature and passive ranges.
+``make crossings`` runs the offset bench (bias and DAC), the ota bench (OTA and integrator loop, both clock phases) and the comparator bench at each crossing, with nominal devices. Every row of those benches is met at every crossing. The figures below are from its last run, with the drawn core before the steering lines were moved (the offset and ota benches do not switch BIT).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Source, sink
+     - OTA gain, worst
+     - Phase margin, worst
+     - Comparator: wrong decisions, longest BIT = BITB
+   * - ff at 1.62 V, 70 °C
+     - 10.128, 10.129 nA
+     - 67.4 dB
+     - 82.5°
+     - 0, 0.54 ns
+   * - ss with cap and resistors low
+     - 10.127, 10.128 nA
+     - 69.6 dB
+     - 84.1°
+     - 0, 1.16 ns
+   * - ff with cap and resistors high
+     - 10.129, 10.129 nA
+     - 67.8 dB
+     - 81.9°
+     - 0, 0.42 ns
+   * - ss at 70 °C
+     - 10.127, 10.129 nA
+     - 66.7 dB
+     - 82.5°
+     - 0, 0.87 ns
+   * - tt at 0 °C
+     - 10.128, 10.128 nA
+     - 69.5 dB
+     - 83.5°
+     - 0, 0.75 ns
+   * - tt at 70 °C
+     - 10.128, 10.129 nA
+     - 67.3 dB
+     - 82.6°
+     - 0, 0.60 ns

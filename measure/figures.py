@@ -43,20 +43,26 @@ def period_faults(time, elec, vref, out, bit, bitb, vdd, first_edge, period, fir
                   elec_window=2e-3, out_low=0.33, out_high=0.87, equal_limit=2e-9):
     """For each clock, the first reason found on the stored points of its period, or None where it regulates.
 
-    Points within the blanking time after either clock edge are not judged. BIT and BITB may sit on the same
-    side of VDD/2 only while one of them switches, for at most equal_limit.
+    Points within the blanking time after either clock edge or an edge of BIT are not judged; the DAC's
+    switching charge lasts about a nanosecond there. BIT and BITB may sit on the same side of VDD/2 only while
+    one of them switches, for at most equal_limit.
     """
     time = monotonic_time(time)
     elec, vref, out = (np.asarray(x, dtype=float) for x in (elec, vref, out))
     high = np.asarray(bit, dtype=float) > vdd / 2
     highb = np.asarray(bitb, dtype=float) > vdd / 2
+    bit_edges = time[1:][high[1:] != high[:-1]]
+    after_bit_edge = np.zeros(time.size, dtype=bool)
+    for edge in bit_edges:
+        after_bit_edge |= (time >= edge) & (time < edge + blank)
     reasons = []
     for index in range(first, first + count):
         edge = first_edge + index * period
         if edge < time[0] or edge + period > time[-1] + 1e-6 * period:
             raise MeasurementError(f"clock {index} lies outside the simulated time")
         window = (time >= edge) & (time < edge + period)
-        judged = window & ~((time < edge + blank) | ((time >= edge + period / 2) & (time < edge + period / 2 + blank)))
+        judged = window & ~after_bit_edge & ~((time < edge + blank) |
+                                              ((time >= edge + period / 2) & (time < edge + period / 2 + blank)))
         if np.count_nonzero(judged) < 2:
             raise MeasurementError(f"clock {index}: too few stored points in the period")
         reason = None

@@ -84,6 +84,17 @@ def test_period_faults_judge_every_stored_point():
                                  0, 5) == [None] * 5
 
 
+def test_period_faults_blank_only_a_few_ns_after_a_bit_edge():
+    # stored points every 2.5 ns; BIT of clock 1 falls 20 ns after its edge at 15 us
+    run = square_run([1, 0, 1, 1, 0], points=4001)
+    for delay, judged in ((2.5e-9, False), (10e-9, True)):
+        elec = run["elec"].copy()
+        elec[np.argmin(np.abs(run["time"] - (15e-6 + 20e-9 + delay)))] = 0.6 - 2.5e-3
+        reasons = figures.period_faults(run["time"], elec, run["vref"], run["out"], run["bit"], run["bitb"], 1.8,
+                                        5e-6, 10e-6, 0, 5)
+        assert [k for k, reason in enumerate(reasons) if reason] == ([1] if judged else [])
+
+
 def test_period_faults_each_reason():
     run = square_run([1, 0, 1])
     low = run["out"].copy()
