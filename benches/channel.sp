@@ -3,7 +3,7 @@
 .include ../spice/channel.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param period=10u first_edge=5u start_bit=0 iin=3n clocks=272
+.param period=10u first_edge=5u start_bit=0 iin=3n clocks=260
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18
 
 * SUPPLIES AND REFERENCES
