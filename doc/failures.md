@@ -13,6 +13,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Start-up of 79 clocks.** The larger units put about eight times the gate area of the first cut on NSNK and sixteen times on PSRC. IREF alone took about 300 µs to charge NSNK, the 50 nA feed about 600 µs to pull PSRC down, and the startup bench settled at clock 79. A start-up aid in the bias now charges NSNK through a follower and pulls PSRC to VSS until NCAS comes up, and the bench settles at clock 23 at tt.
 - **Start-up aid stuck on at ff.** With its pull-up gated by NCAS, the aid stayed on at ff, because the pull-up still had 1.24 V across its gate at 1.98 V, and NSNK sat 24 mV high. With both detector devices on NCAS, the pull-up's own gate area coupled NCAS to 0.6 V during the supply ramp, and the aid stopped before NSNK was up. The pull-up is now gated by NSNK and the pull-down by NCAS, so the aid is off once the cascode gates are up at every corner.
 
+- **Source spread missed on the drawn core.** With the halves at 10.10 nA, the extracted core's mismatch draw gave the source 0.33% over 30 samples and mean less 3 sigma of 9.993 nA, against 10.017 nA on the schematic's draw. Both halves are now trimmed to 10.13 nA by a source-end device of 17.35 µm in place of 17.9 µm, which keeps Ip + In at 20.26 nA and gives 10.062 and 10.063 nA on the extracted core.
+
 ## OTA
 
 - **Floating NMOS cascode gate.** The gates were labelled VCN while the bias diode node was OTAN, so the operating point failed and silently became a transient one. The cascode gates now sit on OTAN.
@@ -47,6 +49,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Operating point of the held loop.** The first small-signal decks used ngspice variable names followed by `-` and `.`, which ngspice took as part of the name, so no data was written. File names now use `{$name}`.
 - **Noise spectrum plot.** The name of the noise plot depends on the plots made before it, so the deck selects the plot before the integrated noise instead of a fixed name.
+
+- **Every decision wrong-footed by the regulation check at ff.** Judging ELEC on every stored point, the startup bench never settled at ff and the channel failed there, with ELEC 2.02 to 2.13 mV below VREF on a single stored point about 1 ns after each BIT edge, where the DAC's switching charge passes. The regulation check now also blanks 5 ns after each BIT edge, as after each clock edge, and the electrode rows hold the peak over every point to 4 mV. At ff the startup settles at clock 14 and the channel's peak is 2.2 mV.
+- **Channel run out of time.** The channel transient on the extracted core took more than the bench's 15 minutes at tt and was stopped. Its time-out and the startup bench's are now 30 minutes. Device bypass ran it 19% faster but read the peak of ELEC as 3.2 mV where the full evaluation gives 1.9 mV, and a charge tolerance of 1e-16 ran it 40% faster with the same bits over 15 clocks but read the peak 0.28 mV lower from fewer stored points, so the channel and full-scale benches keep 1e-18. The startup bench, whose figure is a clock count, runs at 1e-16 and gives the same clocks at every corner (4, 15 and 14).
 
 ## Layout
 
