@@ -50,7 +50,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Operating point of the held loop.** The first small-signal decks used ngspice variable names followed by `-` and `.`, which ngspice took as part of the name, so no data was written. File names now use `{$name}`.
 - **Noise spectrum plot.** The name of the noise plot depends on the plots made before it, so the deck selects the plot before the integrated noise instead of a fixed name.
 
-- **Every decision wrong-footed by the regulation check at ff.** Judging ELEC on every stored point, the startup bench never settled at ff and the channel failed there, with ELEC 2.02 to 2.13 mV below VREF on a single stored point about 1 ns after each BIT edge, where the DAC's switching charge passes. The regulation check now also blanks 5 ns after each BIT edge, as after each clock edge, and the electrode rows hold the peak over every point to 4 mV. At ff the startup settles at clock 14 and the channel's peak is 2.2 mV.
+- **Regulation failed at ff at every BIT edge.** Judging ELEC on every stored point, the startup bench never settled at ff and the channel failed there, with ELEC 2.02 to 2.13 mV below VREF on a single stored point about 1 ns after each BIT edge, where the DAC's switching charge passes. The regulation check now also blanks 5 ns after each BIT edge, as after each clock edge, and the electrode rows hold the peak over every point to 4 mV. At ff the startup settles at clock 14 and the channel's peak is 2.2 mV.
 - **Channel run out of time.** The channel transient on the extracted core took more than the bench's 15 minutes at tt and was stopped. Its time-out and the startup bench's are now 30 minutes. Device bypass ran it 19% faster but read the peak of ELEC as 3.2 mV where the full evaluation gives 1.9 mV, and a charge tolerance of 1e-16 ran it 40% faster with the same bits over 15 clocks but read the peak 0.28 mV lower from fewer stored points, so the channel and full-scale benches keep 1e-18. The startup bench, whose figure is a clock count, runs at 1e-16 and gives the same clocks at every corner (4, 15 and 14).
 
 ## Layout
