@@ -23,53 +23,53 @@ Cases from the first review
    * - R2
      - serious
      - The channel bench started from an ordinary operating point begins with ELEC near a rail and counts its recovery.
-     - The bench starts in regulation from ``.ic`` on ELEC, OUT and the latch. Its figure fails unless ELEC is within 2 mV of VREF, OUT within 0.33 to 0.87 V and BIT differs from BITB at every counted clock.
-     - CI at every corner. The other latch state gives 166 at tt (CI 167) and 166 at ss (CI 166), within one of each other (review run R2).
+     - The bench starts in regulation from ``.ic`` on ELEC, OUT and the latch and counts from clock 4. Its figure fails unless ELEC is within 2 mV of VREF, OUT within 0.33 to 0.87 V and BIT differs from BITB on every stored point of every counted clock (L7).
+     - CI at every corner. The other latch state gives 166 ones at tt against 165 in CI, within one of each other (review run R2).
    * - R3
      - serious
      - A NAND latch behind a StrongARM whose outputs reset low drives BIT and BITB high for the whole reset half.
      - An inverter on each StrongARM output precedes the NAND latch, so the latch holds during reset. Each inverter's NMOS source sits on the other StrongARM output, so a common-mode rise of both outputs cannot set the latch.
-     - The channel bench fails where BIT equals BITB at a counted clock. The comparator bench at every corner holds the longest equal time to 5 ns (0.8 ns at ss in CI) and counts extra transitions per period (see the comparator below).
+     - The channel bench fails where BIT equals BITB at a counted clock. The comparator bench at every corner holds the longest equal time to 5 ns (1.16 ns at ss in CI) and counts extra transitions per period (see the comparator below).
    * - R4
      - moderate
      - With 10.0 nA sources the typical count sits 0.6 below its upper limit.
-     - Both sources are centred on 10.1 nA.
-     - The offset bench prints both currents at every corner: 10.10 nA each at tt, ss and ff (CI). The expected count from the model bench comes with the model.
+     - Both sources are centred on 10.13 nA (L3), which gives 165.9 ones.
+     - The offset bench prints both currents at every corner: 10.127 to 10.129 nA at tt, ss and ff (CI). The expected count from the model bench comes with the model.
    * - R5
      - serious
      - A source below the full scale cannot balance an input inside the range, and the count then reads as valid.
-     - Sources at 10.1 nA, the most the 4.9 pA step allows. The datasheet is to give the range with its spread and the overload recovery.
-     - The overload bench and the datasheet are not built yet and are listed in signoff/pending. See case 1 of the second review.
+     - Sources at 10.13 nA, the most the 4.9 pA step allows. The datasheet is to give the range with its spread and the overload recovery.
+     - The channel at +10.0 and -10.0 nA at every corner (L2). The overload bench and the datasheet are not built yet and are listed in signoff/pending.
    * - R6
      - moderate
      - "First crossing of VREF" reads 0 clocks even when the bias never starts.
      - settle_clocks is the first clock after which ELEC stays within 2 mV of VREF, OUT within 0.33 to 0.87 V and every 32 clocks hold 19 to 23 ones, to the end of a run at least 64 clocks longer. A run that never settles fails.
-     - startup bench (``signoff sim signoff/channel.toml startup --corner C``) with the resized DAC and its start-up aid: 23 clocks at tt, 17 at ss and 14 at ff, with the deck's default 100 ns maximum step. A copy of the deck with a 20 ns maximum step settles at clock 4 at tt, so the longer figures come from wrong latch decisions (L1). The planted fault tests/faults/bias_not_started.patch ties the gate of the DAC's IREF pass device to VSS, which cuts the NSNK line off from the master's diode; in a patched copy the row reads 128 clocks, the run's length, at tt and fails. The faults check of CI runs it at every corner.
+     - startup bench in CI, 84 clocks with a 20 ns maximum step, judged on every stored point (L7): {STARTUP}. The planted fault tests/faults/bias_not_started.patch ties the gate of the DAC's IREF pass device to VSS, which cuts the NSNK line off from the master's diode, and the row then reads 84 clocks, the run's length, and fails (faults check in CI, every corner).
    * - R7
      - moderate
      - At cap low with the DAC high, full scale and a 25 mV comparator offset, OUT leaves the window in which the gain was checked.
      - OTA gain held over 0.33 to 0.87 V, comparator offset held to 10 mV.
-     - ota bench at 0.33, 0.6 and 0.87 V in both DAC states at every corner: at least 67.2 dB (ff) in CI.
+     - ota bench at 0.33, 0.6 and 0.87 V in both DAC states and both clock phases at every corner: at least 67.8 dB (ff) in CI, and at least 66.7 dB at the crossings (ss at 70 °C).
    * - R8
      - serious
      - A sink sized with the plain NMOS mismatch coefficient is 1.7% instead of 1.1%.
      - The DAC units are sized with the kit's whole NMOS expression. Each sink unit is 4 µm wide and 200 µm long as ten series devices, 0.22% by hand (the width factor is 1.03 at 4 µm), and each source unit 8 by 200 µm, 0.20%. With the ten-unit master, and for the source the five-unit PMOS master and its five-unit feed, that is 0.23% for the sink and 0.25% for the source.
-     - A 200-sample operating point of one sink unit at tt (review/sink_unit.sp, review run R8) gives 0.224% against 0.22% by hand. The offset bench at tt gives 0.22% for the sink and 0.29% for the source over its 30 samples, and 0.22 to 0.26% and 0.21 to 0.28% over five further draws (R9).
+     - A 200-sample operating point of one sink unit at tt (review/sink_unit.sp, review run R8) gives 0.224% against 0.22% by hand. The offset bench at tt gives 0.21% for the sink and 0.22% for the source over its 30 samples on the extracted core (CI), and the five further draws of R9 below.
    * - R9
      - serious
      - An offset design exactly on budget fails on 30 samples in 12% of draws.
      - Budget sigma of (Ip - In)/2 at 65 pA and its mean at 40 pA.
-     - Offset bench at tt on 30 samples (``signoff sim signoff/channel.toml offset --corner tt``): mean plus 3 sigma 50 pA. Five further draws (R9): 54, 44, 60, 56 and 48 pA.
+     - Offset bench at tt on 30 samples on the extracted core (CI): mean plus 3 sigma 46 pA. Five further draws are in review run R9.
    * - R10
      - serious
      - The connected sink's channel and the OTA's NMOS mirror couple the substrate into ELEC and OUT, over the limit.
      - The sink, its bias devices and the OTA's NMOS devices sit in a deep n-well on VDD with their p-well on VSS.
-     - bulk and bulk_tone in both DAC states at every corner: 0.083 µA/V at most (CI; 0.0829 with BIT 1 at ss). The diagnostic copy shows what the deep n-well removes (review run R10).
+     - bulk and bulk_tone in both DAC states at every corner on the extracted core: 0.130 µA/V at most (ss, CI). The diagnostic copy shows what the deep n-well removes (review run R10).
    * - R11
      - moderate
      - At ss the non-dominant poles leave 58 degrees if they were given 30.
      - Non-dominant poles kept well away from the crossover.
-     - ota bench at ss at 0.33 and 0.87 V: at least 85.8 degrees (CI). The crossover lies between 1.1 and 2.1 MHz rather than the planned 6.5 MHz, because the pfet reaches only about 17/V of gm/Id and the comparator's hold capacitors load OUT while the clock is low.
+     - ota bench at every corner in both clock phases: at least 82.9 degrees (ff, CI). The crossover lies near 1.4 MHz rather than the planned 6.5 MHz, because the pfet reaches only about 17/V of gm/Id and the comparator's hold capacitors load OUT whenever its sampling gates are open.
 
 Cases from the second review
 ----------------------------
@@ -92,12 +92,12 @@ Cases from the second review
      - serious
      - Offset and bulk transfer are judged only on the schematic, so a layout with more capacitance from ELEC to the substrate would pass.
      - Closed. The integrator core is drawn (layout/integrator.tcl) and the channel configuration names its layout, so signoff extracts it and simulates the extracted netlist in every channel bench. The integrator configuration signs off its DRC, LVS and the core_gain row at every corner. Magic gives ELEC 6.3 fF and OUT 12.0 fF to VSUB, against budgets of 12 and 30 fF, and the deep n-well and n-well capacitances to VSUB (5.1 pF on VDD).
-     - Rows offset, bulk and bulk_tone at every corner on the extracted core (CI): {C2_FIGURES}.
+     - Rows offset, bulk and bulk_tone at every corner on the extracted core (CI): offset 46 pA (mean plus 3 sigma, 30 samples at tt), bulk 0.101 to 0.130 µA/V with the worst at ss, and the same from the tones. The drawn core's bulk transfer is higher than the schematic's 0.083 µA/V and stays inside the 0.25 µA/V limit.
    * - C3
      - moderate
      - A decimator capturing BIT on the rising clock edge races the comparator's decision.
      - The decimator will capture bit_in on the falling edge of CLK, half a period after the decision, with bit_in constrained in the SDC by the comparator's measured delays.
-     - Not built yet (pending). The channel bench already loads BIT with a kit flip-flop clocked on the falling edge, and the comparator bench prints the longest decision delay at each corner (40 ns at ss in CI), well inside half a period.
+     - Not built yet (pending). The channel bench already loads BIT with a kit flip-flop clocked on the falling edge, and the comparator bench prints the longest decision delay at each corner (41.7 ns at ss in CI), well inside half a period.
    * - C4
      - moderate
      - The model's INL cannot fail, because it has no charge per BIT transition, while the switch pairs briefly join ELEC to VREF.
@@ -122,17 +122,17 @@ The first cut was read as netlists and waveforms and run with other inputs, corn
      - serious
      - With ngspice's default 100 ns maximum step the latch regenerates inside one step and decides wrongly in one or two clocks in a hundred, which the loop then hides.
      - Every transient deck holds the step to 20 ns. Breakpoints every 4 ns through the first 128 ns of each period were tried in its place and still gave three wrong decisions in 40 clocks at tt, because the rest of the period ran at 100 ns (doc/failures.md). The channel and startup measurements read VREF - OUT at each rising edge and the bit captured before the next falling edge, and fail on any disagreement beyond the 10 mV offset budget.
-     - pytest case test_channel_fails_on_a_wrong_decision (one wrong clock, named in the message). CI at every corner, and the full-scale rows (L2). The other latch state is run by ``make review`` (R2). The channel transient takes {CPU_TT} minutes of CPU at tt on the extracted core, against a 3-minute budget, and stays in signoff/pending.
+     - pytest case test_channel_fails_on_a_wrong_decision (one wrong clock, named in the message). CI at every corner, and the full-scale rows (L2). The other latch state is run by ``make review`` (R2). The channel transient takes about 21 minutes of CPU at tt on the extracted core, against a 3-minute budget, and stays in signoff/pending.
    * - L2
      - serious
      - No bench ran past +3.0 nA, and +9.5 nA left regulation with the 100 ns step.
      - The bench full_scale runs the channel deck at +10.0 and -10.0 nA and counts 64 clocks after 16, with the regulation and decision checks of the channel. Its figure is the count less 64 (Iin + Ip)/(Ip + In) with the nominal halves of 10.13 nA.
-     - Rows full_scale_positive and full_scale_negative at every corner, within 2 ones: {FULL_SCALE} (extracted).
+     - Rows full_scale_positive and full_scale_negative at every corner, within 2 ones: count errors of -0.59 to +0.41 ones at +10.0 nA and -0.41 ones at -10.0 nA over tt, ss and ff (extracted).
    * - L3
      - serious
      - Each DAC half had 0.70% of mismatch with its mirrors, so mean less 3 sigma was 9.90 nA (source) and 9.88 nA (sink).
      - Units of 10 series devices of 20 µm (4 µm wide in the sink, 8 µm in the source), 0.22% and 0.20% per unit by hand, with the masters and the feed moved into the dac leaf and drawn common-centroid beside their units. Both halves are trimmed by the length of their source-end device to 10.13 nA, so Ip + In is 20.26 nA.
-     - Rows full_scale_source_spread and full_scale_sink_spread at tt on 30 samples (extracted): 10.062 nA and 10.063 nA. R8 and R9 below. The offset row stays met: {OFFSET} pA.
+     - Rows full_scale_source_spread and full_scale_sink_spread at tt on 30 samples (extracted): 10.062 nA and 10.063 nA. R8 and R9 below. The offset row stays met: 46 pA.
    * - L4
      - moderate
      - The comparator's offset was not measured, though the OUT window of R7 rests on 10 mV at 3 sigma.
@@ -146,8 +146,8 @@ The first cut was read as netlists and waveforms and run with other inputs, corn
    * - L6
      - serious
      - The comparator held its sample through the whole high half-period, and reconnecting the hold capacitors stepped ELEC by 10 to 35 mV every period.
-     - The StrongARM resets itself once the latch holds the bit, and the sampling gates reopen when that reset is complete, about {REOPEN} after the rising edge. The drawn core then coupled BIT and BITB into the DUMP line and the cascode drains (20 fF and 7 fF), which stepped ELEC by up to 18 mV at every BIT edge, and the steering lines were moved off those wires.
-     - Rows elec_disturbance (channel, every corner) and elec_disturbance_full_scale (+10 and -10 nA, every corner) hold the largest \|ELEC - VREF\| over every stored point of the counted clocks to {ELEC_LIMIT} mV: {ELEC_FIGURES}.
+     - The StrongARM resets itself once the latch holds the bit, and the sampling gates reopen when that reset is complete, about 15 to 40 ns after the rising edge. The drawn core then coupled BIT and BITB into the DUMP line and the cascode drains (20 fF and 7 fF), which stepped ELEC by up to 18 mV at every BIT edge, and the steering lines were moved off those wires.
+     - Rows elec_disturbance (channel, every corner) and elec_disturbance_full_scale (+10 and -10 nA, every corner) hold the largest \|ELEC - VREF\| over every stored point of the counted clocks to 4 mV: 1.95, 1.62 and 2.21 mV at tt, ss and ff at +3.0 nA, and at most 1.69 mV at ±10 nA (extracted). The limit is twice the 2 mV regulation window, which the measurement already holds outside 5 ns after each clock and BIT edge.
    * - L7
      - serious
      - Regulation was judged at one instant a period, mid-period, just before the disturbance of L6.
@@ -157,7 +157,7 @@ The first cut was read as netlists and waveforms and run with other inputs, corn
      - moderate
      - The ota bench held the clock low only, the easier phase.
      - The ota bench and the integrator's core_ota run with the clock held low and held high, in both DAC states and at three levels of OUT, and the rows take the worst.
-     - Rows ota_gain, ota_phase_margin and core_gain at every corner. At tt the worse phase gives {OTA_TT}.
+     - Rows ota_gain, ota_phase_margin and core_gain at every corner. At tt the worse phase gives 69.0 dB and 83.2° at tt, and the worst corner (ff) 67.8 dB and 82.9°.
    * - L9
      - low
      - The held benches left the latch metastable at its operating point.
@@ -171,18 +171,44 @@ Review runs outside CI
 
 ``make review`` (review/run.sh) makes these runs, most of them in copies of the project under build/review, and ``make crossings`` (review/crossings.sh) the runs at the crossings of the ranges. The channel benches in them simulate the extracted core.
 
-- **R2, other latch state.** ``signoff sim signoff/channel.toml channel --corner tt --at start_bit=1`` {R2}
+- **R2, other latch state.** ``signoff sim signoff/channel.toml channel --corner tt --at start_bit=1`` gives 166 ones, 7.18 µW and an ELEC peak of 1.95 mV on the extracted core, against 165 ones from the first state in CI, so the two agree within one. It was run at tt only.
 - **R10, diagnostic copy at ss.** The NMOS p-wells of the DAC and of the OTA are moved onto their own ac sources while the deep n-well diodes stay on VSUB, in the schematic (``--schematic``), since the drawn core has no such split. Its last run, on the first-cut DAC, gave 0.0829 µA/V from the substrate paths in both DAC states, while the sink's p-well alone would add 0.098 µA/V with BIT 0 and 0.111 µA/V with BIT 1 and the OTA's NMOS p-well 0.398 µA/V. Without the deep n-well the sum would exceed the 0.25 µA/V limit. It has not been repeated on the resized DAC.
 - **R1, uncancelled copy.** review/no_cancel.patch leaves the faradaic DC at zero in the bulk bench. The bench then fails its operating-point check at tt, as it must (last run on the first-cut DAC).
 - **R8, one sink unit.** review/sink_unit.sp holds one sink unit at the NSNK and drain voltages of the offset bench at tt. Over 200 mismatch samples its current has sigma over mean of 0.224%, against 0.22% by hand.
-- **R9, five draws of the offset bench.** ``signoff sim signoff/channel.toml offset --corner tt --seed N`` for N from 1 to 5, each over 30 samples, on the extracted core with both halves at 10.13 nA:
+- **R9, five draws of the offset bench.** ``signoff sim signoff/channel.toml offset --corner tt --seed N`` for N from 1 to 5, each over 30 samples, on the extracted core with both halves at 10.13 nA. The offset column gives the worse of mean plus and mean less 3 sigma.
 
-{R9}
+  .. list-table::
+     :header-rows: 1
+
+     * - Seed
+       - Offset, worst of mean ± 3 sigma
+       - Source, mean less 3 sigma
+       - Sink, mean less 3 sigma
+     * - 1
+       - +57 pA
+       - 10.053 nA
+       - 10.043 nA
+     * - 2
+       - +51 pA
+       - 10.058 nA
+       - 10.061 nA
+     * - 3
+       - -54 pA
+       - 10.058 nA
+       - 10.067 nA
+     * - 4
+       - +45 pA
+       - 10.053 nA
+       - 10.065 nA
+     * - 5
+       - -60 pA
+       - 10.054 nA
+       - 10.047 nA
 
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` runs the offset bench (bias and DAC), the ota bench (OTA and integrator loop, both clock phases) and the comparator bench at each crossing, with nominal devices. Every row of those benches is met at every crossing. The figures below are from its last run, with the drawn core before the steering lines were moved (the offset and ota benches do not switch BIT).
+``make crossings`` runs the offset bench (bias and DAC), the ota bench (OTA and integrator loop, both clock phases) and the comparator bench at each crossing, with nominal devices. Every row of those benches is met at every crossing. The figures below are from its last run, on the final drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +221,7 @@ Crossings of the ranges
    * - ff at 1.62 V, 70 °C
      - 10.128, 10.129 nA
      - 67.4 dB
-     - 82.5°
+     - 82.7°
      - 0, 0.54 ns
    * - ss with cap and resistors low
      - 10.127, 10.128 nA
@@ -205,7 +231,7 @@ Crossings of the ranges
    * - ff with cap and resistors high
      - 10.129, 10.129 nA
      - 67.8 dB
-     - 81.9°
+     - 82.0°
      - 0, 0.42 ns
    * - ss at 70 °C
      - 10.127, 10.129 nA

@@ -34,25 +34,15 @@ The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is draw
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from the run of `signoff run signoff/channel.toml` that `make test` makes, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low).
+The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes ({CI_RUN}). signoff labels the channel's rows "on the schematic" because some of its cells are not drawn.
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Ones for +3.0 nA over 256 clocks | 165 to 167 at tt, 163 to 169 | 167 | 166 | 166 |
-| Power while converting | at most 14 µW at tt | 7.11 µW | | |
-| Clocks from a supply ramp to regulation | at most 32 | 8 | 8 | 8 |
-| Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | 160 pA | | |
-| OTA gain, OUT at 0.33, 0.6 and 0.87 V | at least 60 dB | 69.1 dB | 69.5 dB | 67.2 dB |
-| Integrator loop phase margin | at least 60° | 85.6° | 85.8° | 85.2° |
-| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.083 µA/V | 0.083 µA/V | 0.083 µA/V |
-| The same from transient tones | at most 0.25 µA/V | 0.083 µA/V | 0.083 µA/V | 0.083 µA/V |
-| Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.51 pA | 0.53 pA | 0.48 pA |
-| OTA offset, 3 sigma of 30 samples (stretch) | ±5 mV | 4.6 mV | | |
-| DAC source and sink currents | above 10 nA | 10.10 nA | 10.10 nA | 10.10 nA |
-| DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 9.88 nA (missed) | | |
-| Longest time BIT equals BITB | at most 5 ns | 0.5 ns | 0.8 ns | 0.4 ns |
+| Figure | Limit | tt | ss | ff | Netlist |
+|---|---|---|---|---|---|
+{TABLE}
 
-Worst cases are given over both DAC states and all output levels. The last three rows are the project's own, from the design review. Rows that the lock holds and that are not built yet (the model, the decimator and its flow) are listed in signoff/pending, and so are the project's own rows that are still missed. The channel transient of 272 clocks took 3.7 minutes of CPU on one thread at tt, 4.2 at ff and 4.6 at ss (the channel bench's deck run by ngspice outside signoff), over its 3-minute budget, which is listed in signoff/pending.
+Worst cases are given over both DAC states, both clock phases and all output levels. The rows below the specification's own are the project's, from the design review. Rows that the lock holds and that are not built yet (the model, the decimator and its flow) are listed in signoff/pending. The OTA offset is a stretch row and gates nothing.
+
+The longest runs of CI are the channel transient of 260 clocks ({CPU_CHANNEL} minutes of CPU on one thread), the startup bench of 84 clocks (about 5 minutes at each corner, and again for the planted fault) and the full-scale runs of 81 clocks (about 5 minutes each, six of them). The whole of CI took {CI_WALL} minutes on 8 cores and {CI_CPU} minutes of CPU, so a machine with 2 cores needs about {CI_TWO} minutes. Both the channel transient's budget of 3 minutes and the 30-minute aim for CI are missed and listed in signoff/pending.
 
 ## Use
 
