@@ -1,11 +1,10 @@
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from measure import figures
-from measure.common import run, supply_voltage
+from measure.common import run, run_setting, supply_voltage
 from measure.waves import MeasurementError, column, print_figure, read_table, run_folder, value_at
 
 
@@ -19,13 +18,7 @@ def listed(faults, skip=0):
 
 def input_current():
     """The bench's faradaic current, which a row sets through the parameter iin."""
-    value = os.environ.get("SIGNOFF_IIN")
-    if value is None:
-        raise MeasurementError("SIGNOFF_IIN is not set")
-    try:
-        return float(value)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_IIN is not a number: {value}") from None
+    return run_setting("SIGNOFF_IIN")
 
 
 def channel(arguments):

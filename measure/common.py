@@ -4,14 +4,19 @@ import sys
 from measure.waves import MeasurementError, column, print_figure, read_table
 
 
-def supply_voltage():
-    value = os.environ.get("SIGNOFF_VDD")
+def run_setting(name):
+    """A number that signoff sets for the run, such as SIGNOFF_VDD or a row's parameter."""
+    value = os.environ.get(name)
     if value is None:
-        raise MeasurementError("SIGNOFF_VDD is not set")
+        raise MeasurementError(f"{name} is not set")
     try:
         return float(value)
     except ValueError:
-        raise MeasurementError(f"SIGNOFF_VDD is not a number: {value}") from None
+        raise MeasurementError(f"{name} is not a number: {value}") from None
+
+
+def supply_voltage():
+    return run_setting("SIGNOFF_VDD")
 
 
 def latch_state(table, name):
