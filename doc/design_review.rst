@@ -44,7 +44,7 @@ Cases from the first review
      - moderate
      - "First crossing of VREF" reads 0 clocks even when the bias never starts.
      - settle_clocks is the first clock after which ELEC stays within 2 mV of VREF, OUT within 0.33 to 0.87 V and every 32 clocks hold 19 to 23 ones, to the end of a run at least 64 clocks longer. A run that never settles fails.
-     - startup bench in CI, 84 clocks with a 20 ns maximum step, judged on every stored point (L7): {STARTUP}. The planted fault tests/faults/bias_not_started.patch ties the gate of the DAC's IREF pass device to VSS, which cuts the NSNK line off from the master's diode, and the row then reads 84 clocks, the run's length, and fails (faults check in CI, every corner).
+     - startup bench in CI, 84 clocks with a 20 ns maximum step, judged on every stored point (L7): 4, 15 and 14 clocks at tt, ss and ff. The planted fault tests/faults/bias_not_started.patch ties the gate of the bias's PCAS branch device to VSS, so PCAS and NCAS never form and the DAC carries about 0.5 pA in each half (offset bench at tt in a patched copy); the startup row then fails at every corner (faults check in CI). The fault was first planted at the DAC's IREF pass device, but the channel now simulates the DAC from the drawn core, where a schematic patch does not reach, so it moved to the bias, which is still simulated as a schematic.
    * - R7
      - moderate
      - At cap low with the DAC high, full scale and a 25 mV comparator offset, OUT leaves the window in which the gain was checked.

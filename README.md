@@ -34,11 +34,31 @@ The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is draw
 
 ## Results
 
-The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes ({CI_RUN}). signoff labels the channel's rows "on the schematic" because some of its cells are not drawn.
+The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes ({CI_RUN}). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator and the bench cells as the ones simulated from their SPICE netlists.
 
 | Figure | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
-{TABLE}
+| Ones for +3.0 nA over 256 clocks | 165 to 167 at tt, 163 to 169 | 166 | 166 | 166 | extracted core |
+| Power while converting | at most 14 µW at tt | 7.18 µW | | | extracted core |
+| Clocks from a supply ramp to regulation | at most 32 | 4 | 15 | 14 | extracted core |
+| Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | -44 to +46 pA | | | extracted core |
+| OTA gain, OUT at 0.33, 0.6 and 0.87 V | at least 60 dB | 69.0 dB | 69.6 dB | 67.8 dB | extracted core |
+| Integrator loop phase margin | at least 60° | 83.2° | 83.3° | 82.9° | extracted core |
+| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.128 µA/V | 0.130 µA/V | 0.127 µA/V | extracted core |
+| The same from transient tones | at most 0.25 µA/V | 0.128 µA/V | 0.130 µA/V | 0.127 µA/V | extracted core |
+| Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.25 pA | 0.26 pA | 0.25 pA | extracted core |
+| OTA offset, 3 sigma of 30 samples (stretch) | ±5 mV | -4.98 to +4.90 mV | | | schematic OTA |
+| Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | {CORE_TT} | {CORE_SS} | {CORE_FF} | extracted core |
+| DRC and LVS of the drawn core | no error, match | {DRC_LVS} | | | layout |
+| Count less 64 (Iin + Ip)/(Ip + In) at +10.0 nA over 64 clocks | ±2 ones | -0.59 | +0.41 | -0.59 | extracted core |
+| The same at -10.0 nA | ±2 ones | -0.41 | -0.41 | -0.41 | extracted core |
+| Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 1.95 mV | 1.62 mV | 2.21 mV | extracted core |
+| The same at +10.0 and -10.0 nA | at most 4 mV | 1.48 mV | 0.75 mV | 1.69 mV | extracted core |
+| DAC source and sink currents | above 10 nA | 10.13 nA | 10.13 nA | 10.13 nA | extracted core |
+| DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 10.062, 10.063 nA | | | extracted core |
+| Comparator threshold, mean plus or minus 3 sigma of 30 samples | ±10 mV | -6.43 to +5.04 mV | | | schematic |
+| Longest time BIT equals BITB | at most 5 ns | 0.67 ns | 1.16 ns | 0.42 ns | schematic |
+| Wrong comparator decisions beyond 10 mV, extra BIT transitions | none | 0, 0 | 0, 0 | 0, 0 | schematic |
 
 Worst cases are given over both DAC states, both clock phases and all output levels. The rows below the specification's own are the project's, from the design review. Rows that the lock holds and that are not built yet (the model, the decimator and its flow) are listed in signoff/pending. The OTA offset is a stretch row and gates nothing.
 

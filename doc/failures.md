@@ -15,6 +15,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Source spread missed on the drawn core.** With the halves at 10.10 nA, the extracted core's mismatch draw gave the source 0.33% over 30 samples and mean less 3 sigma of 9.993 nA, against 10.017 nA on the schematic's draw. Both halves are now trimmed to 10.13 nA by a source-end device of 17.35 µm in place of 17.9 µm, which keeps Ip + In at 20.26 nA and gives 10.062 and 10.063 nA on the extracted core.
 
+- **Planted fault no longer caught.** The start-up fault tied the gate of the DAC's IREF pass device to VSS in dac.sch. Once the channel simulated the DAC from the drawn core, the patched schematic no longer reached the channel's benches, and the startup row still passed at tt and ss in the patched copy, so the faults check failed. The fault now ties the gate of the bias's PCAS branch device to VSS, in the bias leaf that the channel still simulates as a schematic.
+
 ## OTA
 
 - **Floating NMOS cascode gate.** The gates were labelled VCN while the bias diode node was OTAN, so the operating point failed and silently became a transient one. The cascode gates now sit on OTAN.
