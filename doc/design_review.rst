@@ -122,7 +122,7 @@ The first cut was read as netlists and waveforms and run with other inputs, corn
      - serious
      - With ngspice's default 100 ns maximum step the latch regenerates inside one step and decides wrongly in one or two clocks in a hundred, which the loop then hides.
      - Every transient deck holds the step to 20 ns. Breakpoints every 4 ns through the first 128 ns of each period were tried in its place and still gave three wrong decisions in 40 clocks at tt, because the rest of the period ran at 100 ns (doc/failures.md). The channel and startup measurements read VREF - OUT at each rising edge and the bit captured before the next falling edge, and fail on any disagreement beyond the 10 mV offset budget.
-     - pytest case test_channel_fails_on_a_wrong_decision (one wrong clock, named in the message). CI at every corner, and the full-scale rows (L2). The other latch state is run by ``make review`` (R2). The channel transient takes about 21 minutes of CPU at tt on the extracted core, against a 3-minute budget, and stays in signoff/pending.
+     - pytest case test_channel_fails_on_a_wrong_decision (one wrong clock, named in the message). CI at every corner, and the full-scale rows (L2). The other latch state is run by ``make review`` (R2). The channel transient of 260 clocks takes 18 to 19 minutes of CPU on the extracted core (CI), against a 3-minute budget, and stays in signoff/pending.
    * - L2
      - serious
      - No bench ran past +3.0 nA, and +9.5 nA left regulation with the 100 ns step.

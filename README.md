@@ -34,7 +34,7 @@ The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is draw
 
 ## Results
 
-The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes ({CI_RUN}). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator and the bench cells as the ones simulated from their SPICE netlists.
+The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of the commit that moved the start-up fault into the bias, 25.7 minutes). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator and the bench cells as the ones simulated from their SPICE netlists.
 
 | Figure | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
@@ -48,8 +48,8 @@ The channel configuration simulates the integrator as extracted from its layout 
 | The same from transient tones | at most 0.25 µA/V | 0.128 µA/V | 0.130 µA/V | 0.127 µA/V | extracted core |
 | Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.25 pA | 0.26 pA | 0.25 pA | extracted core |
 | OTA offset, 3 sigma of 30 samples (stretch) | ±5 mV | -4.98 to +4.90 mV | | | schematic OTA |
-| Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | {CORE_TT} | {CORE_SS} | {CORE_FF} | extracted core |
-| DRC and LVS of the drawn core | no error, match | {DRC_LVS} | | | layout |
+| Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | 69.0 dB | 69.6 dB | 67.8 dB | extracted core |
+| DRC and LVS of the drawn core | no error, match | 0 errors, match, 59,865 µm² | | | layout |
 | Count less 64 (Iin + Ip)/(Ip + In) at +10.0 nA over 64 clocks | ±2 ones | -0.59 | +0.41 | -0.59 | extracted core |
 | The same at -10.0 nA | ±2 ones | -0.41 | -0.41 | -0.41 | extracted core |
 | Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 1.95 mV | 1.62 mV | 2.21 mV | extracted core |
@@ -62,7 +62,7 @@ The channel configuration simulates the integrator as extracted from its layout 
 
 Worst cases are given over both DAC states, both clock phases and all output levels. The rows below the specification's own are the project's, from the design review. Rows that the lock holds and that are not built yet (the model, the decimator and its flow) are listed in signoff/pending. The OTA offset is a stretch row and gates nothing.
 
-The longest runs of CI are the channel transient of 260 clocks ({CPU_CHANNEL} minutes of CPU on one thread), the startup bench of 84 clocks (about 5 minutes at each corner, and again for the planted fault) and the full-scale runs of 81 clocks (about 5 minutes each, six of them). The whole of CI took {CI_WALL} minutes on 8 cores and {CI_CPU} minutes of CPU, so a machine with 2 cores needs about {CI_TWO} minutes. Both the channel transient's budget of 3 minutes and the 30-minute aim for CI are missed and listed in signoff/pending.
+The longest runs of CI are the channel transient of 260 clocks (18 to 19 minutes of CPU on one thread), the startup bench of 84 clocks (about 5 minutes at each corner, and again for the planted fault) and the full-scale runs of 81 clocks (about 5 minutes each, six of them). The whole of CI took 25.7 minutes on 8 cores and 138 minutes of CPU, so a machine with 2 cores needs about 75 minutes. The channel transient's budget of 3 minutes is missed and listed in signoff/pending.
 
 ## Use
 
