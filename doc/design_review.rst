@@ -91,7 +91,7 @@ Cases from the second review
    * - C2
      - serious
      - Offset and bulk transfer are judged only on the schematic, so a layout with more capacitance from ELEC to the substrate would pass.
-     - Closed. The integrator core is drawn (layout/integrator.tcl) and the channel configuration names its layout, so signoff extracts it and simulates the extracted netlist in every channel bench. The integrator configuration signs off its DRC, LVS and the core_gain row at every corner. Magic gives ELEC 6.3 fF and OUT 12.0 fF to VSUB, against budgets of 12 and 30 fF, and the deep n-well and n-well capacitances to VSUB (5.1 pF on VDD).
+     - Closed. The integrator core is drawn (layout/integrator.tcl) and the channel configuration names its layout, so signoff extracts it and simulates the extracted netlist in every channel bench. The integrator configuration signs off its DRC, LVS and the core_gain row at every corner. The extracted netlist of the CI run gives ELEC 6.2 fF and OUT 11.9 fF to VSUB, against budgets of 12 and 30 fF, and the deep n-well and n-well capacitances to VSUB (5.1 pF on VDD).
      - Rows offset, bulk and bulk_tone at every corner on the extracted core (CI): offset 46 pA (mean plus 3 sigma, 30 samples at tt), bulk 0.101 to 0.130 µA/V with the worst at ss, and the same from the tones. The drawn core's bulk transfer is higher than the schematic's 0.083 µA/V and stays inside the 0.25 µA/V limit.
    * - C3
      - moderate
