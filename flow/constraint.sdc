@@ -1,0 +1,32 @@
+current_design decimator
+
+# CLOCK
+create_clock -name clk -period 10000 [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# DERATE
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
+
+# PORT ELECTRICALS
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+set_max_transition 1.5 [current_design]
+
+# BIT FROM THE COMPARATOR
+# BIT settles 13.2 to 41.7 ns after the rising clock edge. The longest is the comparator bench's at ss in the CI run
+# of the extracted core, and the shortest its large-input decision at ff in a comparator run of the same netlists.
+set_input_delay -clock clk -min 13.2 [get_ports bit_in]
+set_input_delay -clock clk -max 41.7 [get_ports bit_in]
+
+# RESET AND READOUT
+# The reset is released by rising-edge logic of the chip, and the readout samples count and valid on the rising
+# edge, so each side is given a quarter of the period.
+set_input_delay -clock clk -min 0 [get_ports rst_n]
+set_input_delay -clock clk -max 2500 [get_ports rst_n]
+set_output_delay -clock clk -min 0 [all_outputs]
+set_output_delay -clock clk -max 2500 [all_outputs]

@@ -1,0 +1,4 @@
+module broken_tb;
+  logic clk
+  initial $finish;
+endmodule
