@@ -18,8 +18,9 @@ set_load 0.01 [all_outputs]
 set_max_transition 1.5 [current_design]
 
 # BIT FROM THE COMPARATOR
-# BIT settles 13.2 to 41.7 ns after the rising clock edge. The longest is the comparator bench's at ss in the CI run
-# of the extracted core, and the shortest its large-input decision at ff in a comparator run of the same netlists.
+# The longest decision, 41.7 ns after the rising edge, is the comparator bench's at ss in the CI run of the extracted
+# core. The shortest, 13.2 ns, is the same bench's decision on a 270 mV input in its run at ff
+# (signoff sim signoff/channel.toml comparator --corner ff).
 set_input_delay -clock clk -min 13.2 [get_ports bit_in]
 set_input_delay -clock clk -max 41.7 [get_ports bit_in]
 

@@ -8,6 +8,7 @@ set ::clock_tree_built 1
 source $::env(DECIMATOR_SDC)
 
 # TIMING
+report_parasitic_annotation -report_unannotated
 check_setup -verbose
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap} -digits 3
