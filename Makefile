@@ -6,8 +6,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLOT_PYTHON ?= $(PYTHON_EXE)
+PLOTS_VENV := build/plots-venv
+PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
+PLOTS_CORES ?= 3
+HELD := build/plots/held/spec
 
-.PHONY: all netlists layout plot sim test review crossings clean
+.PHONY: all netlists layout plot plots sim test review crossings overload clean
 
 all: netlists
 
@@ -36,6 +40,19 @@ plot: doc/integrator_layout.png
 doc/integrator_layout.png: build/layout/integrator.gds layout/plot.py
 	$(PLOT_PYTHON) layout/plot.py $< $@
 
+# datasheet curves from the project's own runs at tt; CI does not run them
+$(PLOTS_PYTHON):
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install -q matplotlib numpy
+
+plots: netlists layout $(PLOTS_PYTHON)
+	signoff sim signoff/channel.toml ota noise bulk --corner tt -j $(PLOTS_CORES) --out build/plots/held
+	$(PLOTS_PYTHON) -m plot.loop $(HELD)/ota/tt doc/loop_gain.png --corner tt --netlist "extracted core"
+	$(PLOTS_PYTHON) -m plot.noise $(HELD)/noise/tt doc/input_noise.png --corner tt --netlist "extracted core"
+	$(PLOTS_PYTHON) -m plot.bulk $(HELD)/bulk/tt doc/bulk_transfer.png --corner tt --netlist "extracted core"
+	signoff sim signoff/channel.toml inl --corner tt --out build/plots/inl
+	$(PLOTS_PYTHON) -m plot.inl build/plots/inl/spec/inl/tt/inl.dat doc/model_inl.png --corner tt --netlist model
+
 sim: netlists
 	signoff sim signoff/channel.toml channel --corner tt
 
@@ -52,6 +69,10 @@ review: netlists
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: netlists
 	review/crossings.sh
+
+# the overload bench at ss, ff and ss with cap low, three cores for about 35 minutes
+overload: netlists layout
+	review/overload.sh
 
 clean:
 	rm -rf build
