@@ -70,7 +70,7 @@ review: netlists
 crossings: netlists
 	review/crossings.sh
 
-# the overload bench at ss, ff and ss with cap low, three cores for about 35 minutes
+# the overload bench at ss, ff and ss with cap low, three cores for about 27 minutes
 overload: netlists layout
 	review/overload.sh
 

@@ -3,6 +3,9 @@
 .include ../spice/channel.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* after=180 covers a recovery of up to 116 clocks and the 64 regulated clocks that the settling check asks for
+* after it. Charge balance gives about 50: ELEC falls from its clamp near VDD under the 7.1 nA net sink current
+* on Celec and Cint, and OUT then climbs back from VSS into its window.
 .param period=10u first_edge=5u start_bit=0 iover=12n iin=3n hold=300 after=180 ramp=1u
 .param back={first_edge+hold*period}
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18

@@ -1,6 +1,8 @@
 import itertools
 from pathlib import Path
 
+from matplotlib.lines import Line2D
+
 from measure import curves
 from measure.waves import read_table
 from plot import style
@@ -17,11 +19,11 @@ def main():
     margins = []
 
     for phase, state, level in itertools.product((0, 1), (0, 1), LEVELS):
-        freq, gain, angle, crossing, margin = curves.loop_response(read_table(folder / f"ota-ac-{phase}-{state}-{level}.dat"))
+        table = read_table(folder / f"ota-ac-{phase}-{state}-{level}.dat")
+        freq, gain, angle, crossing, margin = curves.loop_response(table)
         margins.append((margin, crossing, phase, state, level))
         pattern = dict(color=COLOURS[level], linestyle=PATTERNS[(phase, state)])
-        label = f"OUT {level} V" if (phase, state) == (0, 0) else None
-        gain_axis.semilogx(freq, gain, label=label, **pattern)
+        gain_axis.semilogx(freq, gain, **pattern)
         phase_axis.semilogx(freq, angle, **pattern)
 
     margin, crossing, phase, state, level = min(margins)
@@ -35,7 +37,11 @@ def main():
                         arrowprops=dict(arrowstyle="->", linewidth=0.6))
 
     gain_axis.set_ylabel("loop gain (dB)")
-    gain_axis.legend(loc="lower left", fontsize=8, title="clock low/high, BIT 0/1 by line style", title_fontsize=7)
+    keys = [Line2D([], [], color=COLOURS[level], label=f"OUT {level} V") for level in LEVELS]
+    for (phase, state), pattern in PATTERNS.items():
+        keys.append(Line2D([], [], color="black", linestyle=pattern, linewidth=0.9,
+                           label=f"clock {'high' if phase else 'low'}, BIT {state}"))
+    gain_axis.legend(handles=keys, loc="lower left", fontsize=7, ncol=2)
     phase_axis.set_ylabel("phase (°)")
     phase_axis.set_xlabel("frequency (Hz)")
     style.save(figure, f"Integrator loop gain, ota bench, {options.corner}, {options.netlist}", options.png)

@@ -12,11 +12,10 @@ for corner in "${corners[@]}"; do
 done
 wait
 
+# signoff's line for each run holds its figures, or why the run gave none
 for corner in "${corners[@]}"; do
-  figures=$(grep -E "^(overload_na|return_na|elec_peak_mv|elec_peak_after_mv|recovery_clocks) = " -r "$out/$corner" \
-    --include post.log -h | tr '\n' ' ')
-  echo "$corner: ${figures:-no figures}"
+  grep -E "^overload $corner( |:)" "$out/$corner.log" || echo "overload $corner: no result in $out/$corner.log"
 done | tee "$out/summary.txt"
 
 # a corner without a recovery figure either never regained regulation or did not run
-! grep -v -q "recovery_clocks = " "$out/summary.txt"
+[ "$(grep -c "recovery_clocks=" "$out/summary.txt")" -eq "${#corners[@]}" ]
