@@ -19,7 +19,7 @@ def main():
         at_limit = figures.magnitude_at(freq, transfer, LIMIT_HZ)
         axis.loglog(freq, transfer, color=colour, label=f"BIT {state}: {at_limit:.3f} µA/V at 1 MHz")
 
-    axis.plot(LIMIT_HZ, LIMIT_UA_PER_V, "kv", markersize=7, label="limit 0.25 µA/V at 1 MHz")
+    axis.plot(LIMIT_HZ, LIMIT_UA_PER_V, "kv", markersize=7, label="specification limit, 0.25 µA/V at 1 MHz")
     axis.axvline(LIMIT_HZ, color="black", linewidth=0.6, linestyle=":")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("|Vout/Vbulk| / |Vout/Iin| (µA/V)")
