@@ -66,3 +66,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **One met2 line in a minimum switch pair.** The 0.42 µm wide switch pair holds a single met2 line across its strips, which the common node needs. Its gate contacts leave on met1 beyond the guard ring, and ELEC and DUMP leave on the outer strips' met1.
 - **ELEC shorted to BITB.** Taking the PMOS switch pair's BITB contact further down, to keep its line off the ELEC strip, ran it into the NMOS pair's ELEC strip, which rises at the same place. The contact stays just below the pair, and its line crosses the ELEC strip on met2 (0.2 fF from BITB to ELEC in extraction).
 - **Steering edges coupled into ELEC and VREF.** BIT and BITB ran on met2 from the switches to the DAC channel beside the DUMP and cascode-drain buses, and on met3 tracks beside the DUMP track. Extraction gave 20.2 fF from BIT to VREF and about 7 fF from each steering line to each common node of the switch pairs. On the extracted core at +10 nA (tt), ELEC moved +12.1 mV and -17.6 mV from VREF at the BIT edges and the regulation check failed. The steering lines now leave the gates on met2 stubs of about 2 µm to met4 risers beside the switches, with their ports there and no track in the channel. Extraction now gives at most 0.48 fF from BIT or BITB to VREF, either common node, ELEC or OUT, and the largest excursion of ELEC over the full-scale runs is 1.5 mV.
+
+## Decimator and flow
+
+- **Hold repair stopped at its buffer limit.** A 1 ns clock uncertainty in the first SDC also counted against hold, which left the short counter paths at -0.8 ns at the fast corner, and repair_timing stopped at RSZ-0060. The uncertainty is gone, leaving the 5% derate and the propagated clock, and the flow then closes hold with 0.19 ns to spare.
+- **Known outputs read as unknown.** Under Icarus 13, $isunknown on a concatenation of outputs returned 1 with every bit known. The reset test checks each output on its own.
+- **One wrong window failed every later clock.** The first testbench compared the held count with the expected count of the latest window, so a single wrong window gave 28,678 failures. It now checks that count holds the value loaded at the end of its window, so each wrong window fails once.
