@@ -74,18 +74,26 @@ def noise(folder):
         print_figure("irn_pa", rms * 1e12)
 
 
-def offset(folder):
-    currents = []
+def held_currents(folder, name="offset", expect_signs=True):
+    """ELEC currents with BIT 0 and BIT 1 and ELEC held at VREF, each with the latch state that it prints."""
+    currents, latches = [], []
     for state in STATES:
-        table = read_table(folder / f"offset-{state}.dat")
-        print_figure("latch_q", latch_state(table, f"offset-{state}.dat"))
+        table = read_table(folder / f"{name}-{state}.dat")
+        latches.append(latch_state(table, f"{name}-{state}.dat"))
         elec = column(table, "v(elec)")[0]
         vref = column(table, "v(vref)")[0]
         if abs(elec - vref) > 1e-6:
             raise MeasurementError(f"ELEC not held at VREF with BIT {state}")
         currents.append(column(table, "current")[0])
-    if not currents[0] > 0 > currents[1]:
+    if expect_signs and not currents[0] > 0 > currents[1]:
         raise MeasurementError(f"ELEC currents {currents[0]:.4g} A and {currents[1]:.4g} A have the wrong signs")
+    return currents, latches
+
+
+def offset(folder):
+    currents, latches = held_currents(folder)
+    for latch in latches:
+        print_figure("latch_q", latch)
     print_figure("source_na", currents[0] * 1e9)
     print_figure("sink_na", -currents[1] * 1e9)
     print_figure("offset_pa", 0.5 * (currents[0] + currents[1]) * 1e12)

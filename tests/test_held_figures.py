@@ -73,3 +73,48 @@ def test_held_operating_point_prints_and_checks_the_latch(tmp_path, capsys):
     write_op(tmp_path, "bulk-op-1.dat", q=0.78, qb=0.78)
     with pytest.raises(Exception, match="latch undecided"):
         held.bulk(tmp_path)
+
+
+def write_held(folder, name, state, current, elec=0.6, q=None):
+    q = float(state) * 1.8 if q is None else q
+    write_table(folder / f"{name}-{state}.dat", ["current", "v(elec)", "v(vref)", "bitstate", "v(xcomparator.q)",
+                                                 "v(xcomparator.qb)"],
+                [np.array([current]), np.array([elec]), np.array([0.6]), np.array([float(state)]),
+                 np.array([q]), np.array([1.8 - q])])
+
+
+def test_held_currents_keep_the_order_of_the_states(tmp_path):
+    write_held(tmp_path, "offset", 0, 10.2e-9)
+    write_held(tmp_path, "offset", 1, -10.0e-9)
+    currents, latches = held.held_currents(tmp_path)
+    assert currents == pytest.approx([10.2e-9, -10.0e-9])
+    assert latches == [0, 1]
+
+
+def test_offset_is_half_the_difference_of_the_halves(tmp_path, capsys):
+    write_held(tmp_path, "offset", 0, 10.2e-9)
+    write_held(tmp_path, "offset", 1, -10.0e-9)
+    held.offset(tmp_path)
+    assert printed(capsys, "offset_pa") == pytest.approx([100.0])
+
+
+def test_held_currents_refuse_swapped_signs_unless_told(tmp_path):
+    write_held(tmp_path, "leakage", 0, -2e-13)
+    write_held(tmp_path, "leakage", 1, 3e-13)
+    with pytest.raises(Exception):
+        held.held_currents(tmp_path, "leakage")
+    currents, _ = held.held_currents(tmp_path, "leakage", expect_signs=False)
+    assert currents == pytest.approx([-2e-13, 3e-13])
+
+
+def test_held_currents_refuse_elec_off_vref(tmp_path):
+    write_held(tmp_path, "offset", 0, 10.2e-9, elec=0.601)
+    write_held(tmp_path, "offset", 1, -10.0e-9)
+    with pytest.raises(Exception):
+        held.held_currents(tmp_path)
+
+
+def test_held_currents_refuse_a_missing_state(tmp_path):
+    write_held(tmp_path, "offset", 0, 10.2e-9)
+    with pytest.raises(Exception):
+        held.held_currents(tmp_path)
