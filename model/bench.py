@@ -2,14 +2,13 @@ import argparse
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure import comparator_offset, figures, held
 from measure import model as measure
-from measure.common import held_operating_point, run, supply_voltage
+from measure.common import held_operating_point, run, run_setting, supply_voltage
 from measure.waves import MeasurementError, column, print_figure, read_table, run_folder, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -225,8 +224,8 @@ def model_values(values, charges, vref):
 
 def transistor_channel(folder, vdd):
     """Bits of the counted clocks, with OUT - VREF and BIT at the first counted edge."""
-    # The deck keeps chgtol=1e-18. At 1e-16 OUT drifted 2.9 mV from this run over 173 clocks at tt and the bits
-    # parted after clock 177, although both counted 166.
+    # The deck keeps chgtol=1e-18. At 1e-16 OUT had drifted 2.9 mV from the 1e-18 run by clock 177 at tt and the
+    # bits parted there, although both runs counted 166.
     simulate(folder, "channel", compose("benches/channel.sp", "model: the transistor channel at +3.0 nA"))
     table = read_table(folder / "channel.dat")
     time = column(table, "time")
@@ -258,9 +257,10 @@ def agreement(folder):
     values, charges = parameters(folder)
     transistor_bits, out_start, bit_start = transistor_channel(folder, vdd)
 
+    vref = run_setting("SIGNOFF_VREF")
     mean = tuple(0.5 * (a + b) for a, b in zip(charges["positive"], charges["negative"]))
-    settings = model_values(values, mean, 0.6)
-    settings.update({"OUT_START": 0.6 + out_start, "BIT_START": bit_start, "IIN": INPUT, "CLOCKS": COUNT})
+    settings = model_values(values, mean, vref)
+    settings.update({"OUT_START": vref + out_start, "BIT_START": bit_start, "IIN": INPUT, "CLOCKS": COUNT})
     model_bits, _ = measure.model_trace(icarus(folder, "model/trace_tb.sv", "trace_tb", settings), COUNT)
 
     transistor_count = int(transistor_bits.sum())
@@ -280,7 +280,7 @@ def linearity(folder):
     inputs_file.write_text("".join(f"{current:.6e}\n" for current in SWEEP_INPUTS))
     worst = None
     for label in ("positive", "negative"):
-        settings = model_values(values, charges[label], 0.6)
+        settings = model_values(values, charges[label], run_setting("SIGNOFF_VREF"))
         settings.update({"SETTLE": SWEEP_SETTLE, "WINDOW": SWEEP_WINDOW, "INPUTS": len(SWEEP_INPUTS)})
         counts = measure.sweep_counts(icarus(folder, "model/sweep_tb.sv", "sweep_tb", settings), SWEEP_INPUTS)
         line, deviation = measure.best_line(SWEEP_INPUTS, counts)
@@ -288,7 +288,8 @@ def linearity(folder):
         if worst is None or deviation > worst[0]:
             worst = (deviation, counts, line)
     deviation, counts, line = worst
-    rows = "".join(f"{1e9 * current:.4f} {count:d} {fit:.4f}\n" for current, count, fit in zip(SWEEP_INPUTS, counts, line))
+    rows = "".join(f"{1e9 * current:.4f} {count:d} {fit:.4f}\n"
+                   for current, count, fit in zip(SWEEP_INPUTS, counts, line))
     (folder / "inl.dat").write_text("iin_na count line_count\n" + rows)
     print_figure("inl_lsb", deviation)
 
