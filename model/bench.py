@@ -23,6 +23,7 @@ CELECTRODE = 1e-12                         # F, the bench sensor
 HOLD_OFFSET = 5e-3                         # V, the OTA's 3 sigma offset bound
 TRANSITION_FIRST_EDGE = 2e-6
 TRANSITION_CLOCKS = 14
+WARM_UP = 3
 
 SWEEP_INPUTS = np.arange(-36, 37) * 0.25e-9
 SWEEP_SETTLE = 64
@@ -145,7 +146,9 @@ def transition(folder, sign, vdd, offset):
 
     charges = measure.period_charges(time, column(table, "i(vhold)"), TRANSITION_FIRST_EDGE, PERIOD,
                                      TRANSITION_CLOCKS)
-    q_rise, q_fall, _, _ = measure.transition_charges(charges[1:], bits[1:], PERIOD)
+    # The first rise after the operating point carried 0.12 fC more than the later ones at ff, so the first
+    # three clocks only settle the run.
+    q_rise, q_fall, _, _ = measure.transition_charges(charges[WARM_UP:], bits[WARM_UP:], PERIOD)
     # delays from the middle of the clock source's 1 ns edge
     delays = measure.decision_delays(time, bit, vdd, edges + 0.5e-9)
     moved = np.flatnonzero(np.diff(bits)) + 1
