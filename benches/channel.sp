@@ -4,7 +4,7 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period=10u first_edge=5u start_bit=0 iin=3n clocks=260
-* KLU solves the extracted core's matrix about 40% faster than the default sparse solver, with the same bits
+* KLU solves the extracted core's matrix about a quarter faster than the default sparse solver, with the same bits
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18 klu
 
 * SUPPLIES AND REFERENCES

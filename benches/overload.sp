@@ -8,7 +8,7 @@
 * on Celec and Cint, and OUT then climbs back from VSS into its window.
 .param period=10u first_edge=5u start_bit=0 iover=12n iin=3n hold=300 after=180 ramp=1u
 .param back={first_edge+hold*period}
-* KLU solves the extracted core's matrix about 40% faster than the default sparse solver, with the same bits
+* KLU solves the extracted core's matrix about a quarter faster than the default sparse solver, with the same bits
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18 klu
 
 * SUPPLIES AND REFERENCES

@@ -7,7 +7,7 @@
 * A charge tolerance of 1e-16 runs this deck in 60% of the time of 1e-18. Over 15 clocks of the channel deck
 * at tt both give the same bits and ELEC within 0.2 uV at every edge, and this bench judges regulation, not
 * a count.
-* KLU solves the extracted core's matrix about 40% faster than the default sparse solver, with the same bits
+* KLU solves the extracted core's matrix about a quarter faster than the default sparse solver, with the same bits
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-16 klu
 
 * RAMPED SUPPLIES AND REFERENCES
