@@ -270,7 +270,9 @@ def agreement(folder):
     model_count = int(model_bits.sum())
     print_figure("transistor_count", transistor_count)
     print_figure("model_count", model_count)
-    print_figure("count_error", model_count - transistor_count)
+    # The row holds the model within one of the transistors either way, so its figure is the magnitude.
+    print_figure("count_difference", model_count - transistor_count)
+    print_figure("count_error", abs(model_count - transistor_count))
     print_figure("differing_bits", int(np.count_nonzero(model_bits != transistor_bits)))
     print_figure("expected_count", figures.expected_ones(INPUT + values["ILEAK"], values["ISOURCE"], values["ISINK"],
                                                          COUNT))

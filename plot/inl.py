@@ -1,5 +1,3 @@
-import numpy as np
-
 from measure import curves
 from plot import style
 
@@ -21,8 +19,8 @@ def main():
     for bound in (-STRETCH_LSB, STRETCH_LSB):
         inl_axis.axhline(bound, color="grey", linewidth=0.8, linestyle="--")
     inl_axis.text(current[0], STRETCH_LSB, "stretch limit ±2 LSB over ±9 nA", fontsize=7, va="bottom")
-    inl_axis.annotate(f"largest |INL| {abs(worst):.2f} LSB", (current[np.argmax(np.abs(inl))], worst),
-                      xytext=(8, 0), textcoords="offset points")
+    inl_axis.text(0.5, 0.04, f"largest |INL| {abs(worst):.2f} LSB", transform=inl_axis.transAxes, ha="center",
+                  fontsize=8)
     inl_axis.set_ylabel("INL (LSB)")
     inl_axis.set_xlabel("input current (nA)")
     style.save(figure, f"Model transfer and INL, inl bench, {options.corner}, {options.netlist}", options.png)

@@ -1,0 +1,118 @@
+# iglow-delta channel datasheet
+
+iglow-delta is one channel of an implantable neurochemical sensor on SKY130. It holds a sensing electrode at the potential on VREF and converts the electrode's redox current into a count of ones over a window of 4096 clocks at 100 kHz, which resolves 4.9 pA over ±10 nA. The analog part is a first-order single-bit delta-sigma loop: a telescopic OTA integrates the current on ELEC onto a 1 pF MIM capacitor, a StrongARM comparator with an SR latch compares the integrator output OUT with VREF at each rising edge of CLK, and the latched bit steers a 10.13 nA PMOS source or NMOS sink into ELEC for the next period. A SystemVerilog decimator counts the ones of each window.
+
+## Operation
+
+In regulation the charge on ELEC balances over a window, so the fraction of ones is
+
+    ones / clocks = (Iin + Ip + Ileak) / (Ip + In)
+
+where Iin is the electrode current into ELEC, Ip the DAC source current (BIT low), In the DAC sink current (BIT high) and Ileak the summing-node leakage. With both halves at 10.13 nA, an input of +3.0 nA gives 166 ones over 256 clocks and a window of 4096 clocks has a step of (Ip + In)/4096 = 4.95 pA. The loop converts inputs from -Ip to +In. The comparator decides 21 to 42 ns after the rising edge of CLK (comparator bench, CI), and the decimator captures BIT on the falling edge, half a period later.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground of the channel, kept off the substrate |
+| VSUB | supply | p-substrate and every substrate tap, returned separately from VSS |
+| VREF | input | electrode potential, 0.6 V, also the comparator's reference and the DAC's dump node |
+| ELEC | analog | sensing electrode, the integrator's summing node |
+| IREF | input | 100 nA reference current into the channel |
+| CLK | input | 100 kHz sampling clock |
+| BIT | output | the latched decision, high when the sink is on ELEC |
+
+The decimator (rtl/decimator.sv) has these ports:
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | the channel's CLK; every register runs on its falling edge |
+| rst_n | input | 1 | asynchronous reset, active low; clears the window, the accumulator, count and valid |
+| bit_in | input | 1 | BIT from the comparator |
+| count | output | 13 | ones of the last complete window, 0 to 4096, and 0 until the first window after reset ends |
+| valid | output | 1 | high for one clock after each load of count |
+
+The decimator's 12-bit window counter and 13-bit accumulator run on the falling edge of CLK, half a period after the comparator's decision. On the 4096th falling edge count takes the accumulator plus that clock's bit, so a window of ones reads 4096. After the stock flow on sky130hd (100 kHz, 5% derate, bit_in constrained to the comparator's decision delays of 13.2 to 41.7 ns) the worst setup slack is 2498 ns, set by the quarter-period budget given to the readout, and the worst hold slack 0.19 ns at the fast corner.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply VDD | 1.62 to 1.98 V |
+| Temperature | 0 to 70 °C |
+| VREF | 0.6 V through 1 kΩ |
+| IREF | 100 nA |
+| Clock | 100 kHz, 50% duty |
+| Sensor | 1 pF electrode with its faradaic current source, returned to a quiet ground |
+| Input range | ±10 nA |
+
+Sign-off runs the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, capacitors and resistors high) and ff (1.98 V, 70 °C, capacitors and resistors low), with mismatch on 30 fixed seeds at tt where matching matters.
+
+## Changes from the original channel
+
+The channel follows the potentiostat of Gan, Salman and Stanaćević, "Methodology to Determine Dominant Noise Source in a System-On-Chip Based Implantable Device" (Section II and Section III-A, Fig. 4), with two changes.
+
+- There is no 1 GΩ DC feedback resistor across the integrating capacitor. The delta-sigma loop itself sets the DC point of OUT, because the DAC returns each clock's charge. In the kit's highest-resistance poly (about 2 kΩ per square) 1 GΩ is some 500,000 squares, far beyond the core's area, and with OUT swinging 0.33 to 0.87 V about ELEC at 0.6 V such a resistor would carry up to 270 pA, some 55 steps of the count. The .ac and .noise benches use a bench-only 100 GΩ resistor to hold the operating point, and the bulk-to-input ratio cancels its effect.
+- The OTA has a PMOS input pair whose n-well is tied to its common source. Its inputs can then sit at 0.6 V, so a pin (VREF) sets the electrode potential for every row, and the pair has no body transconductance, so bulk-node interference does not reach it through the body.
+
+## Range
+
+The range is set by the two DAC halves, which must both exceed 10 nA. They are trimmed to 10.13 nA at tt, leaving 1.3% for corners and mismatch.
+
+| Figure | tt | ss | ff | Mismatch, 30 samples at tt |
+|---|---|---|---|---|
+| Ip, DAC source into ELEC | 10.13 nA | 10.13 nA | 10.13 nA | mean less 3 sigma 10.062 nA |
+| In, DAC sink out of ELEC | 10.13 nA | 10.13 nA | 10.13 nA | mean less 3 sigma 10.063 nA |
+| Offset, half the difference plus leakage | | | | -44 to +46 pA (mean less and plus 3 sigma) |
+
+The halves move by less than 0.02% over the corners, because both are mirrored from IREF, which is 100 nA at every corner, through cascoded mirrors. The range is therefore set by mismatch and by the accuracy of IREF. At mean less 3 sigma both halves stay above 10.06 nA, and five further draws of 30 samples gave at least 10.043 nA (review run R9 in the design review notes). The channel converts +10.0 and -10.0 nA at every corner within 0.6 ones of 64 (Iin + Ip)/(Ip + In) over 64 clocks (rows full_scale_positive and full_scale_negative). The range figures are from the same CI run as the table below.
+
+## Overload recovery
+
+An input beyond a DAC half overloads the loop. The overload bench (`make overload`) starts the channel in regulation, drives +12 nA into ELEC for 300 clocks, ramps it back to +3.0 nA over 1 µs, and follows the loop for 180 more clocks. It reports the largest |ELEC - VREF| and the number of clocks from the return until every period is back in regulation (ELEC within 2 mV of VREF, OUT within 0.33 to 0.87 V, BIT opposite BITB) and stays there, with every decision after that checked against its input.
+
+| Corner | Largest \|ELEC - VREF\| | Clocks back to regulation | Ones over the last 128 clocks |
+|---|---|---|---|
+| ss | 1382 mV | 52 | 83 to 84 (82.95 expected) |
+| ff | 1408 mV | 47 | 83 to 84 |
+| ss with cap low | 1382 mV | 46 | 83 to 84 |
+
+These figures are from `make overload` on the commit that added the bench, with the extracted core. During the overload the sink carries only 10.13 nA of the 12 nA, so the excess charges the electrode until ELEC is clamped by the junctions on it, at 1.98 V at ss (0.36 V above VDD) and 2.01 V at ff. After the return the sink removes the excess at In less the input, 7.1 nA. The charge on the electrode and on Cint is about 2.8 pC (1.4 V on each 1 pF), which takes about 39 clocks, and OUT then climbs back into its window in a few more, so the measured 46 to 52 clocks are close to what charge balance predicts. No decision was wrong beyond the comparator's 10 mV offset budget at any corner, overload included. Note that the electrode leaves its potential for the whole overload, so an overloaded window must be discarded, and that the OTA's input gate then sees up to 2.0 V.
+
+## Model
+
+The real-number model (model/channel_model.sv) advances once per clock by charge balance at ELEC:
+
+    OUT[n+1] = OUT[n] - (T (Iin + Ileak + Idac[n]) + Q[n]) / Ceff
+    Ceff = Cint (1 + (1 + Celectrode/Cint) / A)
+    BIT[n] = 1 when VREF - OUT[n] exceeds the comparator's offset
+
+Idac[n] is +Ip with BIT low and -In with BIT high, and Q[n] is the charge into ELEC on a BIT rise or a BIT fall, zero otherwise. The model bench measures every parameter on the transistors at the sign-off corner, with the integrator extracted: Ip, In and Ileak with ELEC held at VREF, Cint and the OTA's gain A from the held loop's .ac response, the comparator's offset by bisection, and the charge per BIT rise and per BIT fall on a clocked run in which the comparator itself decides, with ELEC held 5 mV above and 5 mV below VREF (the specification's bound on the OTA's 3 sigma offset). The measured charges therefore carry the unequal decision delays of the two directions. The bench then runs the transistor channel for 260 clocks at +3.0 nA and the model in Icarus for the last 256 of them, from OUT and BIT at the first counted edge, with the mean of the two offsets' charges.
+
+MODEL_TABLE
+
+The inl bench repeats the measurements and sweeps the model from -9 to +9 nA in steps of 0.25 nA, each input over 64 settling clocks and one 4096-clock window, with the charges of each offset sign, and prints the worse largest deviation from the best straight line. The deviation is a bow with its low point at mid-scale, where BIT changes most often, because the rise and fall charges do not cancel (their sum is a few tenths of a femtocoulomb into or out of ELEC) and act as an extra input in proportion to the number of transitions. The scatter of about one count about the bow is the quantization of a single window.
+
+## Results
+
+Every row of the specification and the project's own rows are listed below with their conditions, corners and samples. Min and max are over the corners and all conditions of the row, and typ is the worst value at tt. For a mismatch row (30 samples) min and max are the mean less and plus 3 sigma. "Extracted core" means that the integrator (OTA, DAC and MIM) is simulated as extracted from its layout with capacitance only, and the bias, the comparator and the bench cells as schematics. The input noise is an estimate from .noise with the DAC on, because ngspice has no periodic noise analysis and its devices are silent in transient. The table is generated from the sign-off reports by doc/datasheet_table.py.
+
+<!-- table: generated by doc/datasheet_table.py, do not edit by hand -->
+<!-- end of generated table -->
+
+## Curves
+
+The curves are made by `make plots` from the project's own runs at tt, with the integrator extracted, and each is titled with its bench.
+
+![Integrator loop gain and phase](loop_gain.png)
+
+![Input-referred current noise density](input_noise.png)
+
+![Bulk-to-input transfer](bulk_transfer.png)
+
+![Model transfer and INL](model_inl.png)
+
+The layout of the integrator core, from `make plot`:
+
+![Integrator core layout](integrator_layout.png)
