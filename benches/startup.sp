@@ -4,11 +4,8 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period=10u first_edge=5u ramp=10u
-* A charge tolerance of 1e-16 runs this deck in 60% of the time of 1e-18. Over 15 clocks of the channel deck
-* at tt both give the same bits and ELEC within 0.2 uV at every edge, and this bench judges regulation, not
-* a count.
 * KLU solves the extracted core's matrix about a quarter faster than the default sparse solver, with the same bits
-.option abstol=1e-15 gmin=1e-15 chgtol=1e-16 klu
+.option abstol=1e-15 gmin=1e-15 chgtol=1e-18 klu
 
 * RAMPED SUPPLIES AND REFERENCES
 vdd vdd 0 pwl(0 0 {ramp} {vdd})

@@ -85,17 +85,25 @@ def compose(source, title, changes=(), replacements=()):
     return text
 
 
-def simulate(folder, name, text):
-    """Run one deck in ngspice in the run folder; any failure of the run stops the bench."""
+def start(folder, name, text):
+    """Start one deck in ngspice in the run folder, on one thread."""
     deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     deck.write_text(text)
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    failed = [line for line in log.read_text(errors="replace").splitlines() if FAILED.search(line)]
-    if result.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {result.returncode}"
-        raise MeasurementError(f"ngspice failed on {deck.name}: {reason}")
+    with (folder / f"{name}.log").open("w") as output:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+
+
+def finish(folder, name, process):
+    """Wait for a deck's run; any failure of the run stops the bench."""
+    returncode = process.wait()
+    failed = [line for line in (folder / f"{name}.log").read_text(errors="replace").splitlines() if FAILED.search(line)]
+    if returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit status {returncode}"
+        raise MeasurementError(f"ngspice failed on {name}.sp: {reason}")
+
+
+def simulate(folder, name, text):
+    finish(folder, name, start(folder, name, text))
 
 
 # PARAMETERS AT THE CORNER
@@ -227,9 +235,6 @@ def model_values(values, charges, vref):
 
 def transistor_channel(folder, vdd):
     """Bits of the counted clocks, with OUT - VREF and BIT at the first counted edge."""
-    # The deck keeps chgtol=1e-18. At 1e-16 OUT had drifted 2.9 mV from the 1e-18 run by clock 177 at tt and the
-    # bits parted there, although both runs counted 166.
-    simulate(folder, "channel", compose("benches/channel.sp", "model: the transistor channel at +3.0 nA"))
     table = read_table(folder / "channel.dat")
     time = column(table, "time")
     bit, bitb, elec, vref, out = (column(table, name) for name in
@@ -257,7 +262,17 @@ def transistor_channel(folder, vdd):
 
 def agreement(folder):
     vdd = supply_voltage()
-    values, charges = parameters(folder)
+    # The transistor channel runs beside the parameter decks, which take about a fifth of its time. The deck keeps
+    # chgtol=1e-18: at 1e-16 OUT had drifted 2.9 mV from the 1e-18 run by clock 177 at tt and the bits parted
+    # there, although both runs counted 166.
+    channel = start(folder, "channel", compose("benches/channel.sp", "model: the transistor channel at +3.0 nA"))
+    try:
+        values, charges = parameters(folder)
+    except BaseException:
+        channel.kill()
+        channel.wait()
+        raise
+    finish(folder, "channel", channel)
     transistor_bits, out_start, bit_start = transistor_channel(folder, vdd)
 
     vref = run_setting("SIGNOFF_VREF")

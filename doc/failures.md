@@ -72,3 +72,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Hold repair stopped at its buffer limit.** A 1 ns clock uncertainty in the first SDC also counted against hold, which left the short counter paths at -0.8 ns at the fast corner, and repair_timing stopped at RSZ-0060. The uncertainty is gone, leaving the 5% derate and the propagated clock, and the flow then closes hold with 0.19 ns to spare.
 - **Known outputs read as unknown.** Under Icarus 13, $isunknown on a concatenation of outputs returned 1 with every bit known. The reset test checks each output on its own.
 - **One wrong window failed every later clock.** The first testbench compared the held count with the expected count of the latest window, so a single wrong window gave 28,678 failures. It now checks that count holds the value loaded at the end of its window, so each wrong window fails once.
+
+## Run time
+
+- **Start-up at ff out of regulation with KLU.** With KLU and the startup bench's charge tolerance of 1e-16, one stored point 20 ns after a BIT fall at clock 21 read ELEC 2.9 mV from VREF at ff, beyond the 2 mV window and the 5 ns blanking, and the bench settled at clock 51. The sparse solver's run had the same bits and no point there. The startup bench now takes the channel bench's 1e-18, with which KLU gives 14 clocks at ff and 4 at tt in the same CPU time as before.
