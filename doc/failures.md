@@ -76,3 +76,4 @@ Each entry is a failure met while building the first cut, with its cause and the
 ## Run time
 
 - **Start-up at ff out of regulation with KLU.** With KLU and the startup bench's charge tolerance of 1e-16, one stored point 20 ns after a BIT fall at clock 21 read ELEC 2.9 mV from VREF at ff, beyond the 2 mV window and the 5 ns blanking, and the bench settled at clock 51. The sparse solver's run had the same bits and no point there. The startup bench now takes the channel bench's 1e-18, with which KLU gives 14 clocks at ff and 4 at tt in the same CPU time as before.
+- **Charge per BIT rise spread with KLU.** With KLU the model bench's transition deck gave charges per BIT rise that spread 0.13 fC over the counted clocks at tt and ff, beyond the bench's 0.1 fC check, where the sparse solver gives a spread inside it at every corner. The transition deck stays on the sparse solver, and costs about a minute more.
