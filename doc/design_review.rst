@@ -34,12 +34,12 @@ Cases from the first review
      - moderate
      - With 10.0 nA sources the typical count sits 0.6 below its upper limit.
      - Both sources are centred on 10.13 nA (L3), which gives 165.9 ones.
-     - The offset bench prints both currents at every corner: 10.127 to 10.129 nA at tt, ss and ff (CI). The expected count from the model bench comes with the model.
+     - The offset bench prints both currents at every corner: 10.127 to 10.129 nA at tt, ss and ff (CI). The model bench prints the expected count from its measured currents, 165.91 at every corner (CI).
    * - R5
      - serious
      - A source below the full scale cannot balance an input inside the range, and the count then reads as valid.
-     - Sources at 10.13 nA, the most the 4.9 pA step allows. The datasheet is to give the range with its spread and the overload recovery.
-     - The channel at +10.0 and -10.0 nA at every corner (L2). The overload bench and the datasheet are not built yet and are listed in signoff/pending.
+     - Sources at 10.13 nA, the most the 4.9 pA step allows. The datasheet gives the range with its corner and mismatch spread and the overload recovery.
+     - The channel at +10.0 and -10.0 nA at every corner (L2). ``make overload`` (+12 nA for 300 clocks, then +3.0 nA, at ss, ff and ss with cap low): the loop is back in regulation 52, 47 and 46 clocks after the return, with ELEC clamped 1.38 to 1.41 V from VREF during the overload.
    * - R6
      - moderate
      - "First crossing of VREF" reads 0 clocks even when the bias never starts.
@@ -96,13 +96,13 @@ Cases from the second review
    * - C3
      - moderate
      - A decimator capturing BIT on the rising clock edge races the comparator's decision.
-     - The decimator will capture bit_in on the falling edge of CLK, half a period after the decision, with bit_in constrained in the SDC by the comparator's measured delays.
-     - Not built yet (pending). The channel bench already loads BIT with a kit flip-flop clocked on the falling edge, and the comparator bench prints the longest decision delay at each corner (41.7 ns at ss in CI), well inside half a period.
+     - Closed. Every register of the decimator runs on the falling edge of CLK, half a period after the decision, and the SDC holds bit_in to the comparator's decision delays, 13.2 ns (the shortest, at ff) to 41.7 ns (the longest, at ss) after the rising edge.
+     - Rows logic (self-checking and reset benches in Icarus, no failures) and flow_setup, flow_hold and flow_violations (the stock flow on sky130hd at its slow and fast corners with a 5% derate) in CI: no failures, setup slack 2498 ns (set by the readout budget), hold slack 0.19 ns at the fast corner, no routing, antenna or unrouted-net violations. The planted fault tests/faults/count_drops_last_bit.patch loads count without the window's last bit and fails the logic row.
    * - C4
      - moderate
      - The model's INL cannot fail, because it has no charge per BIT transition, while the switch pairs briefly join ELEC to VREF.
-     - The model will take the charge into ELEC per BIT rise and fall, measured on transistors with ELEC offset by the OTA's 3 sigma offset at each corner.
-     - Not built yet (pending). The DAC's design testbench (not part of the project) measured 0.39 fC into ELEC on the rising edge and 0.40 fC out on the falling edge with ELEC at VREF; the offset case was not run.
+     - Closed. The model takes the charge into ELEC per BIT rise and per BIT fall, measured at each corner on a clocked run in which the comparator decides, with ELEC held 5 mV above and 5 mV below VREF, so the unequal decision delays of the two directions are inside the charges.
+     - The model bench at every corner in CI (row model_agreement): the model and the transistors both count 166 at tt, ss and ff, with at most 8 of 256 bits in a different order; the charges per rise and fall are +0.21 to +0.82 fC and -0.74 to -0.51 fC over the corners and both offsets. The inl bench sweeps the model with the charges of each sign, and the stretch row inl now can fail: 1.91, 1.50 and 3.01 LSB at tt, ss and ff, so the stretch row is missed at ff, with the charges measured at +5 mV, where the rise and fall charges differ most (+0.21 against -0.74 fC).
 
 Cases from the review of the first landing
 ------------------------------------------
@@ -122,7 +122,7 @@ The first cut was read as netlists and waveforms and run with other inputs, corn
      - serious
      - With ngspice's default 100 ns maximum step the latch regenerates inside one step and decides wrongly in one or two clocks in a hundred, which the loop then hides.
      - Every transient deck holds the step to 20 ns. Breakpoints every 4 ns through the first 128 ns of each period were tried in its place and still gave three wrong decisions in 40 clocks at tt, because the rest of the period ran at 100 ns (doc/failures.md). The channel and startup measurements read VREF - OUT at each rising edge and the bit captured before the next falling edge, and fail on any disagreement beyond the 10 mV offset budget.
-     - pytest case test_channel_fails_on_a_wrong_decision (one wrong clock, named in the message). CI at every corner, and the full-scale rows (L2). The other latch state is run by ``make review`` (R2). The channel transient of 260 clocks takes 18 to 19 minutes of CPU on the extracted core (CI), against a 3-minute budget, and stays in signoff/pending.
+     - pytest case test_channel_fails_on_a_wrong_decision (one wrong clock, named in the message). CI at every corner, and the full-scale rows (L2). The other latch state is run by ``make review`` (R2). The channel transient of 260 clocks takes 13 to 16 minutes of CPU on the extracted core with KLU in CI, against a 3-minute budget, and stays in signoff/pending.
    * - L2
      - serious
      - No bench ran past +3.0 nA, and +9.5 nA left regulation with the 100 ns step.

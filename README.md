@@ -26,6 +26,10 @@ iglow-delta is one channel of an implantable neurochemical sensor on SKY130. It 
 
 The OTA's positive input, the comparator's reference and the DAC's dump node are all VREF. The loop alone sets the DC point, so there is no feedback resistor. The OTA has a PMOS input pair whose n-well sits on its common source, so VREF can be 0.6 V and the pair has no body transconductance. The DAC takes IREF into its own NMOS master, so the mirrors that set the two halves are drawn beside their units, and hands PSRC and NSNK to the bias, which makes the cascode and OTA bias lines. The NMOS devices of the drawn core (OTA, DAC and its masters) share one deep n-well on VDD with the p-well on VSS, and every other NMOS bulk and every substrate tap is the pin VSUB.
 
+## Model and decimator
+
+The real-number model (model/channel_model.sv) advances once per clock by charge balance at ELEC, with the OTA's finite gain, the comparator's offset and the charge into ELEC per BIT rise and fall. The command bench model measures its parameters on the transistors at each sign-off corner, runs the model in Icarus and the transistor channel over the same 256 clocks, and compares the counts. The bench inl sweeps the model over ±9 nA with 4096-clock windows. The decimator (rtl/decimator.sv) counts the ones of each 4096-clock window with a 12-bit window counter and a 13-bit accumulator, captures BIT on the falling edge of CLK, and goes through the stock OpenROAD flow on sky130hd by flow/run.sh. The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the range, the overload recovery and every row with its run.
+
 ## Layout
 
 The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is drawn by layout/integrator.tcl with the PDK's device generators and is about 236 by 254 µm. The DAC's units, masters and feed form two common-centroid columns between dummy rows, PMOS above the OTA and NMOS below it in the core's one deep n-well, whose p-well is tied to VSS. The OTA's input pair (ABBA over BAAB) and load mirror are common-centroid with dummies. ELEC runs on metal 4 from the MIM's top plate to the two switch pairs, and BIT and BITB rise on metal 4 beside the switches, away from the dump and cascode-drain wiring. The only substrate tap is a ring on VSUB.
@@ -34,7 +38,7 @@ The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is draw
 
 ## Results
 
-The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of the commit that moved the start-up fault into the bias, 25.7 minutes). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator and the bench cells as the ones simulated from their SPICE netlists.
+The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of commit 718e387, 26.7 minutes on 8 cores and 150 minutes of CPU). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator and the bench cells as the ones simulated from their SPICE netlists. The datasheet (doc/datasheet.md) lists every row with its conditions.
 
 | Figure | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
@@ -59,10 +63,15 @@ The channel configuration simulates the integrator as extracted from its layout 
 | Comparator threshold, mean plus or minus 3 sigma of 30 samples | ±10 mV | -6.43 to +5.04 mV | | | schematic |
 | Longest time BIT equals BITB | at most 5 ns | 0.67 ns | 1.16 ns | 0.42 ns | schematic |
 | Wrong comparator decisions beyond 10 mV, extra BIT transitions | none | 0, 0 | 0, 0 | 0, 0 | schematic |
+| Model count less transistor count, +3.0 nA over 256 clocks | within 1 | 0 (166, 166) | 0 (166, 166) | 0 (166, 166) | model, extracted core |
+| Model INL over ±9 nA, 4096-clock windows (stretch) | at most 2 LSB | 1.91 LSB | 1.50 LSB | 3.01 LSB | model |
+| Decimator testbench and reset test failures | none | 0 | | | RTL |
+| Decimator setup and hold slack after the stock flow, slow and fast corners | at least 0 | 2498 ns, 0.19 ns | | | routed netlist |
+| Routing DRC, antenna and unrouted nets | none | 0 | | | routed netlist |
 
-Worst cases are given over both DAC states, both clock phases and all output levels. The rows below the specification's own are the project's, from the design review. Rows that the lock holds and that are not built yet (the model, the decimator and its flow) are listed in signoff/pending. The OTA offset is a stretch row and gates nothing.
+Worst cases are given over both DAC states, both clock phases and all output levels. The rows below the specification's own are the project's, from the design review. The OTA offset and the model's INL are stretch rows and gate nothing, and the INL is missed at ff (doc/datasheet.md, Model). The overload recovery is in the datasheet, from `make overload`.
 
-The longest runs of CI are the channel transient of 260 clocks (18 to 19 minutes of CPU on one thread), the startup bench of 84 clocks (about 5 minutes at each corner, and again for the planted fault) and the full-scale runs of 81 clocks (about 5 minutes each, six of them). The whole of CI took 25.7 minutes on 8 cores and 138 minutes of CPU, so a machine with 2 cores needs about 75 minutes. The channel transient's budget of 3 minutes is missed and listed in signoff/pending.
+The longest runs of CI are the channel transient of 260 clocks and the model bench's own transistor channel (12 to 16 minutes of CPU each on one thread with KLU), the startup bench of 84 clocks (about 4 minutes at each corner, and again for the planted fault) and the full-scale runs of 81 clocks (about 3 minutes each, six of them). The whole of CI took 26.7 minutes on 8 cores and 150 minutes of CPU, so a machine with 2 cores needs about 80 minutes. The channel transient's budget of 3 minutes is missed and listed in signoff/pending.
 
 ## Use
 
@@ -71,9 +80,9 @@ Two commands cover the work:
 - `make sim` netlists the schematics and runs the channel bench at tt, printing the count and the power.
 - `make test` builds every netlist and the integrator's layout from source, runs the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ (channel and integrator) and prints signoff/pending. CI runs it through `.ci/run`.
 
-`make review` repeats the design-review runs that stay outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/design_review.rst), and `make plot` redraws doc/integrator_layout.png from the GDS.
+`make review` repeats the design-review runs that stay outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/design_review.rst), `make overload` runs the overload bench at ss, ff and ss with cap low (about 27 minutes on three cores), `make plots` remakes the datasheet's curves from runs at tt (it installs matplotlib into build/plots-venv), and `make plot` redraws doc/integrator_layout.png from the GDS.
 
-The project needs these tools on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF PASS is signed off), ngspice, xschem, Magic and Netgen with the sky130A PDK under $PDK_ROOT, and Python 3 with numpy and pytest (and KLayout's Python module for the layout picture). `.ci/run` installs the Python packages that the tests import.
+The project needs these tools on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF PASS is signed off), ngspice, xschem, Magic and Netgen with the sky130A PDK under $PDK_ROOT, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and Python 3 with numpy and pytest (KLayout's Python module for the layout picture, and matplotlib for the plots). `.ci/run` installs the Python packages that the tests import.
 
 ## Layout of the project
 
@@ -87,4 +96,8 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 | signoff/ | configurations, locked limits and the pending list |
 | review/ | design-review runs and the crossings kept outside CI |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, failure log and the layout picture |
+| model/ | real-number SystemVerilog model, its testbenches and the script of the model and inl benches |
+| rtl/ | decimator and its self-checking and reset testbenches |
+| flow/ | stock OpenROAD flow script, configuration and SDC of the decimator |
+| plot/ | scripts of the datasheet's plots |
+| doc/ | datasheet, design review, failure log and plots |

@@ -8,7 +8,7 @@ In regulation the charge on ELEC balances over a window, so the fraction of ones
 
     ones / clocks = (Iin + Ip + Ileak) / (Ip + In)
 
-where Iin is the electrode current into ELEC, Ip the DAC source current (BIT low), In the DAC sink current (BIT high) and Ileak the summing-node leakage. With both halves at 10.13 nA, an input of +3.0 nA gives 166 ones over 256 clocks and a window of 4096 clocks has a step of (Ip + In)/4096 = 4.95 pA. The loop converts inputs from -Ip to +In. The comparator decides 21 to 42 ns after the rising edge of CLK (comparator bench, CI), and the decimator captures BIT on the falling edge, half a period later.
+where Iin is the electrode current into ELEC, Ip the DAC source current (BIT low), In the DAC sink current (BIT high) and Ileak the summing-node leakage. With both halves at 10.13 nA, an input of +3.0 nA gives 166 ones over 256 clocks and a window of 4096 clocks has a step of (Ip + In)/4096 = 4.95 pA. The loop converts inputs from -Ip to +In. The comparator decides 13 to 42 ns after the rising edge of CLK (comparator bench, shortest at ff and longest at ss), and the decimator captures BIT on the falling edge, half a period later.
 
 ## Pins
 
@@ -90,15 +90,73 @@ The real-number model (model/channel_model.sv) advances once per clock by charge
 
 Idac[n] is +Ip with BIT low and -In with BIT high, and Q[n] is the charge into ELEC on a BIT rise or a BIT fall, zero otherwise. The model bench measures every parameter on the transistors at the sign-off corner, with the integrator extracted: Ip, In and Ileak with ELEC held at VREF, Cint and the OTA's gain A from the held loop's .ac response, the comparator's offset by bisection, and the charge per BIT rise and per BIT fall on a clocked run in which the comparator itself decides, with ELEC held 5 mV above and 5 mV below VREF (the specification's bound on the OTA's 3 sigma offset). The measured charges therefore carry the unequal decision delays of the two directions. The bench then runs the transistor channel for 260 clocks at +3.0 nA and the model in Icarus for the last 256 of them, from OUT and BIT at the first counted edge, with the mean of the two offsets' charges.
 
-MODEL_TABLE
+| Parameter or figure | tt | ss | ff |
+|---|---|---|---|
+| Ip | 10.128 nA | 10.127 nA | 10.129 nA |
+| In | 10.129 nA | 10.128 nA | 10.129 nA |
+| Ileak (DAC off) | 0.014 pA | 0.010 pA | -0.099 pA |
+| Cint | 1.063 pF | 1.190 pF | 0.944 pF |
+| OTA gain A, OUT at VREF | 72.9 dB | 73.8 dB | 71.9 dB |
+| Comparator offset | 0.01 mV | 0.01 mV | 0.06 mV |
+| Charge per BIT rise, ELEC at VREF + 5 mV and - 5 mV | +0.25, +0.44 fC | +0.57, +0.82 fC | +0.21, +0.46 fC |
+| Charge per BIT fall, ELEC at VREF + 5 mV and - 5 mV | -0.56, -0.51 fC | -0.63, -0.60 fC | -0.74, -0.51 fC |
+| Decision delay, BIT rising and falling | 24.0, 17.8 ns | 36.9, 29.9 ns | 19.1, 14.3 ns |
+| Expected count, 256 (3 nA + Ip + Ileak)/(Ip + In) | 165.91 | 165.91 | 165.91 |
+| Transistor count and model count | 166, 166 | 166, 166 | 166, 166 |
+| Bits in a different clock | 4 of 256 | 8 of 256 | 0 of 256 |
 
-The inl bench repeats the measurements and sweeps the model from -9 to +9 nA in steps of 0.25 nA, each input over 64 settling clocks and one 4096-clock window, with the charges of each offset sign, and prints the worse largest deviation from the best straight line. The deviation is a bow with its low point at mid-scale, where BIT changes most often, because the rise and fall charges do not cancel (their sum is a few tenths of a femtocoulomb into or out of ELEC) and act as an extra input in proportion to the number of transitions. The scatter of about one count about the bow is the quantization of a single window.
+These figures are printed by the model bench in the CI run of commit 718e387. The leakage is measured with both DAC halves switched off in the measurement deck, and at ss and tt it sits at the floor that the simulator's gmin of 1e-14 S sets, so it is an upper bound there. The model's count agrees exactly with the transistors' at every corner, and the few bits that differ change places within the 256 clocks without changing the count.
+
+The inl bench repeats the measurements and sweeps the model from -9 to +9 nA in steps of 0.25 nA, each input over 64 settling clocks and one 4096-clock window, with the charges of each offset sign, and prints the worse largest deviation from the best straight line. The deviation is a bow with its low point at mid-scale, where BIT changes most often, because the rise and fall charges do not cancel (their sum is a few tenths of a femtocoulomb into or out of ELEC) and act as an extra input in proportion to the number of transitions. The scatter of about one count about the bow is the quantization of a single window. The stretch row inl reads 1.91, 1.50 and 3.01 LSB at tt, ss and ff, so it is missed at ff, where the charges measured at +5 mV are the least balanced (+0.21 fC per rise against -0.74 fC per fall).
 
 ## Results
 
 Every row of the specification and the project's own rows are listed below with their conditions, corners and samples. Min and max are over the corners and all conditions of the row, and typ is the worst value at tt. For a mismatch row (30 samples) min and max are the mean less and plus 3 sigma. "Extracted core" means that the integrator (OTA, DAC and MIM) is simulated as extracted from its layout with capacitance only, and the bias, the comparator and the bench cells as schematics. The input noise is an estimate from .noise with the DAC on, because ngspice has no periodic noise analysis and its devices are silent in transient. The table is generated from the sign-off reports by doc/datasheet_table.py.
 
 <!-- table: generated by doc/datasheet_table.py, do not edit by hand -->
+
+Figures from the CI run of commit 718e387 (.ci/run on a clean clone, 26.7 minutes).
+
+Configuration channel:
+
+| Row | Conditions | Corners | Samples | Min | Typ | Max | Unit | Limit | From |
+|---|---|---|---|---|---|---|---|---|---|
+| count_typical | transistors, +3.0 nA counted over 256 clocks | tt | nominal | 166 | 166 | 166 | ones | at least 165, at most 167 | extracted core |
+| count | transistors, +3.0 nA counted over 256 clocks | tt, ss, ff | nominal | 166 | 166 | 166 | ones | at least 163, at most 169 | extracted core |
+| power | transistors, whole channel while converting | tt | nominal | 7.175 | 7.175 | 7.175 | uW | at most 14 | extracted core |
+| startup | transistors, supply ramp to the integrator in regulation at +3.0 nA | tt, ss, ff | nominal | 4 | 4 | 15 | clocks | at most 32 | extracted core |
+| offset | half the DAC current difference plus summing-node leakage, mean plus and minus 3 sigma | tt | 30 | -43.52 |  | 46.16 | pA | at least -300, at most 300 | extracted core |
+| ota_gain | OTA with the sensor load | tt, ss, ff | nominal | 67.83 | 68.99 | 74.53 | dB | at least 60 | extracted core |
+| ota_phase_margin | integrator loop with the sensor load | tt, ss, ff | nominal | 82.86 | 83.17 | 88.53 | deg | at least 60 | extracted core |
+| bulk_transfer | at 1 MHz, ratio of the .ac transfers Vout/Vbulk and Vout/Iin | tt, ss, ff | nominal | 0.1007 | 0.1282 | 0.1298 | uA/V | at most 0.25 | extracted core |
+| bulk_tone | at 1 MHz, from transient tones on the bulk and at the input | tt, ss, ff | nominal | 0.1007 | 0.1282 | 0.1298 | uA/V | at most 0.25 | extracted core |
+| noise | input-referred, 1 to 12 Hz, .noise estimate with the DAC on | tt, ss, ff | nominal | 0.2094 | 0.2546 | 0.2618 | pA rms | at most 2 | extracted core |
+| model_agreement | model against transistors, +3.0 nA over 256 clocks | tt, ss, ff | nominal | 0 | 0 | 0 | ones | at most 1 | model and extracted core |
+| logic | decimator self-checking and reset benches in Icarus | tt | nominal | 0 | 0 | 0 |  | at most 0 | RTL |
+| flow_setup | decimator after the stock flow, slow and fast corners, 5 percent derate | tt | nominal | 2498 | 2498 | 2498 | ns | at least 0 | routed netlist |
+| flow_hold | decimator after the stock flow, slow and fast corners, 5 percent derate | tt | nominal | 0.1928 | 0.1928 | 0.1928 | ns | at least 0 | routed netlist |
+| flow_violations | routing DRC, antenna and unrouted nets of the decimator | tt | nominal | 0 | 0 | 0 |  | at most 0 | routed netlist |
+| inl (stretch) | model, over -9 to +9 nA | tt, ss, ff | nominal | 1.5 | 1.912 | 3.014 | LSB | at most 2 | model |
+| ota_offset (stretch) | mean plus and minus 3 sigma | tt | 30 | -4.977 |  | 4.897 | mV | at least -5, at most 5 | schematic |
+| comparator_decisions | wrong final decisions for inputs of 20 to 270 mV, beyond the 10 mV offset budget | tt, ss, ff | nominal | 0 | 0 | 0 |  | at most 0 | schematic |
+| comparator_glitches | BIT transitions beyond one per period | tt, ss, ff | nominal | 0 | 0 | 0 |  | at most 0 | schematic |
+| comparator_equal_outputs | longest time BIT equals BITB within a period | tt, ss, ff | nominal | 0.4169 | 0.6725 | 1.16 | ns | at most 5 | schematic |
+| comparator_offset | comparator decision threshold, mean plus and minus 3 sigma | tt | 30 | -6.426 |  | 5.042 | mV | at least -10, at most 10 | schematic |
+| full_scale_positive | transistors, +10.0 nA over 64 clocks, against 64 (Iin + Ip)/(Ip + In) with the nominal halves (iin 1e-08, clocks 81) | tt, ss, ff | nominal | -0.5893 | -0.5893 | 0.4107 | ones | at least -2, at most 2 | extracted core |
+| full_scale_negative | transistors, -10.0 nA over 64 clocks, against 64 (Iin + Ip)/(Ip + In) with the nominal halves (iin -1e-08, clocks 81) | tt, ss, ff | nominal | -0.4107 | -0.4107 | -0.4107 | ones | at least -2, at most 2 | extracted core |
+| elec_disturbance | largest \|ELEC - VREF\| on every stored point of the 256 counted clocks, +3.0 nA | tt, ss, ff | nominal | 1.615 | 1.945 | 2.18 | mV | at most 4 | extracted core |
+| elec_disturbance_full_scale | largest \|ELEC - VREF\| on every stored point of the 64 counted clocks, +10.0 and -10.0 nA (iin [1e-08, -1e-08], clocks 81) | tt, ss, ff | nominal | 0.7193 | 1.54 | 1.688 | mV | at most 4 | extracted core |
+| full_scale_source | PMOS source current into ELEC, against the 10 nA full scale | tt, ss, ff | nominal | 10.13 | 10.13 | 10.13 | nA | at least 10 | extracted core |
+| full_scale_sink | NMOS sink current out of ELEC, against the 10 nA full scale | tt, ss, ff | nominal | 10.13 | 10.13 | 10.13 | nA | at least 10 | extracted core |
+| full_scale_source_spread | PMOS source current, mean less 3 sigma over mismatch | tt | 30 | 10.06 |  | 10.2 | nA | at least 10 | extracted core |
+| full_scale_sink_spread | NMOS sink current, mean less 3 sigma over mismatch | tt | 30 | 10.06 |  | 10.19 | nA | at least 10 | extracted core |
+
+Configuration integrator:
+
+| Row | Conditions | Corners | Samples | Min | Typ | Max | Unit | Limit | From |
+|---|---|---|---|---|---|---|---|---|---|
+| core_gain | OTA of the extracted core with the sensor load | tt, ss, ff | nominal | 67.83 | 68.99 | 74.53 | dB | at least 60 | extracted core |
+
 <!-- end of generated table -->
 
 ## Curves
