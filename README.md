@@ -56,8 +56,8 @@ The channel configuration simulates the integrator as extracted from its layout 
 | DRC and LVS of the drawn core | no error, match | 0 errors, match, 59,865 µm² | | | layout |
 | Count less 64 (Iin + Ip)/(Ip + In) at +10.0 nA over 64 clocks | ±2 ones | -0.59 | +0.41 | -0.59 | extracted core |
 | The same at -10.0 nA | ±2 ones | -0.41 | -0.41 | -0.41 | extracted core |
-| Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 1.95 mV | 1.62 mV | 2.21 mV | extracted core |
-| The same at +10.0 and -10.0 nA | at most 4 mV | 1.48 mV | 0.75 mV | 1.69 mV | extracted core |
+| Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 1.95 mV | 1.62 mV | 2.18 mV | extracted core |
+| The same at +10.0 and -10.0 nA | at most 4 mV | 1.54 mV | 0.75 mV | 1.69 mV | extracted core |
 | DAC source and sink currents | above 10 nA | 10.13 nA | 10.13 nA | 10.13 nA | extracted core |
 | DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 10.062, 10.063 nA | | | extracted core |
 | Comparator threshold, mean plus or minus 3 sigma of 30 samples | ±10 mV | -6.43 to +5.04 mV | | | schematic |
