@@ -53,7 +53,7 @@ plots: netlists layout $(PLOTS_PYTHON)
 	signoff sim signoff/channel.toml inl --corner tt --out build/plots/inl
 	$(PLOTS_PYTHON) -m plot.inl build/plots/inl/spec/inl/tt/inl.dat doc/model_inl.png --corner tt --netlist model
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/channel.toml channel --corner tt
 
 test: netlists layout

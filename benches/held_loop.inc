@@ -3,7 +3,7 @@
 .include ../spice/channel.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param bitstate=0 clockstate=0 ifar=0 rhold=1 rbench=1e20 acsub=0 acin=0 acref=0 asub=0 ain=0
+.param bitstate=0 clockstate=0 endstate=0 rheld=1e20 revaluate=1e20 ifar=0 rhold=1 rbench=1e20 acsub=0 acin=0 acref=0 asub=0 ain=0
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -41,9 +41,18 @@ xwires vsub out bit bitb psrc pcas nsnk ncas otap otan wires
 * LATCH STATE
 * The latch is bistable at DC, and the operating point's gmin stepping ignores a .nodeset and leaves it
 * between the rails, so 10 kOhm to a rail sets it to the state that drives the DAC. With the clock held high
-* the self-timed end of the decision is set the same way, as it stands once a decision has resolved. Once a
-* node sits at its rail its resistor carries no current.
+* the self-timed end of the decision is set the same way: high as it stands once a decision has resolved and
+* the sampling gates have reopened, low while the decision is under way and the gates are off, which is when
+* the DAC switches. Once a node sits at its rail its resistor carries no current.
 vlatch latch_level 0 {bitstate*vdd}
 rlatch xcomparator.q latch_level 10k
-vend end_level 0 {clockstate*vdd}
+vend end_level 0 {endstate*vdd}
 rend xcomparator.end end_level 10k
+
+* HELD NODES
+* With the sampling gates off the hold capacitors float, so rheld gives them the DC level of their inputs and
+* leaves them apart from OUT and VREF above a fraction of a hertz. A decision under way is no static state, so
+* revaluate holds the StrongARM in its reset instead; with the gates off its state does not reach OUT.
+rheldp xcomparator.gp vref {rheld}
+rheldn xcomparator.gn out {rheld}
+revaluate xcomparator.evalb vdd {revaluate}

@@ -8,10 +8,19 @@ set wr_singlescale
 set wr_vecnames
 alterparam acref = 1
 
-foreach clock 0 1
+* Phase 0 samples with the clock low, phase 1 has the clock high and the gates reopened after the decision,
+* phase 2 has the clock high and the gates off, the state in which the DAC switches.
+foreach phase 0 1 2
 foreach state 0 1
   foreach target 0.33 0.6 0.87
-    alterparam clockstate = $clock
+    let clockstate = $phase gt 0
+    let endstate = $phase eq 1
+    let rheld = 1e20 - ($phase eq 2) * (1e20 - 1e12)
+    let revaluate = 1e20 - ($phase eq 2) * (1e20 - 1e3)
+    alterparam clockstate = $&clockstate
+    alterparam endstate = $&endstate
+    alterparam rheld = $&rheld
+    alterparam revaluate = $&revaluate
     alterparam bitstate = $state
     alterparam rhold = 1
     alterparam rbench = 1e20
@@ -26,9 +35,10 @@ foreach state 0 1
     op
     let bitstate = $state
     let target = $target
-    wrdata ota-op-{$clock}-{$state}-{$target}.dat v(out) v(elec) v(vref) bitstate target v(xcomparator.q) v(xcomparator.qb)
+    let phase = $phase
+    wrdata ota-op-{$phase}-{$state}-{$target}.dat v(out) v(elec) v(vref) bitstate target phase v(xcomparator.q) v(xcomparator.qb) v(xcomparator.sample) v(xcomparator.end) v(xcomparator.evalb)
     ac dec 20 0.1 1g
-    wrdata ota-ac-{$clock}-{$state}-{$target}.dat v(out) v(elec) v(vref)
+    wrdata ota-ac-{$phase}-{$state}-{$target}.dat v(out) v(elec) v(vref)
   end
 end
 end

@@ -44,10 +44,18 @@ def channel(arguments):
         expected = figures.expected_ones(input_current(), *(1e-9 * h for h in arguments.halves), arguments.count)
         print_figure("expected_ones", expected)
         print_figure("count_error", int(ones.sum()) - expected)
+    if arguments.headroom:
+        headroom = figures.full_scale_headroom(time, out, ones, arguments.first_edge, arguments.period,
+                                               arguments.skip, arguments.cint)
+        print_figure("headroom_na", 1e9 * headroom)
 
     start = arguments.first_edge + arguments.skip * arguments.period
     stop = start + arguments.count * arguments.period
     print_figure("elec_peak_mv", 1e3 * figures.elec_peak(time, elec, vref, start, stop))
+    if arguments.mim_scale:
+        low, high = figures.out_extremes(time, out, vref, start, stop, arguments.mim_scale)
+        print_figure("out_low_mim_v", low)
+        print_figure("out_high_mim_v", high)
     if arguments.power:
         power = figures.average_power(time, column(table, arguments.supply), vdd, start, stop)
         print_figure("power_uw", power * 1e6)
@@ -97,6 +105,11 @@ def main():
     parser.add_argument("--no-power", dest="power", action="store_false")
     parser.add_argument("--halves", nargs=2, type=float, metavar=("SOURCE_NA", "SINK_NA"),
                         help="nominal DAC halves, for the expected count at the input the row sets")
+    parser.add_argument("--headroom", action="store_true",
+                        help="print the DAC half's current beyond the input over the longest run of one bit")
+    parser.add_argument("--cint", type=float, default=1e-12, help="integrating capacitance for the headroom, F")
+    parser.add_argument("--mim-scale", type=float,
+                        help="extracted over drawn Cint, to print OUT's extremes as the MIM's own capacitance gives them")
     arguments = parser.parse_args()
     run(lambda: channel(arguments) if arguments.bench == "channel" else startup(arguments))
 

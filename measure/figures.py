@@ -102,6 +102,19 @@ def elec_peak(time, elec, vref, start, stop):
     return float(np.max(np.abs(np.asarray(elec, dtype=float)[window] - np.asarray(vref, dtype=float)[window])))
 
 
+def out_extremes(time, out, vref, start, stop, scale):
+    """Lowest and highest OUT within [start, stop], each distance from VREF multiplied by scale."""
+    if not scale > 0:
+        raise MeasurementError("the capacitance scale must be positive")
+    time = monotonic_time(time)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the counted clocks lie outside the simulated time")
+    window = (time >= start) & (time <= stop)
+    distance = np.asarray(out, dtype=float)[window] - np.asarray(vref, dtype=float)[window]
+    level = float(np.mean(np.asarray(vref, dtype=float)[window]))
+    return level + scale * float(distance.min()), level + scale * float(distance.max())
+
+
 def expected_ones(current, source, sink, clocks):
     """Ones that charge balance gives over a window: clocks (Iin + Ip) / (Ip + In)."""
     if source <= 0 or sink <= 0:
@@ -110,6 +123,35 @@ def expected_ones(current, source, sink, clocks):
     if not 0 <= density <= 1:
         raise MeasurementError(f"{current:.3g} A lies outside the range of the DAC halves")
     return clocks * density
+
+
+def longest_run(bits, value):
+    """First and last index of the longest run of one bit value, the earliest where runs tie, or None."""
+    bits = np.asarray(bits, dtype=int)
+    edges = np.diff(np.concatenate([[0], (bits == value).astype(int), [0]]))
+    starts, stops = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)
+    if starts.size == 0:
+        return None
+    longest = int(np.argmax(stops - starts))
+    return int(starts[longest]), int(stops[longest]) - 1
+
+
+def full_scale_headroom(time, out, bits, first_edge, period, first, cint, least_periods=3):
+    """Current that the connected DAC half returns beyond the input over the longest run of the majority bit.
+
+    bits[i] is the decision of clock first + i, which holds for the period that follows its edge. Over a run of
+    ones (sink connected) OUT rises towards VREF at (In - Iin) / Cint, over a run of zeros it falls at
+    (Ip + Iin) / Cint, so Cint times the slope of OUT at the rising edges, signed towards VREF, is the headroom.
+    The first period of the run carries the BIT edge's charge and is left out.
+    """
+    bits = np.asarray(bits, dtype=int)
+    majority = int(2 * bits.sum() > bits.size)
+    run = longest_run(bits, majority)
+    if run is None or run[1] - run[0] < least_periods:
+        raise MeasurementError(f"no run of {least_periods + 1} or more clocks of BIT {majority} to take a slope over")
+    edges = first_edge + (first + np.arange(run[0] + 1, run[1] + 2)) * period
+    slope = np.polyfit(edges - edges[0], value_at(time, out, edges), 1)[0]
+    return cint * slope if majority else -cint * slope
 
 
 def average_power(time, supply_current, vdd, start, stop):

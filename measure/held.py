@@ -4,18 +4,19 @@ import itertools
 import numpy as np
 
 from measure import figures
-from measure.common import held_operating_point, latch_state, run
+from measure.common import held_operating_point, latch_state, run, supply_voltage
 from measure.waves import MeasurementError, column, print_figure, read_table, run_folder
 
 STATES = (0, 1)
 LEVELS = ("0.33", "0.6", "0.87")
-CLOCK_PHASES = (0, 1)
+CLOCK_PHASES = (0, 1, 2)                   # sampling, gates reopened, gates off
 
 
 def ota(folder):
     # every clock phase, DAC state and level prints its figures, and the rows take the worst
     for phase, state, level in itertools.product(CLOCK_PHASES, STATES, LEVELS):
         held_operating_point(folder / f"ota-op-{phase}-{state}-{level}.dat")
+        sampling_gates(folder / f"ota-op-{phase}-{state}-{level}.dat", phase != 2)
         table = read_table(folder / f"ota-ac-{phase}-{state}-{level}.dat")
         freq = np.real(column(table, "frequency"))
         out, elec, vref = (column(table, name) for name in ("v(out)", "v(elec)", "v(vref)"))
@@ -24,6 +25,14 @@ def ota(folder):
         crossing, margin = figures.unity_crossing(freq, elec / error)
         print_figure("unity_mhz", crossing / 1e6)
         print_figure("pm_deg", margin)
+
+
+def sampling_gates(path, closed):
+    """The comparator's sampling gates must be on in the sampling and reopened phases and off in the third."""
+    table = read_table(path)
+    level = column(table, "v(xcomparator.sample)")[0] / supply_voltage()
+    if closed and level < 0.9 or not closed and level > 0.1:
+        raise MeasurementError(f"{path.name}: SAMPLE at {level:.2f} VDD, gates should be {'on' if closed else 'off'}")
 
 
 def bulk(folder):

@@ -171,3 +171,24 @@ def test_full_scale_needs_the_input_current(tmp_path):
     result = post(tmp_path, *FULL_SCALE)
     assert result.returncode != 0
     assert "SIGNOFF_IIN" in result.stderr
+
+
+def test_full_scale_headroom_fails_on_a_drifting_out(tmp_path):
+    # every clock decides 1 at +10 nA while OUT drifts 1.7 mV a clock away from VREF: the sink is short of the
+    # input by 0.17 nA, which the count and the OUT window cannot see over 64 clocks
+    bits = np.ones(81, dtype=int)
+    run = square_run(bits, period=PERIOD, first_edge=FIRST_EDGE, vdd=VDD)
+    time = run["time"]
+    out = 0.51 - 1.7e-3 * (time - FIRST_EDGE) / PERIOD
+    write_table(tmp_path / "channel.dat", ["time", "v(bit)", "v(xchannel.bitb)", "v(elec)", "v(vref)",
+                                           "v(xchannel.out)", "i(vdd)"],
+                [time, run["bit"], run["bitb"], run["elec"], run["vref"], out, np.full(time.size, -4e-6)])
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "SIGNOFF_IIN": "1e-8", "PATH": ""}
+    arguments = ["channel", "--data", "channel.dat", "--first-edge", "5e-6", "--period", "10e-6", "--skip", "16",
+                 "--count", "64", "--no-power", "--halves", "10.13", "10.13", "--headroom"]
+    result = subprocess.run([sys.executable, "-m", "measure.channel", *arguments], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert abs(float(figures["count_error"])) < 2
+    assert float(figures["headroom_na"]) == pytest.approx(-0.17, rel=1e-3)

@@ -181,3 +181,65 @@ def test_expected_ones_follows_charge_balance():
     assert figures.expected_ones(-10e-9, 10.0e-9, 10.2e-9, 128) == pytest.approx(0.0)
     with pytest.raises(MeasurementError):
         figures.expected_ones(10.5e-9, 10.1e-9, 10.1e-9, 256)
+
+
+def test_longest_run_takes_the_earliest_of_equal_runs():
+    assert figures.longest_run([0, 1, 1, 0, 1, 1, 1, 0], 1) == (4, 6)
+    assert figures.longest_run([1, 1, 1, 0, 1, 1, 1], 1) == (0, 2)
+    assert figures.longest_run([0, 0], 1) is None
+
+
+def ramp_run(bits, slope_per_clock, first_edge=5e-6, period=10e-6, points=21):
+    """OUT at 0.55 V moving by a fixed step each clock, with a 30 mV jump just after each edge whose bit differs."""
+    bits = np.asarray(bits, dtype=int)
+    time = first_edge + np.arange(len(bits) * points + 1) * period / points
+    clock = np.clip(np.floor((time - first_edge - 1e-9) / period).astype(int), 0, len(bits) - 1)
+    moved = np.concatenate([[0], np.cumsum(bits[1:] != bits[:-1])])
+    out = 0.55 + slope_per_clock * (time - first_edge) / period + 0.03 * moved[clock]
+    return time, out
+
+
+def test_full_scale_headroom_is_signed_towards_vref():
+    # a run of ones (sink on) with OUT rising 1.3 mV a clock returns 0.13 nA beyond the input through 1 pF
+    bits = np.array([0] * 3 + [1] * 40 + [0] + [1] * 20)
+    time, out = ramp_run(bits, 1.3e-3)
+    headroom = figures.full_scale_headroom(time, out, bits, 5e-6, 10e-6, 0, 1e-12)
+    assert headroom == pytest.approx(0.13e-9, rel=1e-6)
+
+    # a drifting OUT, falling away from VREF through a run of ones, is an overload: negative headroom
+    time, out = ramp_run(bits, -1.7e-3)
+    assert figures.full_scale_headroom(time, out, bits, 5e-6, 10e-6, 0, 1e-12) == pytest.approx(-0.17e-9, rel=1e-6)
+
+    # over a run of zeros (source on) OUT must fall towards VREF; the count of clocks before the window shifts
+    # the edges but not the slope
+    zeros = 1 - bits
+    time, out = ramp_run(zeros, -1.3e-3, first_edge=5e-6 - 16 * 10e-6)
+    assert figures.full_scale_headroom(time, out, zeros, 5e-6, 10e-6, -16, 2e-12) == pytest.approx(0.26e-9,
+                                                                                                  rel=1e-6)
+    time, out = ramp_run(zeros, 1.3e-3)
+    assert figures.full_scale_headroom(time, out, zeros, 5e-6, 10e-6, 0, 1e-12) < 0
+
+
+def test_full_scale_headroom_needs_a_run():
+    bits = np.array([0, 1] * 20)
+    time, out = ramp_run(bits, 1e-3)
+    with pytest.raises(MeasurementError):
+        figures.full_scale_headroom(time, out, bits, 5e-6, 10e-6, 0, 1e-12)
+    # a run that ends past the simulated time
+    bits = np.array([0] + [1] * 10)
+    time, out = ramp_run(bits, 1e-3)
+    with pytest.raises(MeasurementError):
+        figures.full_scale_headroom(time[:-30], out[:-30], bits, 5e-6, 10e-6, 0, 1e-12)
+
+
+def test_out_extremes_scale_the_distance_from_vref():
+    time = np.linspace(0, 10e-6, 101)
+    out = 0.6 + 0.2 * np.sin(2 * np.pi * time / 10e-6) + 0.05 * (time > 9e-6)
+    vref = np.full(time.size, 0.6)
+    low, high = figures.out_extremes(time, out, vref, 0, 8e-6, 1.05)
+    assert low == pytest.approx(0.6 - 1.05 * 0.2, abs=1e-6)
+    assert high == pytest.approx(0.6 + 1.05 * 0.2, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        figures.out_extremes(time, out, vref, 0, 8e-6, 0)
+    with pytest.raises(MeasurementError):
+        figures.out_extremes(time, out, vref, 0, 11e-6, 1.05)
