@@ -118,3 +118,25 @@ def test_held_currents_refuse_a_missing_state(tmp_path):
     write_held(tmp_path, "offset", 0, 10.2e-9)
     with pytest.raises(Exception):
         held.held_currents(tmp_path)
+
+
+def write_sample(folder, name, sample):
+    write_table(folder / name, ["v(out)", "v(xcomparator.sample)"], [np.array([0.6]), np.array([sample])])
+
+
+def test_sampling_gates_must_match_the_phase(tmp_path):
+    write_sample(tmp_path, "on.dat", 1.8)
+    write_sample(tmp_path, "off.dat", 0.0)
+    held.sampling_gates(tmp_path / "on.dat", True)
+    held.sampling_gates(tmp_path / "off.dat", False)
+    with pytest.raises(held.MeasurementError):
+        held.sampling_gates(tmp_path / "on.dat", False)
+    with pytest.raises(held.MeasurementError):
+        held.sampling_gates(tmp_path / "off.dat", True)
+    # a gate drive between the rails is neither
+    write_sample(tmp_path, "half.dat", 0.9)
+    for closed in (True, False):
+        with pytest.raises(held.MeasurementError):
+            held.sampling_gates(tmp_path / "half.dat", closed)
+    with pytest.raises(held.MeasurementError):
+        held.sampling_gates(tmp_path / "missing.dat", True)
