@@ -299,10 +299,10 @@ rect m4 [expr {[dict get $tracks INN] - 0.25}] [expr {$inny - 1.0}] [expr {$mx0 
 # n-well's edge, with ELEC between them.
 set cascode {1 1 1}                ;# width, length and fingers of every cascode
 set long [lrepeat 10 20]
-set trimmed [list 17.35 {*}[lrepeat 9 20]]
+set trimmed [list 17.35 {*}[lrepeat 9 20]]   ;# source-end length trims each half to 10.13 nA
 
-# unit roles {gate source middle cascode-gate drain}, their segment lengths from the supply end
-# and their counts; a middle node shared by the units of a role gets its own line
+# unit roles {gate source middle cascode-gate drain} and their segment lengths from the supply end;
+# a middle node shared by the units of a role gets its own line
 set pwidth 8
 set proles {
     D {d.VDD d.VDD d.VDD d.VDD d.VDD}
@@ -310,7 +310,6 @@ set proles {
     S {d.PSRC d.VDD . d.PCAS d.psource}
 }
 set psegments [list D $long M $long S $trimmed]
-set pcounts {M 5 S 1}
 
 set nwidth 4
 set nroles {
@@ -320,45 +319,22 @@ set nroles {
     S {d.NSNK d.VSS . d.NCAS d.nsink}
 }
 set nsegments [list D $long M $long F $long S $trimmed]
-set ncounts {M 10 F 5 S 1}
 
-# Half of each role is spread evenly over the first half of the column and mirrored into the
-# second; the odd units stand in the middle, the rarest last.
-proc centroid {counts} {
-    set counts [lsort -stride 2 -index 1 -integer -decreasing $counts]
-    set total 0
-    set middle {}
-    dict for {role n} $counts {
-        incr total [expr {$n / 2}]
-        if {$n % 2} { lappend middle $role }
-        dict set placed $role 0
-    }
-    set half {}
-    for {set i 1} {$i <= $total} {incr i} {
-        set best ""
-        set lag -1.0
-        dict for {role n} $counts {
-            set behind [expr {($n / 2) * $i / double($total) - [dict get $placed $role]}]
-            if {[dict get $placed $role] < $n / 2 && $behind > $lag} {
-                set best $role
-                set lag $behind
-            }
-        }
-        lappend half $best
-        dict incr placed $best
-    }
-    return [concat D $half $middle [lreverse $half] D]
-}
+# Column orders from the supply straps outwards. Each role is symmetric about the middle row,
+# which holds the unit of its half, so every centroid falls on the masters'.
+set porder {D M M S M M D}
+set norder {D M M F M M F M S M F M M F M M D}
 
-# A stack row: segments of equal length grouped into one device, the cascode last. A dummy has
-# every strip and gate on its source.
+# A stack row: the source-end segment alone, then the other segments of equal length grouped into
+# one device, the cascode last. A trimmed unit and a master then differ only in that first segment.
+# A dummy has every strip and gate on its source.
 proc stack {model w lengths role drainlevel} {
     global cascode
     lassign $role gate source middle bias drain
     set dummy [expr {$gate eq $source}]
-    set groups {}
-    foreach l $lengths {
-        if {[llength $groups] && [lindex $groups end 0] == $l} {
+    set groups [list [list [lindex $lengths 0] 1]]
+    foreach l [lrange $lengths 1 end] {
+        if {[llength $groups] > 1 && [lindex $groups end 0] == $l} {
             lset groups end 1 [expr {[lindex $groups end 1] + 1}]
         } else {
             lappend groups [list $l 1]
@@ -377,12 +353,14 @@ proc stack {model w lengths role drainlevel} {
     return $pieces
 }
 
-# Rows of equal make-up abut; a row of another make-up stands 0.5 um off, its ring joined on
-# local interconnect at the left. Direction -1 stacks downwards.
-proc column {model x ytop direction w roles segments counts} {
+# Rows stand 0.5 um apart at one pitch, their rings joined on local interconnect at the left. A
+# trimmed row starts half its missing length to the right, which keeps its centroid on the
+# masters'. Direction -1 stacks downwards.
+proc column {model x ytop direction w roles segments order} {
     global cascode
     set poly [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
-    set pitch [expr {$w + 2 * $poly + 1.02}]
+    set pitch [expr {$w + 2 * $poly + 1.02 + 0.5}]
+    set full [tcl::mathfunc::max {*}[concat {*}[dict values $segments]]]
 
     # Met2 lines of a row stay 0.475 um apart, the least that clears a via2 beside a line. The
     # cascode's lines start at the cascode; the stack's pass over it, below its gate contacts.
@@ -395,23 +373,26 @@ proc column {model x ytop direction w roles segments counts} {
     set low $ytop
     set high $ytop
     set previous ""
-    foreach role [centroid $counts] {
+    foreach role $order {
         set spec [dict get $roles $role]
         lassign $spec gate source middle
-        if {$previous ne "" && [dict get $segments $role] ne [dict get $segments $previous]} {
-            set ytop [expr {$ytop + $direction * 0.5}]
-            set near [expr {$direction > 0 ? $ytop - $pitch + 0.51 : $ytop + 0.51}]
-            rect li [expr {$x - 0.085}] $near [expr {$x + 0.085}] [expr {$near - $direction * 0.5}]
+        set lengths [dict get $segments $role]
+        set shift [expr {($full * [llength $lengths] - [expr [join $lengths +]]) / 2.0}]
+        if {$previous ne ""} {
+            set near [expr {$direction > 0 ? $ytop - $pitch + 1.01 : $ytop + 0.51}]
+            set jx [expr {$x + max($shift, $previousshift)}]
+            rect li [expr {$jx - 0.085}] $near [expr {$jx + 0.085}] [expr {$near - $direction * 0.5}]
         }
         set levels [list $source $sourcelevel]
         if {$middle ne "."} { dict set levels $middle $middlelevel }
         set ring [expr {$previous eq "" ? $source : ""}]
-        lassign [row $x $ytop $levels $ring [stack $model $w [dict get $segments $role] $spec $drainlevel]] edge bottom
+        lassign [row [expr {$x + $shift}] $ytop $levels $ring [stack $model $w $lengths $spec $drainlevel]] edge bottom
         set right [expr {max($right, $edge)}]
         set low [expr {min($low, $bottom)}]
         set high [expr {max($high, $ytop + 0.51)}]
         set ytop [expr {$ytop + $direction * $pitch}]
         set previous $role
+        set previousshift $shift
     }
     return [list $right $low $high]
 }
@@ -422,9 +403,9 @@ set nswitch [expr {$ntop - 0.51}]
 
 # PMOS column above the supply straps, NMOS column below the OTA's NMOS rows and the NMOS switch
 set pstart [expr {$ytop + 5.0 + 0.51 + $pwidth + 0.64}]
-lassign [column $pfet 0 $pstart 1 $pwidth $proles $psegments $pcounts] right(psrc) - ptop
+lassign [column $pfet 0 $pstart 1 $pwidth $proles $psegments $porder] right(psrc) - ptop
 set nstart [expr {min($nbottom, $nswitch - 0.42 - 0.55 - 0.51 - 2.0) - 3.0 - 0.51}]
-lassign [column $nfet 0 $nstart -1 $nwidth $nroles $nsegments $ncounts] right(nsnk) nlow
+lassign [column $nfet 0 $nstart -1 $nwidth $nroles $nsegments $norder] right(nsnk) nlow
 
 # IREF pass device below the NMOS column, gate on VDD
 lassign [row 0 [expr {$nlow - 1.0 - 0.51}] {d.IREF -1.075 d.NSNK -0.5} "" \
