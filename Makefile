@@ -11,7 +11,7 @@ PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
 PLOTS_CORES ?= 3
 HELD := build/plots/held/spec
 
-.PHONY: all netlists layout plot plots sim test review crossings overload clean
+.PHONY: all netlists layout layout-checks plot plots sim test review crossings overload clean
 
 all: netlists
 
@@ -35,6 +35,16 @@ build/layout/integrator.gds: layout/integrator.tcl
 	! grep -n "Error" build/layout/magic.log
 	test -s $@
 
+# the DAC roles' centroids on the flat extraction, and the core's tap rings on the GDS
+layout-checks: build/layout/integrator_flat.ext
+	$(PYTHON) layout/centroid.py build/layout/integrator_flat.ext
+
+build/layout/integrator_flat.ext: build/layout/integrator.gds layout/extract.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/layout/extract.log 2>&1 < /dev/null
+	! grep -n "Error" build/layout/extract.log
+	test -s $@
+
 plot: doc/integrator_layout.png
 
 doc/integrator_layout.png: build/layout/integrator.gds layout/plot.py
@@ -56,7 +66,7 @@ plots: netlists layout $(PLOTS_PYTHON)
 sim: netlists
 	signoff sim signoff/channel.toml channel --corner tt
 
-test: netlists layout
+test: netlists layout layout-checks
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"

@@ -1,0 +1,58 @@
+from pathlib import Path
+
+import pytest
+
+from layout import centroid
+
+CASES = Path(__file__).parent / "cases"
+
+
+def rows(name):
+    text = (CASES / name).read_text()
+    return {row["model"].split("__")[1]: row for row in centroid.roles(centroid.read_devices(text))}
+
+
+def test_coincident_roles_pass():
+    found = rows("centroid_coincident.ext")
+    assert set(found) == {"pfet_01v8", "nfet_01v8"}
+    assert found["pfet_01v8"]["offset"] == pytest.approx(0, abs=1e-9)
+    assert found["pfet_01v8"]["masters"] == 2 and found["pfet_01v8"]["units"] == 1
+    assert centroid.main([str(CASES / "centroid_coincident.ext")]) == 0
+
+
+def test_offsets_known_with_sign():
+    for name in ("centroid_off.ext", "centroid_off_reordered.ext"):
+        found = rows(name)
+        assert found["pfet_01v8"]["dx"] == pytest.approx(1.0, abs=1e-3)
+        assert found["pfet_01v8"]["dy"] == pytest.approx(2.0, abs=1e-3)
+        assert found["pfet_01v8"]["offset"] == pytest.approx(5 ** 0.5, abs=1e-3)
+        assert found["nfet_01v8"]["dy"] == pytest.approx(-3.0, abs=1e-3)
+        assert centroid.main([str(CASES / name)]) == 1
+
+
+def test_tolerance_edge():
+    found = rows("centroid_near.ext")
+    assert found["pfet_01v8"]["dy"] == pytest.approx(0.05, abs=1e-3)
+    assert centroid.main([str(CASES / "centroid_near.ext")]) == 0
+    assert centroid.main([str(CASES / "centroid_near.ext"), "--tolerance", "0.04"]) == 1
+
+
+def test_dummies_and_cascodes_left_out():
+    devices = centroid.read_devices((CASES / "centroid_coincident.ext").read_text())
+    assert len(devices) == 19
+    stacks = centroid.stacks(devices)
+    assert len(stacks) == 6
+    assert all(len(s["segments"]) == 2 for s in stacks)
+
+
+@pytest.mark.parametrize("name", ["centroid_no_cascode.ext", "centroid_no_masters.ext",
+                                  "centroid_truncated.ext", "centroid_no_scale.ext", "missing.ext"])
+def test_bad_input_fails(name):
+    assert centroid.main([str(CASES / name)]) == 1
+
+
+def test_empty_input_raises():
+    with pytest.raises(centroid.ExtractionError):
+        centroid.read_devices("scale 1000 1 500000\n")
+    with pytest.raises(centroid.ExtractionError):
+        centroid.read_devices("")
