@@ -237,8 +237,10 @@ set a [list {*}$pair 4 INP/top {D1 CS D1 CS D1}]
 set b [list {*}$pair 4 INN/bottom {D2 CS D2 CS D2}]
 set dummy [list {*}$pair 1 CS/none {CS CS} jog]
 set levels {D1 -1.0 CS -4.3 D2 -7.6}
-lassign [row 0 [expr {$bottom - 2.0 - 0.51}] $levels CS [list $dummy $a $b $b $a $dummy]] right(pair) bottom
+set pairtop [expr {$bottom - 2.0 - 0.51}]
+lassign [row 0 $pairtop $levels CS [list $dummy $a $b $b $a $dummy]] right(pair) bottom
 lassign [row 0 [expr {$bottom - 0.51}] $levels "" [list $dummy $b $a $a $b $dummy]] right(pair) bottom
+set pairbottom $bottom
 
 set cascode [list $plvt 10 3 2 VCP/top]
 lassign [row 0 [expr {$bottom - 2.0 - 0.51}] {CS -0.67 X1 -1.6 OUT -3.0 D1 -4.4 D2 -5.8 VDD -7.2} VDD [list \
@@ -277,6 +279,11 @@ rect nwell -1.2 [expr {$dtop - 0.5}] [expr {$right(casc) + 0.265}] [expr {$pbott
 set channel [expr {max($right(tail), $right(pair), $right(casc), $right(ncas), $right(load)) + 3.6}]
 set nets {VDD VSS CS OTAP OTAN VCP D1 D2 N1 N2 X1 INP INN OUT}
 foreach net $nets { dict set tracks $net [g [expr {$channel + 1.0 * [lsearch $nets $net]}]] }
+
+# The inverting-input buses leave the pair's n-well for the INN track. The well is carried on to
+# the track at the pair's own height, on CS, so that their capacitance, which ELEC would carry
+# into the bulk-to-input transfer, stays off the substrate.
+rect nwell [expr {$right(pair) - 0.5}] [expr {$pairbottom - 0.265}] [expr {[dict get $tracks INN] + 0.5}] [expr {$pairtop + 0.665}]
 
 set elecy [expr {$dtop + 1.2}]
 set mimx [expr {[dict get $tracks OUT] + 3.0}]
