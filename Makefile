@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PLOT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 PLOTS_VENV := build/plots-venv
 PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
 PLOTS_CORES ?= 3
@@ -36,8 +37,9 @@ build/layout/integrator.gds: layout/integrator.tcl
 	test -s $@
 
 # the DAC roles' centroids on the flat extraction, and the core's tap rings on the GDS
-layout-checks: build/layout/integrator_flat.ext
+layout-checks: build/layout/integrator_flat.ext build/layout/integrator.gds
 	$(PYTHON) layout/centroid.py build/layout/integrator_flat.ext
+	$(KLAYOUT_PYTHON) layout/rings.py build/layout/integrator.gds
 
 build/layout/integrator_flat.ext: build/layout/integrator.gds layout/extract.tcl
 	rm -f $@

@@ -21,6 +21,20 @@ proc via {kind x y {size 0}} {
     sky130::${kind}_draw
 }
 
+# metal 1 over a tap ring's local interconnect, with a contact row along every side
+proc ringmetal {x0 y0 x1 y1} {
+    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
+        box values [g [expr {$a + 0.3}]]um [g [expr {$b - 0.085}]]um [g [expr {$c - 0.3}]]um [g [expr {$d + 0.085}]]um
+        sky130::mcon_draw
+        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+    }
+    foreach {a b c d} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        box values [g [expr {$a - 0.085}]]um [g [expr {$b + 0.3}]]um [g [expr {$c + 0.085}]]um [g [expr {$d - 0.3}]]um
+        sky130::mcon_draw
+        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+    }
+}
+
 proc pin {net layer x y} {
     box values [g $x]um [g $y]um [g $x]um [g $y]um
     label $net c $layer
@@ -438,7 +452,10 @@ lassign [row $dx $nswitch {d.nsink -0.485} "" [list [list $nfet 0.42 0.15 2 d.BI
     right(nswitch) nswitchlow switches
 set piece [lindex $switches 0]
 lassign [dict get $piece strips] elec - dump
-rect m1 [expr {$elec - 0.115}] [dict get $piece cy] [expr {$elec + 0.115}] $elecy
+# ELEC crosses the deep n-well's ring on met2, clear of the ring's met1
+rect m1 [expr {$elec - 0.115}] [dict get $piece cy] [expr {$elec + 0.115}] [expr {$dtop - 0.7}]
+via via1 $elec [expr {$dtop - 0.7}]
+rect m2 [expr {$elec - 0.13}] [expr {$dtop - 0.7}] [expr {$elec + 0.13}] $elecy
 lappend electaps $elec
 set dumpy [expr {$nswitch - 0.42 - 0.55 - 1.1}]
 rect m1 [expr {$dump - 0.115}] [dict get $piece cy] [expr {$dump + 0.115}] $dumpy
@@ -484,15 +501,15 @@ dict for {net offset} $risers {
 }
 
 # DEEP N-WELL
-# One deep n-well holds every NMOS device; its n-well ring is tapped to VDD on the right.
+# One deep n-well holds every NMOS device. Its n-well ring carries met1 and a contact row on
+# every side, and is tapped to VDD at the bottom right.
 set dx0 -1.6
 set dx1 [expr {max($right(nsnk), $right(pass), $right(nswitch), $right(load), $right(ncas)) + 1.6}]
 set dy0 [expr {$passlow - 1.6}]
 box values ${dx0}um [g $dy0]um [g $dx1]um [g $dtop]um
 sky130::deep_nwell_draw
 rect pwell [expr {$dx0 + 1.03}] [expr {$dy0 + 1.03}] [expr {$dx1 - 1.03}] [expr {$dtop - 1.03}]
-box values [g [expr {$dx1 + 0.03 - 0.085}]]um [g [expr {$dy0 + 0.5}]]um [g [expr {$dx1 + 0.03 + 0.085}]]um [g [expr {$dy0 + 1.5}]]um
-sky130::mcon_draw
+ringmetal [expr {$dx0 - 0.03}] [expr {$dy0 - 0.03}] [expr {$dx1 + 0.03}] [expr {$dtop + 0.03}]
 via via1 [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
 tap d.VDD [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
 
@@ -534,15 +551,14 @@ pin OUT m3 [expr {$mx0 - 0.5}] $outy
 pin ELEC m4 [expr {$mx1 - 1.0}] $elecy
 
 # SUBSTRATE RING
-# p+ taps around the core on VSUB, the only substrate contact
+# p+ taps around the core on VSUB, the only substrate contact, under met1 on every side
 set sx0 -6.0
 set sy0 [expr {$dy0 - 3.0}]
 set sx1 [expr {[dict get $tracks d.DUMP] + 4.0}]
 set sy1 [expr {$ptop + 3.0}]
 box values [g $sx0]um [g $sy0]um [g $sx1]um [g $sy1]um
 sky130::subconn_guard_draw
-box values [g [expr {$sx0 + 2.0}]]um [g [expr {$sy1 - 0.085}]]um [g [expr {$sx0 + 6.0}]]um [g [expr {$sy1 + 0.085}]]um
-sky130::mcon_draw
+ringmetal $sx0 $sy0 $sx1 $sy1
 rect m1 [expr {$sx0 + 3.0}] $sy1 [expr {$sx0 + 5.0}] [expr {$sy1 + 1.0}]
 pin VSUB m1 [expr {$sx0 + 4.0}] [expr {$sy1 + 0.7}]
 
