@@ -189,35 +189,6 @@ proc row {x ytop levels ring pieces} {
     return [list $x $lowest $placed]
 }
 
-# Buses run right to the track of their net; tracks are vertical met3 lines of the channel.
-proc finish {} {
-    global buses tracks reach
-    set ends [dict create]
-    dict for {key span} $buses {
-        lassign $key net y
-        lassign $span low high
-        set tx [dict get $tracks $net]
-        rect m2 [expr {min($low, $tx) - 0.15}] [expr {$y - 0.13}] [expr {max($high, $tx) + 0.15}] [expr {$y + 0.13}]
-        via via2 $tx $y
-        extend $net $y
-        dict lappend ends $net $y
-    }
-
-    # via2 pads of one net closer than their spacing merge into one shape
-    dict for {net ys} $ends {
-        set ys [lsort -real $ys]
-        set tx [dict get $tracks $net]
-        foreach lower [lrange $ys 0 end-1] upper [lrange $ys 1 end] {
-            if {$upper - $lower < 0.6} { rect m2 [expr {$tx - 0.15}] $lower [expr {$tx + 0.15}] $upper }
-        }
-    }
-    dict for {net span} $reach {
-        lassign $span low high
-        set tx [dict get $tracks $net]
-        rect m3 [expr {$tx - 0.2}] [expr {$low - 0.5}] [expr {$tx + 0.2}] [expr {$high + 0.5}]
-    }
-}
-
 proc extend {net y} {
     global reach
     if {[dict exists $reach $net]} {
@@ -291,8 +262,12 @@ rect nwell -1.2 [expr {$dtop - 0.5}] [expr {$right(casc) + 0.265}] [expr {$pbott
 # whose top plate (ELEC) on met4. The MIM sits just above the deep n-well's edge, beside the DAC
 # switches. Its bottom plate also reaches met4 along its right side, which ELEC must avoid.
 set channel [expr {max($right(tail), $right(pair), $right(casc), $right(ncas), $right(load)) + 3.6}]
-set nets {VDD VSS CS OTAP OTAN VCP D1 D2 N1 N2 X1 INP INN OUT}
-foreach net $nets { dict set tracks $net [g [expr {$channel + 1.0 * [lsearch $nets $net]}]] }
+# tracks of the OTA channel, um from its left edge
+set otatracks {
+    VDD 0   VSS 1   CS 2    OTAP 3  OTAN 4  VCP 5   D1 6
+    D2 7    N1 8    N2 9    X1 10   INP 11  INN 12  OUT 13
+}
+dict for {net offset} $otatracks { dict set tracks $net [g [expr {$channel + $offset}]] }
 
 # The inverting-input buses leave the pair's n-well for the INN track. The well is carried on to
 # the track at the pair's own height, on CS, so that their capacitance, which ELEC would carry
@@ -514,8 +489,12 @@ via via1 [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
 tap d.VDD [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
 
 set dchannel [expr {max($right(psrc), $right(pswitch), $dx1) + 3.6}]
-set nets {d.VDD d.VSS d.IREF d.PSRC d.PCAS d.NSNK d.NCAS d.pmaster d.nmaster d.nfeed d.psource d.nsink d.DUMP}
-foreach net $nets { dict set tracks $net [g [expr {$dchannel + 1.0 * [lsearch $nets $net]}]] }
+# tracks of the DAC channel, um from its left edge
+set dactracks {
+    d.VDD 0     d.VSS 1     d.IREF 2    d.PSRC 3    d.PCAS 4    d.NSNK 5    d.NCAS 6
+    d.pmaster 7 d.nmaster 8 d.nfeed 9   d.psource 10 d.nsink 11 d.DUMP 12
+}
+dict for {net offset} $dactracks { dict set tracks $net [g [expr {$dchannel + $offset}]] }
 
 # SUPPLIES AND VREF BETWEEN THE CHANNELS
 # met4 straps above and below the OTA; VREF feeds the DAC's dump node
@@ -525,7 +504,34 @@ foreach {west east y} $straps {
     extend $east $y
 }
 
-finish
+# BUSES ONTO THEIR TRACKS
+# Every met2 bus runs right to its net's met3 track and drops a via2 there.
+set ends [dict create]
+dict for {key span} $buses {
+    lassign $key net y
+    lassign $span low high
+    set tx [dict get $tracks $net]
+    rect m2 [expr {min($low, $tx) - 0.15}] [expr {$y - 0.13}] [expr {max($high, $tx) + 0.15}] [expr {$y + 0.13}]
+    via via2 $tx $y
+    extend $net $y
+    dict lappend ends $net $y
+}
+
+# via2 pads of one net closer than their spacing are joined into one shape
+dict for {net ys} $ends {
+    set ys [lsort -real $ys]
+    set tx [dict get $tracks $net]
+    foreach lower [lrange $ys 0 end-1] upper [lrange $ys 1 end] {
+        if {$upper - $lower < 0.6} { rect m2 [expr {$tx - 0.15}] $lower [expr {$tx + 0.15}] $upper }
+    }
+}
+
+# each track spans its buses, straps and port
+dict for {net span} $reach {
+    lassign $span low high
+    set tx [dict get $tracks $net]
+    rect m3 [expr {$tx - 0.2}] [expr {$low - 0.5}] [expr {$tx + 0.2}] [expr {$high + 0.5}]
+}
 
 foreach {west east y} $straps {
     via via3 [dict get $tracks $west] $y 0.4
