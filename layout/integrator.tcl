@@ -21,6 +21,20 @@ proc via {kind x y {size 0}} {
     sky130::${kind}_draw
 }
 
+# metal 1 over a tap ring's local interconnect, with a contact row along every side
+proc ringmetal {x0 y0 x1 y1} {
+    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
+        box values [g [expr {$a + 0.3}]]um [g [expr {$b - 0.085}]]um [g [expr {$c - 0.3}]]um [g [expr {$d + 0.085}]]um
+        sky130::mcon_draw
+        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+    }
+    foreach {a b c d} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        box values [g [expr {$a - 0.085}]]um [g [expr {$b + 0.3}]]um [g [expr {$c + 0.085}]]um [g [expr {$d - 0.3}]]um
+        sky130::mcon_draw
+        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+    }
+}
+
 proc pin {net layer x y} {
     box values [g $x]um [g $y]um [g $x]um [g $y]um
     label $net c $layer
@@ -175,35 +189,6 @@ proc row {x ytop levels ring pieces} {
     return [list $x $lowest $placed]
 }
 
-# Buses run right to the track of their net; tracks are vertical met3 lines of the channel.
-proc finish {} {
-    global buses tracks reach
-    set ends [dict create]
-    dict for {key span} $buses {
-        lassign $key net y
-        lassign $span low high
-        set tx [dict get $tracks $net]
-        rect m2 [expr {min($low, $tx) - 0.15}] [expr {$y - 0.13}] [expr {max($high, $tx) + 0.15}] [expr {$y + 0.13}]
-        via via2 $tx $y
-        extend $net $y
-        dict lappend ends $net $y
-    }
-
-    # via2 pads of one net closer than their spacing merge into one shape
-    dict for {net ys} $ends {
-        set ys [lsort -real $ys]
-        set tx [dict get $tracks $net]
-        foreach lower [lrange $ys 0 end-1] upper [lrange $ys 1 end] {
-            if {$upper - $lower < 0.6} { rect m2 [expr {$tx - 0.15}] $lower [expr {$tx + 0.15}] $upper }
-        }
-    }
-    dict for {net span} $reach {
-        lassign $span low high
-        set tx [dict get $tracks $net]
-        rect m3 [expr {$tx - 0.2}] [expr {$low - 0.5}] [expr {$tx + 0.2}] [expr {$high + 0.5}]
-    }
-}
-
 proc extend {net y} {
     global reach
     if {[dict exists $reach $net]} {
@@ -237,8 +222,10 @@ set a [list {*}$pair 4 INP/top {D1 CS D1 CS D1}]
 set b [list {*}$pair 4 INN/bottom {D2 CS D2 CS D2}]
 set dummy [list {*}$pair 1 CS/none {CS CS} jog]
 set levels {D1 -1.0 CS -4.3 D2 -7.6}
-lassign [row 0 [expr {$bottom - 2.0 - 0.51}] $levels CS [list $dummy $a $b $b $a $dummy]] right(pair) bottom
+set pairtop [expr {$bottom - 2.0 - 0.51}]
+lassign [row 0 $pairtop $levels CS [list $dummy $a $b $b $a $dummy]] right(pair) bottom
 lassign [row 0 [expr {$bottom - 0.51}] $levels "" [list $dummy $b $a $a $b $dummy]] right(pair) bottom
+set pairbottom $bottom
 
 set cascode [list $plvt 10 3 2 VCP/top]
 lassign [row 0 [expr {$bottom - 2.0 - 0.51}] {CS -0.67 X1 -1.6 OUT -3.0 D1 -4.4 D2 -5.8 VDD -7.2} VDD [list \
@@ -275,8 +262,17 @@ rect nwell -1.2 [expr {$dtop - 0.5}] [expr {$right(casc) + 0.265}] [expr {$pbott
 # whose top plate (ELEC) on met4. The MIM sits just above the deep n-well's edge, beside the DAC
 # switches. Its bottom plate also reaches met4 along its right side, which ELEC must avoid.
 set channel [expr {max($right(tail), $right(pair), $right(casc), $right(ncas), $right(load)) + 3.6}]
-set nets {VDD VSS CS OTAP OTAN VCP D1 D2 N1 N2 X1 INP INN OUT}
-foreach net $nets { dict set tracks $net [g [expr {$channel + 1.0 * [lsearch $nets $net]}]] }
+# tracks of the OTA channel, um from its left edge
+set otatracks {
+    VDD 0   VSS 1   CS 2    OTAP 3  OTAN 4  VCP 5   D1 6
+    D2 7    N1 8    N2 9    X1 10   INP 11  INN 12  OUT 13
+}
+dict for {net offset} $otatracks { dict set tracks $net [g [expr {$channel + $offset}]] }
+
+# The inverting-input buses leave the pair's n-well for the INN track. The well is carried on to
+# the track at the pair's own height, on CS, so that their capacitance, which ELEC would carry
+# into the bulk-to-input transfer, stays off the substrate.
+rect nwell [expr {$right(pair) - 0.5}] [expr {$pairbottom - 0.265}] [expr {[dict get $tracks INN] + 0.5}] [expr {$pairtop + 0.665}]
 
 set elecy [expr {$dtop + 1.2}]
 set mimx [expr {[dict get $tracks OUT] + 3.0}]
@@ -299,10 +295,10 @@ rect m4 [expr {[dict get $tracks INN] - 0.25}] [expr {$inny - 1.0}] [expr {$mx0 
 # n-well's edge, with ELEC between them.
 set cascode {1 1 1}                ;# width, length and fingers of every cascode
 set long [lrepeat 10 20]
-set trimmed [list 17.35 {*}[lrepeat 9 20]]
+set trimmed [list 17.35 {*}[lrepeat 9 20]]   ;# source-end length trims each half to 10.13 nA
 
-# unit roles {gate source middle cascode-gate drain}, their segment lengths from the supply end
-# and their counts; a middle node shared by the units of a role gets its own line
+# unit roles {gate source middle cascode-gate drain} and their segment lengths from the supply end;
+# a middle node shared by the units of a role gets its own line
 set pwidth 8
 set proles {
     D {d.VDD d.VDD d.VDD d.VDD d.VDD}
@@ -310,7 +306,6 @@ set proles {
     S {d.PSRC d.VDD . d.PCAS d.psource}
 }
 set psegments [list D $long M $long S $trimmed]
-set pcounts {M 5 S 1}
 
 set nwidth 4
 set nroles {
@@ -320,45 +315,22 @@ set nroles {
     S {d.NSNK d.VSS . d.NCAS d.nsink}
 }
 set nsegments [list D $long M $long F $long S $trimmed]
-set ncounts {M 10 F 5 S 1}
 
-# Half of each role is spread evenly over the first half of the column and mirrored into the
-# second; the odd units stand in the middle, the rarest last.
-proc centroid {counts} {
-    set counts [lsort -stride 2 -index 1 -integer -decreasing $counts]
-    set total 0
-    set middle {}
-    dict for {role n} $counts {
-        incr total [expr {$n / 2}]
-        if {$n % 2} { lappend middle $role }
-        dict set placed $role 0
-    }
-    set half {}
-    for {set i 1} {$i <= $total} {incr i} {
-        set best ""
-        set lag -1.0
-        dict for {role n} $counts {
-            set behind [expr {($n / 2) * $i / double($total) - [dict get $placed $role]}]
-            if {[dict get $placed $role] < $n / 2 && $behind > $lag} {
-                set best $role
-                set lag $behind
-            }
-        }
-        lappend half $best
-        dict incr placed $best
-    }
-    return [concat D $half $middle [lreverse $half] D]
-}
+# Column orders from the supply straps outwards. Each role is symmetric about the middle row,
+# which holds the unit of its half, so every centroid falls on the masters'.
+set porder {D M M S M M D}
+set norder {D M M F M M F M S M F M M F M M D}
 
-# A stack row: segments of equal length grouped into one device, the cascode last. A dummy has
-# every strip and gate on its source.
+# A stack row: the source-end segment alone, then the other segments of equal length grouped into
+# one device, the cascode last. A trimmed unit and a master then differ only in that first segment.
+# A dummy has every strip and gate on its source.
 proc stack {model w lengths role drainlevel} {
     global cascode
     lassign $role gate source middle bias drain
     set dummy [expr {$gate eq $source}]
-    set groups {}
-    foreach l $lengths {
-        if {[llength $groups] && [lindex $groups end 0] == $l} {
+    set groups [list [list [lindex $lengths 0] 1]]
+    foreach l [lrange $lengths 1 end] {
+        if {[llength $groups] > 1 && [lindex $groups end 0] == $l} {
             lset groups end 1 [expr {[lindex $groups end 1] + 1}]
         } else {
             lappend groups [list $l 1]
@@ -377,12 +349,14 @@ proc stack {model w lengths role drainlevel} {
     return $pieces
 }
 
-# Rows of equal make-up abut; a row of another make-up stands 0.5 um off, its ring joined on
-# local interconnect at the left. Direction -1 stacks downwards.
-proc column {model x ytop direction w roles segments counts} {
+# Rows stand 0.5 um apart at one pitch, their rings joined on local interconnect at the left. A
+# trimmed row starts half its missing length to the right, which keeps its centroid on the
+# masters'. Direction -1 stacks downwards.
+proc column {model x ytop direction w roles segments order} {
     global cascode
     set poly [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
-    set pitch [expr {$w + 2 * $poly + 1.02}]
+    set pitch [expr {$w + 2 * $poly + 1.02 + 0.5}]
+    set full [tcl::mathfunc::max {*}[concat {*}[dict values $segments]]]
 
     # Met2 lines of a row stay 0.475 um apart, the least that clears a via2 beside a line. The
     # cascode's lines start at the cascode; the stack's pass over it, below its gate contacts.
@@ -395,23 +369,26 @@ proc column {model x ytop direction w roles segments counts} {
     set low $ytop
     set high $ytop
     set previous ""
-    foreach role [centroid $counts] {
+    foreach role $order {
         set spec [dict get $roles $role]
         lassign $spec gate source middle
-        if {$previous ne "" && [dict get $segments $role] ne [dict get $segments $previous]} {
-            set ytop [expr {$ytop + $direction * 0.5}]
-            set near [expr {$direction > 0 ? $ytop - $pitch + 0.51 : $ytop + 0.51}]
-            rect li [expr {$x - 0.085}] $near [expr {$x + 0.085}] [expr {$near - $direction * 0.5}]
+        set lengths [dict get $segments $role]
+        set shift [expr {($full * [llength $lengths] - [expr [join $lengths +]]) / 2.0}]
+        if {$previous ne ""} {
+            set near [expr {$direction > 0 ? $ytop - $pitch + 1.01 : $ytop + 0.51}]
+            set jx [expr {$x + max($shift, $previousshift)}]
+            rect li [expr {$jx - 0.085}] $near [expr {$jx + 0.085}] [expr {$near - $direction * 0.5}]
         }
         set levels [list $source $sourcelevel]
         if {$middle ne "."} { dict set levels $middle $middlelevel }
         set ring [expr {$previous eq "" ? $source : ""}]
-        lassign [row $x $ytop $levels $ring [stack $model $w [dict get $segments $role] $spec $drainlevel]] edge bottom
+        lassign [row [expr {$x + $shift}] $ytop $levels $ring [stack $model $w $lengths $spec $drainlevel]] edge bottom
         set right [expr {max($right, $edge)}]
         set low [expr {min($low, $bottom)}]
         set high [expr {max($high, $ytop + 0.51)}]
         set ytop [expr {$ytop + $direction * $pitch}]
         set previous $role
+        set previousshift $shift
     }
     return [list $right $low $high]
 }
@@ -422,9 +399,9 @@ set nswitch [expr {$ntop - 0.51}]
 
 # PMOS column above the supply straps, NMOS column below the OTA's NMOS rows and the NMOS switch
 set pstart [expr {$ytop + 5.0 + 0.51 + $pwidth + 0.64}]
-lassign [column $pfet 0 $pstart 1 $pwidth $proles $psegments $pcounts] right(psrc) - ptop
+lassign [column $pfet 0 $pstart 1 $pwidth $proles $psegments $porder] right(psrc) - ptop
 set nstart [expr {min($nbottom, $nswitch - 0.42 - 0.55 - 0.51 - 2.0) - 3.0 - 0.51}]
-lassign [column $nfet 0 $nstart -1 $nwidth $nroles $nsegments $ncounts] right(nsnk) nlow
+lassign [column $nfet 0 $nstart -1 $nwidth $nroles $nsegments $norder] right(nsnk) nlow
 
 # IREF pass device below the NMOS column, gate on VDD
 lassign [row 0 [expr {$nlow - 1.0 - 0.51}] {d.IREF -1.075 d.NSNK -0.5} "" \
@@ -450,7 +427,10 @@ lassign [row $dx $nswitch {d.nsink -0.485} "" [list [list $nfet 0.42 0.15 2 d.BI
     right(nswitch) nswitchlow switches
 set piece [lindex $switches 0]
 lassign [dict get $piece strips] elec - dump
-rect m1 [expr {$elec - 0.115}] [dict get $piece cy] [expr {$elec + 0.115}] $elecy
+# ELEC crosses the deep n-well's ring on met2, clear of the ring's met1
+rect m1 [expr {$elec - 0.115}] [dict get $piece cy] [expr {$elec + 0.115}] [expr {$dtop - 0.7}]
+via via1 $elec [expr {$dtop - 0.7}]
+rect m2 [expr {$elec - 0.13}] [expr {$dtop - 0.7}] [expr {$elec + 0.13}] $elecy
 lappend electaps $elec
 set dumpy [expr {$nswitch - 0.42 - 0.55 - 1.1}]
 rect m1 [expr {$dump - 0.115}] [dict get $piece cy] [expr {$dump + 0.115}] $dumpy
@@ -496,21 +476,25 @@ dict for {net offset} $risers {
 }
 
 # DEEP N-WELL
-# One deep n-well holds every NMOS device; its n-well ring is tapped to VDD on the right.
+# One deep n-well holds every NMOS device. Its n-well ring carries met1 and a contact row on
+# every side, and is tapped to VDD at the bottom right.
 set dx0 -1.6
 set dx1 [expr {max($right(nsnk), $right(pass), $right(nswitch), $right(load), $right(ncas)) + 1.6}]
 set dy0 [expr {$passlow - 1.6}]
 box values ${dx0}um [g $dy0]um [g $dx1]um [g $dtop]um
 sky130::deep_nwell_draw
 rect pwell [expr {$dx0 + 1.03}] [expr {$dy0 + 1.03}] [expr {$dx1 - 1.03}] [expr {$dtop - 1.03}]
-box values [g [expr {$dx1 + 0.03 - 0.085}]]um [g [expr {$dy0 + 0.5}]]um [g [expr {$dx1 + 0.03 + 0.085}]]um [g [expr {$dy0 + 1.5}]]um
-sky130::mcon_draw
+ringmetal [expr {$dx0 - 0.03}] [expr {$dy0 - 0.03}] [expr {$dx1 + 0.03}] [expr {$dtop + 0.03}]
 via via1 [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
 tap d.VDD [expr {$dx1 + 0.03}] [expr {$dy0 + 1.0}]
 
 set dchannel [expr {max($right(psrc), $right(pswitch), $dx1) + 3.6}]
-set nets {d.VDD d.VSS d.IREF d.PSRC d.PCAS d.NSNK d.NCAS d.pmaster d.nmaster d.nfeed d.psource d.nsink d.DUMP}
-foreach net $nets { dict set tracks $net [g [expr {$dchannel + 1.0 * [lsearch $nets $net]}]] }
+# tracks of the DAC channel, um from its left edge
+set dactracks {
+    d.VDD 0     d.VSS 1     d.IREF 2    d.PSRC 3    d.PCAS 4    d.NSNK 5    d.NCAS 6
+    d.pmaster 7 d.nmaster 8 d.nfeed 9   d.psource 10 d.nsink 11 d.DUMP 12
+}
+dict for {net offset} $dactracks { dict set tracks $net [g [expr {$dchannel + $offset}]] }
 
 # SUPPLIES AND VREF BETWEEN THE CHANNELS
 # met4 straps above and below the OTA; VREF feeds the DAC's dump node
@@ -520,7 +504,34 @@ foreach {west east y} $straps {
     extend $east $y
 }
 
-finish
+# BUSES ONTO THEIR TRACKS
+# Every met2 bus runs right to its net's met3 track and drops a via2 there.
+set ends [dict create]
+dict for {key span} $buses {
+    lassign $key net y
+    lassign $span low high
+    set tx [dict get $tracks $net]
+    rect m2 [expr {min($low, $tx) - 0.15}] [expr {$y - 0.13}] [expr {max($high, $tx) + 0.15}] [expr {$y + 0.13}]
+    via via2 $tx $y
+    extend $net $y
+    dict lappend ends $net $y
+}
+
+# via2 pads of one net closer than their spacing are joined into one shape
+dict for {net ys} $ends {
+    set ys [lsort -real $ys]
+    set tx [dict get $tracks $net]
+    foreach lower [lrange $ys 0 end-1] upper [lrange $ys 1 end] {
+        if {$upper - $lower < 0.6} { rect m2 [expr {$tx - 0.15}] $lower [expr {$tx + 0.15}] $upper }
+    }
+}
+
+# each track spans its buses, straps and port
+dict for {net span} $reach {
+    lassign $span low high
+    set tx [dict get $tracks $net]
+    rect m3 [expr {$tx - 0.2}] [expr {$low - 0.5}] [expr {$tx + 0.2}] [expr {$high + 0.5}]
+}
 
 foreach {west east y} $straps {
     via via3 [dict get $tracks $west] $y 0.4
@@ -546,15 +557,14 @@ pin OUT m3 [expr {$mx0 - 0.5}] $outy
 pin ELEC m4 [expr {$mx1 - 1.0}] $elecy
 
 # SUBSTRATE RING
-# p+ taps around the core on VSUB, the only substrate contact
+# p+ taps around the core on VSUB, the only substrate contact, under met1 on every side
 set sx0 -6.0
 set sy0 [expr {$dy0 - 3.0}]
 set sx1 [expr {[dict get $tracks d.DUMP] + 4.0}]
 set sy1 [expr {$ptop + 3.0}]
 box values [g $sx0]um [g $sy0]um [g $sx1]um [g $sy1]um
 sky130::subconn_guard_draw
-box values [g [expr {$sx0 + 2.0}]]um [g [expr {$sy1 - 0.085}]]um [g [expr {$sx0 + 6.0}]]um [g [expr {$sy1 + 0.085}]]um
-sky130::mcon_draw
+ringmetal $sx0 $sy0 $sx1 $sy1
 rect m1 [expr {$sx0 + 3.0}] $sy1 [expr {$sx0 + 5.0}] [expr {$sy1 + 1.0}]
 pin VSUB m1 [expr {$sx0 + 4.0}] [expr {$sy1 + 0.7}]
 
