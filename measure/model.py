@@ -55,6 +55,15 @@ def integrating_capacitance(effective, electrode, gain):
     return (effective - electrode / gain) / (1 + 1 / gain)
 
 
+def model_capacitance(cint, electrode, gain):
+    """The model's Ceff = Cint (1 + (1 + Celectrode / Cint) / GAIN), which turns charge into OUT's step."""
+    if not cint > 0 or not electrode >= 0:
+        raise MeasurementError("Cint must be positive and the electrode not negative")
+    if not gain > 1:
+        raise MeasurementError(f"OTA gain {gain:.4g} is too low for an integrator")
+    return cint * (1 + (1 + electrode / cint) / gain)
+
+
 # TRANSITION CHARGE
 
 def period_charges(time, current, first_edge, period, count):
@@ -147,12 +156,13 @@ def model_trace(text, clocks):
     return np.array(bits), np.array(outs)
 
 
-SWEEP = re.compile(r"^input (\S+) ones (\d+)$")
+SWEEP = re.compile(r"^input (\S+) ones (\d+) start (\S+) end (\S+)$")
 
 
-def sweep_counts(text, inputs):
-    """Ones per input from the sweep testbench's lines 'input I ones N', in the order of the inputs."""
-    counts = []
+def sweep_windows(text, inputs):
+    """Ones, OUT at the first counted edge and OUT after the last clock of each window, from the sweep
+    testbench's lines 'input I ones N start V end V', in the order of the inputs."""
+    counts, starts, ends = [], [], []
     for line in text.splitlines():
         if not line.startswith("input "):
             continue
@@ -160,16 +170,20 @@ def sweep_counts(text, inputs):
         if not match:
             raise MeasurementError(f"unreadable sweep line: {line!r}")
         try:
-            current = float(match.group(1))
+            current, start, end = (float(match.group(k)) for k in (1, 3, 4))
         except ValueError:
-            raise MeasurementError(f"unreadable input in sweep line: {line!r}") from None
+            raise MeasurementError(f"unreadable number in sweep line: {line!r}") from None
+        if not np.isfinite([current, start, end]).all():
+            raise MeasurementError(f"sweep line {line!r} is not finite")
         index = len(counts)
         if index >= len(inputs) or not np.isclose(current, inputs[index], rtol=1e-6, atol=1e-15):
             raise MeasurementError(f"sweep line {line!r} does not follow the inputs")
         counts.append(int(match.group(2)))
+        starts.append(start)
+        ends.append(end)
     if len(counts) != len(inputs):
         raise MeasurementError(f"the sweep gave {len(counts)} counts, expected {len(inputs)}")
-    return np.array(counts)
+    return np.array(counts), np.array(starts), np.array(ends)
 
 
 def best_line(inputs, counts):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import comparator_offset, figures, held
+from measure import comparator_offset, figures, held, record
 from measure import model as measure
 from measure.common import held_operating_point, run, run_setting, supply_voltage
 from measure.waves import MeasurementError, column, print_figure, read_table, run_folder, value_at
@@ -19,6 +19,8 @@ FIRST_EDGE = 5e-6
 SKIP = 4
 COUNT = 256
 INPUT = 3e-9                               # A, the channel deck's iin
+NEGATIVE_INPUT = -7.37e-9                  # A, BIT rises about once in seven clocks against three in eight
+NEGATIVE_COUNT = 128
 CELECTRODE = 1e-12                         # F, the bench sensor
 HOLD_OFFSET = 5e-3                         # V, the OTA's 3 sigma offset bound
 TRANSITION_FIRST_EDGE = 2e-6
@@ -94,12 +96,21 @@ def start(folder, name, text):
 
 
 def finish(folder, name, process):
-    """Wait for a deck's run; any failure of the run stops the bench."""
-    returncode = process.wait()
+    """Wait for a deck's run and print its CPU time; any failure of the run stops the bench."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"CPU time of {name}.sp: {(usage.ru_utime + usage.ru_stime) / 60:.2f} minutes")
     failed = [line for line in (folder / f"{name}.log").read_text(errors="replace").splitlines() if FAILED.search(line)]
-    if returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {returncode}"
+    if process.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit status {process.returncode}"
         raise MeasurementError(f"ngspice failed on {name}.sp: {reason}")
+
+
+def stop(processes):
+    for process in processes:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
 
 
 def simulate(folder, name, text):
@@ -209,8 +220,9 @@ def parameters(folder):
 
 # MODEL IN ICARUS
 
-def icarus(folder, testbench, top, values):
-    binary = folder / f"{top}.vvp"
+def icarus(folder, testbench, top, values, name=None):
+    name = name or top
+    binary = folder / f"{name}.vvp"
     settings = [f"-P{top}.{key}={value:.9e}" if isinstance(value, float) else f"-P{top}.{key}={value:d}"
                 for key, value in values.items()]
     compiled = subprocess.run(["iverilog", "-g2012", "-s", top, *settings, "-o", str(binary),
@@ -219,9 +231,9 @@ def icarus(folder, testbench, top, values):
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise MeasurementError(f"iverilog failed: {(compiled.stderr or compiled.stdout).strip()}")
     simulated = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
-    (folder / f"{top}.log").write_text(simulated.stdout + simulated.stderr)
+    (folder / f"{name}.log").write_text(simulated.stdout + simulated.stderr)
     if simulated.returncode != 0 or "error" in simulated.stdout.lower() or simulated.stderr.strip():
-        raise MeasurementError(f"vvp failed on {top}: {simulated.stderr.strip() or simulated.returncode}")
+        raise MeasurementError(f"vvp failed on {name}: {simulated.stderr.strip() or simulated.returncode}")
     measure.check_parameters(simulated.stdout, values)
     return simulated.stdout
 
@@ -233,92 +245,185 @@ def model_values(values, charges, vref):
 
 # TRANSISTOR CHANNEL
 
-def transistor_channel(folder, vdd):
-    """Bits of the counted clocks, with OUT - VREF and BIT at the first counted edge."""
-    table = read_table(folder / "channel.dat")
+NAMES = ("v(bit)", "v(xchannel.bitb)", "v(elec)", "v(vref)", "v(xchannel.out)")
+
+
+def transistor_run(folder, data, vdd, count):
+    """Waves of one channel run with its decisions checked, the bit before the first counted clock and of every
+    counted clock, OUT - VREF at the first counted edge and at the edge after the last, and the regulation
+    faults of the counted clocks."""
+    table = read_table(folder / data)
     time = column(table, "time")
-    bit, bitb, elec, vref, out = (column(table, name) for name in
-                                  ("v(bit)", "v(xchannel.bitb)", "v(elec)", "v(vref)", "v(xchannel.out)"))
-    timing = (FIRST_EDGE, PERIOD, SKIP, COUNT)
+    bit, bitb, elec, vref, out = (column(table, name) for name in NAMES)
+    timing = (FIRST_EDGE, PERIOD, SKIP, count)
 
     wrong = figures.decision_faults(time, bit, vref, out, vdd, *timing)
     if wrong:
         described = "; ".join(f"clock {k}: BIT {b} with VREF - OUT {1e3 * d:+.1f} mV" for k, d, b in wrong[:5])
-        raise MeasurementError(f"{len(wrong)} decision faults ({described})")
+        raise MeasurementError(f"{data}: {len(wrong)} decision faults ({described})")
     reasons = figures.period_faults(time, elec, vref, out, bit, bitb, vdd, *timing)
     faults = [(SKIP + index, reason) for index, reason in enumerate(reasons) if reason]
-    if faults:
-        listed = "; ".join(f"clock {index}: {reason}" for index, reason in faults[:5])
-        raise MeasurementError(f"{len(faults)} regulation faults ({listed})")
 
-    instants = figures.sample_instants(FIRST_EDGE, PERIOD, SKIP - 1, COUNT + 1, phase=1.0) - PERIOD / 2 - 1e-9
+    instants = figures.sample_instants(FIRST_EDGE, PERIOD, SKIP - 1, count + 1, phase=1.0) - PERIOD / 2 - 1e-9
     bits = figures.logic_levels(value_at(time, bit, instants), vdd)
+    ends = FIRST_EDGE + np.array([SKIP, SKIP + count]) * PERIOD
+    out_start, out_end = value_at(time, out, ends) - value_at(time, vref, ends)
+    return {"table": table, "bits": bits, "out_start": float(out_start), "out_end": float(out_end),
+            "faults": faults}
+
+
+def listed(faults):
+    return "; ".join(f"clock {index}: {reason}" for index, reason in faults[:5])
+
+
+def record_figures(run, vdd):
+    """Electrode peak, power, supply charge per period and BIT's delays over the counted clocks."""
+    table = run["table"]
+    time = column(table, "time")
     start = FIRST_EDGE + SKIP * PERIOD
-    out_start = float(value_at(time, out, [start])[0] - value_at(time, vref, [start])[0])
-    return bits[1:], out_start, int(bits[0])
+    stop = start + COUNT * PERIOD
+    print_figure("elec_peak_mv", 1e3 * figures.elec_peak(time, column(table, "v(elec)"), column(table, "v(vref)"),
+                                                         start, stop))
+    supply = column(table, "i(vdd)")
+    print_figure("power_uw", 1e6 * figures.average_power(time, supply, vdd, start, stop))
+    charge, spread = record.supply_charge(time, supply, start, PERIOD, COUNT)
+    print_figure("supply_charge_pc", 1e12 * charge)
+    print_figure("supply_charge_spread_fc", 1e15 * spread)
+
+    # delays from the middle of the clock source's 1 ns edge
+    edges = start + np.arange(COUNT) * PERIOD + 0.5e-9
+    delays = measure.decision_delays(time, column(table, "v(bit)"), vdd, edges)
+    rise, fall, shortest = record.edge_delays(delays, run["bits"])
+    print_figure("bit_rise_delay_ns", 1e9 * rise)
+    print_figure("bit_fall_delay_ns", 1e9 * fall)
+    print_figure("bit_delay_difference_ns", 1e9 * (rise - fall))
+    print_figure("shortest_delay_ns", 1e9 * shortest)
+
+
+def against_model(folder, run, settings, current, count, capacitance, prefix=""):
+    """The model in Icarus from the transistors' state at the first counted edge, and both fractional counts."""
+    vref = settings["VREF"]
+    settings = {**settings, "OUT_START": vref + run["out_start"], "BIT_START": int(run["bits"][0]), "IIN": current,
+                "CLOCKS": count}
+    text = icarus(folder, "model/trace_tb.sv", "trace_tb", settings, name=f"{prefix}trace_tb")
+    model_bits, model_outs = measure.model_trace(text, count)
+    transistor_bits = run["bits"][1:]
+
+    halves = (settings["ISOURCE"], settings["ISINK"])
+    ideal = figures.expected_ones(current + settings["ILEAK"], *halves, count)
+    transistors = record.fractional_count(int(transistor_bits.sum()), run["out_start"], run["out_end"], capacitance,
+                                          PERIOD, *halves) - ideal
+    model = record.fractional_count(int(model_bits.sum()), run["out_start"], model_outs[-1] - vref, capacitance,
+                                    PERIOD, *halves) - ideal
+
+    difference = int(model_bits.sum()) - int(transistor_bits.sum())
+    print_figure(f"{prefix}ones", int(transistor_bits.sum()))
+    print_figure(f"{prefix}model_count", int(model_bits.sum()))
+    print_figure(f"{prefix}expected_count", ideal)
+    # The row holds the model within one of the transistors either way, so its figure is the magnitude.
+    print_figure(f"{prefix}count_difference", difference)
+    print_figure(f"{prefix}count_error", abs(difference))
+    print_figure(f"{prefix}differing_bits", int(np.count_nonzero(model_bits != transistor_bits)))
+    print_figure(f"{prefix}out_start_mv", 1e3 * run["out_start"])
+    print_figure(f"{prefix}fraction_transistors", transistors)
+    print_figure(f"{prefix}fraction_model", model)
+    print_figure(f"{prefix}fraction_error", model - transistors)
 
 
 # BENCHES
 
-def agreement(folder):
+def channel(folder):
+    """The transistor channel at +3.0 nA over 256 counted clocks and at -7.37 nA over 128, each against the model
+    from the same start. The -7.37 nA run and then the parameter decks share the second thread."""
     vdd = supply_voltage()
-    # The transistor channel runs beside the parameter decks, which take about a fifth of its time. The deck keeps
-    # chgtol=1e-18: at 1e-16 OUT had drifted 2.9 mV from the 1e-18 run by clock 177 at tt and the bits parted
-    # there, although both runs counted 166.
-    channel = start(folder, "channel", compose("benches/channel.sp", "model: the transistor channel at +3.0 nA"))
-    try:
-        values, charges = parameters(folder)
-    except BaseException:
-        channel.kill()
-        channel.wait()
-        raise
-    finish(folder, "channel", channel)
-    transistor_bits, out_start, bit_start = transistor_channel(folder, vdd)
-
     vref = run_setting("SIGNOFF_VREF")
+    negative_deck = compose("benches/channel.sp", "channel: the transistor channel at -7.37 nA",
+                            changes=[("iin", "3n", f"{1e9 * NEGATIVE_INPUT:.6g}n"),
+                                     ("clocks", "260", f"{SKIP + NEGATIVE_COUNT}")],
+                            replacements=[("wrdata channel.dat", "wrdata negative.dat")])
+    running = [start(folder, "channel", compose("benches/channel.sp", "channel: the transistor channel at +3.0 nA"))]
+    try:
+        running.append(start(folder, "negative", negative_deck))
+        finish(folder, "negative", running[1])
+        values, charges = parameters(folder)
+        finish(folder, "channel", running[0])
+    except BaseException:
+        stop(running)
+        raise
+
+    main = transistor_run(folder, "channel.dat", vdd, COUNT)
+    if main["faults"]:
+        raise MeasurementError(f"{len(main['faults'])} regulation faults at +3.0 nA ({listed(main['faults'])})")
+    negative = transistor_run(folder, "negative.dat", vdd, NEGATIVE_COUNT)
+    record_figures(main, vdd)
+
     mean = tuple(0.5 * (a + b) for a, b in zip(charges["positive"], charges["negative"]))
     settings = model_values(values, mean, vref)
-    settings.update({"OUT_START": vref + out_start, "BIT_START": bit_start, "IIN": INPUT, "CLOCKS": COUNT})
-    model_bits, _ = measure.model_trace(icarus(folder, "model/trace_tb.sv", "trace_tb", settings), COUNT)
+    capacitance = measure.model_capacitance(values["CINT"], CELECTRODE, values["GAIN"])
+    against_model(folder, main, settings, INPUT, COUNT, capacitance)
+    against_model(folder, negative, settings, NEGATIVE_INPUT, NEGATIVE_COUNT, capacitance, prefix="negative_")
 
-    transistor_count = int(transistor_bits.sum())
-    model_count = int(model_bits.sum())
-    print_figure("transistor_count", transistor_count)
-    print_figure("model_count", model_count)
-    # The row holds the model within one of the transistors either way, so its figure is the magnitude.
-    print_figure("count_difference", model_count - transistor_count)
-    print_figure("count_error", abs(model_count - transistor_count))
-    print_figure("differing_bits", int(np.count_nonzero(model_bits != transistor_bits)))
-    print_figure("expected_count", figures.expected_ones(INPUT + values["ILEAK"], values["ISOURCE"], values["ISINK"],
-                                                         COUNT))
-    print_figure("out_start_mv", 1e3 * out_start)
+    # Regulation at -7.37 nA is printed, not judged here: the review found ELEC outside its window at ff in that
+    # part of the range, and the row on it belongs to the interior inputs.
+    table = negative["table"]
+    start_time = FIRST_EDGE + SKIP * PERIOD
+    print_figure("negative_elec_peak_mv", 1e3 * figures.elec_peak(
+        column(table, "time"), column(table, "v(elec)"), column(table, "v(vref)"), start_time,
+        start_time + NEGATIVE_COUNT * PERIOD))
+    print_figure("negative_regulation_faults", len(negative["faults"]))
+    if negative["faults"]:
+        print(f"regulation faults at -7.37 nA: {listed(negative['faults'])}")
+
+
+def comparator(folder):
+    """The model's comparator offset alone, found as the channel bench finds it."""
+    print_figure("offset_mv", 1e3 * threshold(folder))
 
 
 def linearity(folder):
     values, charges = parameters(folder)
+    capacitance = measure.model_capacitance(values["CINT"], CELECTRODE, values["GAIN"])
+    halves = (values["ISOURCE"], values["ISINK"])
     inputs_file = folder / "inputs.txt"
     inputs_file.write_text("".join(f"{current:.6e}\n" for current in SWEEP_INPUTS))
-    worst = None
+    worst, window_worst, rounding_worst = None, 0.0, 0.0
     for label in ("positive", "negative"):
         settings = model_values(values, charges[label], run_setting("SIGNOFF_VREF"))
         settings.update({"SETTLE": SWEEP_SETTLE, "WINDOW": SWEEP_WINDOW, "INPUTS": len(SWEEP_INPUTS)})
-        counts = measure.sweep_counts(icarus(folder, "model/sweep_tb.sv", "sweep_tb", settings), SWEEP_INPUTS)
-        line, deviation = measure.best_line(SWEEP_INPUTS, counts)
+        text = icarus(folder, "model/sweep_tb.sv", "sweep_tb", settings, name=f"sweep_tb_{label}")
+        counts, starts, ends = measure.sweep_windows(text, SWEEP_INPUTS)
+        fractions = np.array([record.fractional_count(count, begin, end, capacitance, PERIOD, *halves)
+                              for count, begin, end in zip(counts, starts, ends)])
+        line, deviation = measure.best_line(SWEEP_INPUTS, fractions)
+        _, window_deviation = measure.best_line(SWEEP_INPUTS, counts)
+        rounding = float(np.max(np.abs(counts - fractions)))
         print_figure(f"inl_{label}_lsb", deviation)
+        print_figure(f"inl_window_{label}_lsb", window_deviation)
+        print_figure(f"rounding_{label}_lsb", rounding)
         if worst is None or deviation > worst[0]:
-            worst = (deviation, counts, line)
-    deviation, counts, line = worst
-    rows = "".join(f"{1e9 * current:.4f} {count:d} {fit:.4f}\n"
-                   for current, count, fit in zip(SWEEP_INPUTS, counts, line))
-    (folder / "inl.dat").write_text("iin_na count line_count\n" + rows)
+            worst = (deviation, counts, fractions, line)
+        window_worst = max(window_deviation, window_worst)
+        rounding_worst = max(rounding, rounding_worst)
+
+    # INL from fractional counts, so a single window's rounding to whole ones stays out of it
+    deviation, counts, fractions, line = worst
+    rows = "".join(f"{1e9 * current:.4f} {fraction:.4f} {fit:.4f} {count:d}\n"
+                   for current, fraction, fit, count in zip(SWEEP_INPUTS, fractions, line, counts))
+    (folder / "inl.dat").write_text("iin_na count line_count window_count\n" + rows)
     print_figure("inl_lsb", deviation)
+    print_figure("inl_window_lsb", window_worst)
+    print_figure("rounding_lsb", rounding_worst)
+
+
+BENCHES = {"channel": channel, "comparator": comparator, "inl": linearity}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="channel model against the transistors, and its linearity")
-    parser.add_argument("bench", choices=["model", "inl"])
+    parser = argparse.ArgumentParser(description="transistor channel against its model, the model's comparator, "
+                                                 "and the model's linearity")
+    parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args()
-    run(lambda: (agreement if arguments.bench == "model" else linearity)(run_folder()))
+    run(lambda: BENCHES[arguments.bench](run_folder()))
 
 
 if __name__ == "__main__":

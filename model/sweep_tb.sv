@@ -1,4 +1,4 @@
-// Sweeps the channel model over the inputs listed in inputs.txt and prints the ones of each counted window.
+// Sweeps the channel model over the inputs in inputs.txt and prints each window's ones and OUT at its ends.
 `timescale 1ns / 1ps
 
 module sweep_tb #(
@@ -23,6 +23,7 @@ module sweep_tb #(
   logic clk = 1'b0;
   logic bit_out;
   real current;
+  real start;                                // V, OUT at the window's first edge
   int file;
   int ones;
 
@@ -60,12 +61,13 @@ module sweep_tb #(
       if ($fscanf(file, "%e", current) != 1) $fatal(1, "inputs.txt holds fewer than %0d inputs", INPUTS);
       @(negedge clk) dut.iin = current;
       repeat (SETTLE) @(posedge clk);
+      #1 start = dut.out;
       ones = 0;
       repeat (WINDOW) begin
         @(posedge clk);
         #1 ones += bit_out;
       end
-      $display("input %.6e ones %0d", current, ones);
+      $display("input %.6e ones %0d start %.9e end %.9e", current, ones, start, dut.out);
     end
     $fclose(file);
     $finish(0);

@@ -58,6 +58,19 @@ def test_integrating_capacitance_undoes_the_finite_gain():
     assert model.integrating_capacitance(effective, electrode, gain) == pytest.approx(cint, rel=1e-12)
 
 
+def test_model_capacitance_adds_the_gain_error():
+    # Cint 1 pF, 1 pF electrode, gain 100: Ceff = 1 pF (1 + 2/100)
+    assert model.model_capacitance(1e-12, 1e-12, 100.0) == pytest.approx(1.02e-12, rel=1e-12)
+    effective = model.model_capacitance(1.063e-12, 1e-12, 4400.0)
+    assert model.integrating_capacitance(effective, 1e-12, 4400.0) == pytest.approx(1.063e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("cint, gain", [(0.0, 1000.0), (1e-12, 1.0), (float("nan"), 1000.0)])
+def test_model_capacitance_refuses_no_capacitor_or_no_gain(cint, gain):
+    with pytest.raises(MeasurementError):
+        model.model_capacitance(cint, 1e-12, gain)
+
+
 def test_integrating_capacitance_refuses_no_gain():
     with pytest.raises(MeasurementError):
         model.integrating_capacitance(1e-12, 1e-12, 0.5)
@@ -154,20 +167,28 @@ def test_model_trace_refuses_clocks_out_of_order():
         model.model_trace(text, 5)
 
 
-def test_sweep_counts_follow_the_inputs():
+def test_sweep_windows_follow_the_inputs():
     inputs = np.arange(-2, 3) * 1e-9
-    counts = model.sweep_counts((CASES / "model_sweep.txt").read_text(), inputs)
+    counts, starts, ends = model.sweep_windows((CASES / "model_sweep.txt").read_text(), inputs)
     assert list(counts) == [1638, 1843, 2048, 2252, 2457]
+    assert starts[0] == pytest.approx(0.612) and ends[0] == pytest.approx(0.548)
+    assert starts[3] == pytest.approx(0.577) and ends[3] == pytest.approx(0.644)
 
 
-def test_sweep_counts_refuse_other_inputs():
+def test_sweep_windows_refuse_other_inputs():
     with pytest.raises(MeasurementError):
-        model.sweep_counts((CASES / "model_sweep.txt").read_text(), np.arange(2, -3, -1) * 1e-9)
+        model.sweep_windows((CASES / "model_sweep.txt").read_text(), np.arange(2, -3, -1) * 1e-9)
 
 
-def test_sweep_counts_refuse_a_missing_input():
+def test_sweep_windows_refuse_a_missing_input():
     with pytest.raises(MeasurementError):
-        model.sweep_counts((CASES / "model_sweep.txt").read_text(), np.arange(-2, 4) * 1e-9)
+        model.sweep_windows((CASES / "model_sweep.txt").read_text(), np.arange(-2, 4) * 1e-9)
+
+
+@pytest.mark.parametrize("name", ["model_sweep_garbled.txt", "model_sweep_old.txt"])
+def test_sweep_windows_refuse_a_line_without_its_out_levels(name):
+    with pytest.raises(MeasurementError):
+        model.sweep_windows((CASES / name).read_text(), np.array([-2e-9, -1e-9]))
 
 
 def test_best_line_finds_the_deviation_that_the_line_cannot_absorb():

@@ -1,0 +1,67 @@
+import numpy as np
+
+from measure.model import period_charges
+from measure.waves import MeasurementError
+
+
+# CHARGE BALANCE
+
+def fractional_count(ones, out_start, out_end, capacitance, period, source, sink):
+    """Ones of a window less the charge left on the integrator, in counts.
+
+    ones - Ceff (OUT_end - OUT_start) / (T (Ip + In)), which equals the ideal count plus the charge of the BIT
+    edges over T (Ip + In), with no rounding to whole clocks.
+    """
+    values = np.array([ones, out_start, out_end, capacitance, period, source, sink], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a fractional count needs finite ones, OUT, capacitance, period and halves")
+    if capacitance <= 0 or period <= 0 or source <= 0 or sink <= 0:
+        raise MeasurementError("capacitance, period and DAC halves must be positive")
+    if ones < 0:
+        raise MeasurementError(f"{ones} ones is no count")
+    return float(ones - capacitance * (out_end - out_start) / (period * (source + sink)))
+
+
+# BIT EDGES
+
+def edge_delays(delays, bits):
+    """Longest delay of a BIT rise, longest of a BIT fall, and the shortest of either, after their clock edges.
+
+    delays has one entry per clock, NaN where BIT did not cross; bits has the bit before the first clock, then
+    one per clock. A crossing without a change of bit is a glitch and fails, as does a change with no crossing.
+    """
+    delays = np.asarray(delays, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if bits.size != delays.size + 1:
+        raise MeasurementError(f"{bits.size} bits for {delays.size} clocks, expected one more bit than clocks")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("bits must be 0 or 1")
+    moved = bits[1:] != bits[:-1]
+    crossed = ~np.isnan(delays)
+    if np.any(moved & ~crossed):
+        clock = int(np.flatnonzero(moved & ~crossed)[0])
+        raise MeasurementError(f"clock {clock}: BIT changed with no edge found after its clock edge")
+    if np.any(~moved & crossed):
+        clock = int(np.flatnonzero(~moved & crossed)[0])
+        raise MeasurementError(f"clock {clock}: BIT crossed VDD/2 and came back within the clock")
+    if np.any(delays[crossed] <= 0):
+        raise MeasurementError("a BIT edge lies before its clock edge")
+    rising = delays[moved & (bits[1:] == 1)]
+    falling = delays[moved & (bits[1:] == 0)]
+    if rising.size == 0 or falling.size == 0:
+        raise MeasurementError("the record needs at least one BIT rise and one BIT fall")
+    return float(rising.max()), float(falling.max()), float(min(rising.min(), falling.min()))
+
+
+# SUPPLY
+
+def supply_charge(time, current, first_edge, period, count):
+    """Mean charge drawn from a supply source per clock period and the range of the periods' charges.
+
+    ngspice gives the current of a source that delivers power as negative. Point values of that current ring
+    from trapezoidal integration, so only whole periods are used.
+    """
+    charges = -period_charges(time, current, first_edge, period, count)
+    if not np.all(np.isfinite(charges)) or not np.all(charges > 0):
+        raise MeasurementError("the supply does not deliver charge in every period")
+    return float(charges.mean()), float(np.ptp(charges))
