@@ -21,7 +21,7 @@ SOURCES = {
     "ota_offset": "schematic",
     "comparator": "schematic",
     "comparator_offset": "schematic",
-    "model": "model and extracted core",
+    "model_comparator": "schematic",
     "inl": "model",
     "logic": "RTL",
     "flow": "routed netlist",
