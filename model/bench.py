@@ -332,16 +332,25 @@ def against_model(folder, run, settings, current, count, capacitance, prefix="")
 
 # BENCHES
 
+def channel_decks():
+    """Decks of the +3.0 nA record and of the shorter -7.37 nA one, which writes its own data file."""
+    # a run with --at start_bit=1 starts both records from the other latch state
+    latch = [("start_bit", "0", f"{run_setting('SIGNOFF_START_BIT'):.0f}")] if "SIGNOFF_START_BIT" in os.environ else []
+    main = compose("benches/channel.sp", "channel: the transistor channel at +3.0 nA", changes=latch)
+    negative = compose("benches/channel.sp", "channel: the transistor channel at -7.37 nA",
+                       changes=[("iin", "3n", f"{1e9 * NEGATIVE_INPUT:.6g}n"),
+                                ("clocks", "260", f"{SKIP + NEGATIVE_COUNT}")] + latch,
+                       replacements=[("wrdata channel.dat", "wrdata negative.dat")])
+    return main, negative
+
+
 def channel(folder):
     """The transistor channel at +3.0 nA over 256 counted clocks and at -7.37 nA over 128, each against the model
     from the same start. The -7.37 nA run and then the parameter decks share the second thread."""
     vdd = supply_voltage()
     vref = run_setting("SIGNOFF_VREF")
-    negative_deck = compose("benches/channel.sp", "channel: the transistor channel at -7.37 nA",
-                            changes=[("iin", "3n", f"{1e9 * NEGATIVE_INPUT:.6g}n"),
-                                     ("clocks", "260", f"{SKIP + NEGATIVE_COUNT}")],
-                            replacements=[("wrdata channel.dat", "wrdata negative.dat")])
-    running = [start(folder, "channel", compose("benches/channel.sp", "channel: the transistor channel at +3.0 nA"))]
+    main_deck, negative_deck = channel_decks()
+    running = [start(folder, "channel", main_deck)]
     try:
         running.append(start(folder, "negative", negative_deck))
         finish(folder, "negative", running[1])

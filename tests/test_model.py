@@ -243,3 +243,30 @@ def test_composed_deck_needs_the_signoff_files(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasurementError):
         bench.compose("benches/offset.sp", "held currents")
+
+
+def test_channel_decks_run_two_inputs_into_two_files(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.delenv("SIGNOFF_START_BIT", raising=False)
+    main, negative = bench.channel_decks()
+    assert ".param period=10u first_edge=5u start_bit=0 iin=3n clocks=260" in main
+    assert ".param period=10u first_edge=5u start_bit=0 iin=-7.37n clocks=132" in negative
+    assert "wrdata channel.dat" in main and "wrdata channel.dat" not in negative
+    assert "wrdata negative.dat" in negative
+
+
+def test_channel_decks_take_the_other_latch_state(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_START_BIT", "1")
+    main, negative = bench.channel_decks()
+    assert "start_bit=1 iin=3n" in main and "start_bit=1 iin=-7.37n" in negative
+
+
+def test_channel_decks_refuse_a_garbled_latch_state(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_START_BIT", "one")
+    with pytest.raises(MeasurementError):
+        bench.channel_decks()
