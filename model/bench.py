@@ -222,7 +222,8 @@ def parameters(folder):
 
 def icarus(folder, testbench, top, values, name=None):
     name = name or top
-    binary = folder / f"{name}.vvp"
+    # vvp runs in the folder, so the binary is named by its whole path
+    binary = folder.resolve() / f"{name}.vvp"
     settings = [f"-P{top}.{key}={value:.9e}" if isinstance(value, float) else f"-P{top}.{key}={value:d}"
                 for key, value in values.items()]
     compiled = subprocess.run(["iverilog", "-g2012", "-s", top, *settings, "-o", str(binary),
