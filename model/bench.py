@@ -373,8 +373,8 @@ def channel(folder):
     against_model(folder, main, settings, INPUT, COUNT, capacitance)
     against_model(folder, negative, settings, NEGATIVE_INPUT, NEGATIVE_COUNT, capacitance, prefix="negative_")
 
-    # Regulation at -7.37 nA is printed, not judged here: the review found ELEC outside its window at ff in that
-    # part of the range, and the row on it belongs to the interior inputs.
+    # Regulation at -7.37 nA is printed and not judged. At ff ELEC leaves its window in the BIT-1 periods of that
+    # part of the range, which is a fault of the interior inputs and leaves the agreement figures valid.
     table = negative["table"]
     start_time = FIRST_EDGE + SKIP * PERIOD
     print_figure("negative_elec_peak_mv", 1e3 * figures.elec_peak(
