@@ -14,7 +14,7 @@ C {opin.sym} -800 -160 0 0 {name=p7 lab=NCAS}
 C {iopin.sym} -800 -120 0 0 {name=p8 lab=OTAP}
 C {iopin.sym} -800 -80 0 0 {name=p9 lab=OTAN}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MNO
-W=9.45
+W=14.2
 L=20
 nf=1
 mult=1
@@ -31,7 +31,7 @@ C {lab_pin.sym} 2020 1770 0 0 {name=l1 sig_type=std_logic lab=notap}
 C {lab_pin.sym} 1980 1800 2 0 {name=l2 sig_type=std_logic lab=NSNK}
 C {lab_pin.sym} 2020 1830 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1800 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {OTAP sink 0.25 uA, W set at tt} 2060 1780 0 0 0.2 0.2 {}
+T {OTAP sink 0.375 uA for a 4.6 uA pair, W set at tt, so that ELEC tracks 18.6 nA through Cint within 1.1 mV at ff} 2060 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=MNCO
 W=25
 L=1
