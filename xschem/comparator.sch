@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 920 830 0 1 {name=l111 sig_type=std_logic lab=SET}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l112 sig_type=std_logic lab=VSUB}
 T {source on SET, so only a resolved difference pulls RESETB low} 960 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=MQP1
-L=1.0
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -543,9 +543,9 @@ C {devices/lab_pin.sym} 1220 830 0 1 {name=l113 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l114 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {L 1 um with 75 fF, the latch needs 20 ns to flip} 1260 780 0 0 0.2 0.2 {}
+T {L 0.5 um with 19 fF, each gate switches in about 1 ns so that BIT rises and falls alike} 1260 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 800 0 0 {name=MQP2
-L=1.0
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -562,9 +562,9 @@ C {devices/lab_pin.sym} 1520 830 0 1 {name=l117 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l118 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 1520 770 0 1 {name=l119 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {L 1 um with 75 fF, the latch needs 20 ns to flip} 1560 780 0 0 0.2 0.2 {}
+T {L 0.5 um with 19 fF, each gate switches in about 1 ns so that BIT rises and falls alike} 1560 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MQN1
-L=1.0
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -581,9 +581,9 @@ C {devices/lab_pin.sym} 20 970 0 1 {name=l121 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l122 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l123 sig_type=std_logic lab=QS}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l124 sig_type=std_logic lab=VSUB}
-T {L 1 um with 75 fF, the latch needs 20 ns to flip} 60 980 0 0 0.2 0.2 {}
+T {L 0.5 um with 19 fF, each gate switches in about 1 ns so that BIT rises and falls alike} 60 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MQN2
-L=1.0
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -600,9 +600,9 @@ C {devices/lab_pin.sym} 320 970 0 1 {name=l125 sig_type=std_logic lab=QS}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l126 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} 320 1030 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 1000 0 1 {name=l128 sig_type=std_logic lab=VSUB}
-T {L 1 um with 75 fF, the latch needs 20 ns to flip} 360 980 0 0 0.2 0.2 {}
+T {L 0.5 um with 19 fF, each gate switches in about 1 ns so that BIT rises and falls alike} 360 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MQBP1
-L=1.0
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -619,9 +619,9 @@ C {devices/lab_pin.sym} 620 1030 0 1 {name=l129 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l130 sig_type=std_logic lab=RESETB}
 C {devices/lab_pin.sym} 620 970 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 1000 0 1 {name=l132 sig_type=std_logic lab=VDD}
-T {L 1 um with 75 fF, the latch needs 20 ns to flip} 660 980 0 0 0.2 0.2 {}
+T {L 0.5 um with 19 fF, each gate switches in about 1 ns so that BIT rises and falls alike} 660 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=MQBP2
-L=1.0
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -638,9 +638,9 @@ C {devices/lab_pin.sym} 920 1030 0 1 {name=l133 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l134 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 920 970 0 1 {name=l135 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 1000 0 1 {name=l136 sig_type=std_logic lab=VDD}
-T {L 1 um with 75 fF, the latch needs 20 ns to flip} 960 980 0 0 0.2 0.2 {}
+T {L 0.5 um with 19 fF, each gate switches in about 1 ns so that BIT rises and falls alike} 960 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MQBN1
-L=1.0
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -657,9 +657,9 @@ C {devices/lab_pin.sym} 1220 970 0 1 {name=l137 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l138 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1220 1030 0 1 {name=l139 sig_type=std_logic lab=QBS}
 C {devices/lab_pin.sym} 1220 1000 0 1 {name=l140 sig_type=std_logic lab=VSUB}
-T {L 1 um with 75 fF, the latch needs 20 ns to flip} 1260 980 0 0 0.2 0.2 {}
+T {L 0.5 um with 19 fF, each gate switches in about 1 ns so that BIT rises and falls alike} 1260 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MQBN2
-L=1.0
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -676,10 +676,10 @@ C {devices/lab_pin.sym} 1520 970 0 1 {name=l141 sig_type=std_logic lab=QBS}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l142 sig_type=std_logic lab=RESETB}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 1000 0 1 {name=l144 sig_type=std_logic lab=VSUB}
-T {L 1 um with 75 fF, the latch needs 20 ns to flip} 1560 980 0 0 0.2 0.2 {}
+T {L 0.5 um with 19 fF, each gate switches in about 1 ns so that BIT rises and falls alike} 1560 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MCQ
-L=3.0
-W=3.0
+L=1.5
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -695,10 +695,10 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l146 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l148 sig_type=std_logic lab=VSUB}
-T {75 fF on Q, a short disturbance cannot flip the latch} 60 1180 0 0 0.2 0.2 {}
+T {19 fF on Q, a short disturbance cannot flip the latch} 60 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MCQB
-L=3.0
-W=3.0
+L=1.5
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -714,9 +714,9 @@ C {devices/lab_pin.sym} 320 1170 0 1 {name=l149 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l150 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 320 1230 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l152 sig_type=std_logic lab=VSUB}
-T {75 fF on QB, a short disturbance cannot flip the latch} 360 1180 0 0 0.2 0.2 {}
+T {19 fF on QB, a short disturbance cannot flip the latch} 360 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 1200 0 0 {name=MBITP
-L=0.15
+L=0.5
 W=1.0
 nf=1
 mult=1
@@ -733,9 +733,9 @@ C {devices/lab_pin.sym} 620 1230 0 1 {name=l153 sig_type=std_logic lab=BIT}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l154 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l155 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l156 sig_type=std_logic lab=VDD}
-T {drives 15 fF, a D pin and the BITB inverter} 660 1180 0 0 0.2 0.2 {}
+T {L 0.5 um slows the BIT edge that the DAC switches couple into VREF} 660 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MBITN
-L=0.15
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -752,7 +752,7 @@ C {devices/lab_pin.sym} 920 1170 0 1 {name=l157 sig_type=std_logic lab=BIT}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l158 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l160 sig_type=std_logic lab=VSUB}
-T {drives 15 fF, a D pin and the BITB inverter} 960 1180 0 0 0.2 0.2 {}
+T {L 0.5 um slows the BIT edge that the DAC switches couple into VREF} 960 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1200 0 0 {name=MBITBP
 L=0.15
 W=1.0
@@ -1260,7 +1260,7 @@ C {devices/lab_pin.sym} 1520 2030 0 1 {name=l267 sig_type=std_logic lab=SAMPLEM}
 C {devices/lab_pin.sym} 1520 2000 0 1 {name=l268 sig_type=std_logic lab=VDD}
 T {after the reset samples} 1560 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 2200 0 0 {name=MSAMPLEP3
-L=0.15
+L=4.0
 W=1.0
 nf=1
 mult=1
@@ -1277,7 +1277,7 @@ C {devices/lab_pin.sym} 20 2170 0 1 {name=l269 sig_type=std_logic lab=SAMPLEM}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l270 sig_type=std_logic lab=DONE}
 C {devices/lab_pin.sym} 20 2230 0 1 {name=l271 sig_type=std_logic lab=SAMPLE}
 C {devices/lab_pin.sym} 20 2200 0 1 {name=l272 sig_type=std_logic lab=VDD}
-T {after the reset samples} 60 2180 0 0 0.2 0.2 {}
+T {after the reset samples, long so that the gates reopen slowly and put no spike on VREF} 60 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2200 0 0 {name=MSAMPLEN1
 L=0.15
 W=0.84
@@ -1355,7 +1355,7 @@ C {devices/lab_pin.sym} 1220 2230 0 1 {name=l287 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1220 2200 0 1 {name=l288 sig_type=std_logic lab=VDD}
 T {drives the PMOS switch gates} 1260 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 2200 0 0 {name=MHOLDN
-L=0.15
+L=4.0
 W=0.42
 nf=1
 mult=1
@@ -1372,4 +1372,4 @@ C {devices/lab_pin.sym} 1520 2170 0 1 {name=l289 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1480 2200 0 0 {name=l290 sig_type=std_logic lab=SAMPLE}
 C {devices/lab_pin.sym} 1520 2230 0 1 {name=l291 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 2200 0 1 {name=l292 sig_type=std_logic lab=VSUB}
-T {drives the PMOS switch gates} 1560 2180 0 0 0.2 0.2 {}
+T {drives the PMOS switch gates, long so that they close slowly} 1560 2180 0 0 0.2 0.2 {}
