@@ -60,6 +60,11 @@ def startup(arguments):
     bit, bitb, elec, vref, out = waves(table, arguments.names)
     timing = (arguments.first_edge, arguments.period, 0, arguments.count)
 
+    # the electrode is judged from the end of the supply ramp, whether or not the loop has settled
+    if arguments.ramp_end is None:
+        raise MeasurementError("the end of the supply ramp is not given")
+    print_figure("elec_peak_mv", 1e3 * figures.elec_peak(time, elec, vref, arguments.ramp_end, time[-1]))
+
     # each clock is judged on every stored point of its period; levels before the supply is up count as out
     # of regulation, not as a failed measurement
     reasons = figures.period_faults(time, elec, vref, out, bit, bitb, vdd, *timing, blank=arguments.blank)
@@ -95,6 +100,7 @@ def main():
                                                      "v(xchannel.out)"])
     parser.add_argument("--supply", default="i(vdd)")
     parser.add_argument("--no-power", dest="power", action="store_false")
+    parser.add_argument("--ramp-end", type=float, help="end of the startup bench's supply ramp")
     parser.add_argument("--halves", nargs=2, type=float, metavar=("SOURCE_NA", "SINK_NA"),
                         help="nominal DAC halves, for the expected count at the input the row sets")
     arguments = parser.parse_args()

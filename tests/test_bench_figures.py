@@ -122,7 +122,23 @@ def test_offset_refuses_swapped_states(tmp_path):
     assert result.returncode != 0
 
 
-STARTUP = ["startup", "--data", "startup.dat", "--first-edge", "5e-6", "--period", "10e-6", "--count", "128"]
+STARTUP = ["startup", "--data", "startup.dat", "--first-edge", "5e-6", "--period", "10e-6", "--count", "128",
+           "--ramp-end", "10e-6"]
+
+
+def startup_figures(result):
+    return dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
+def bumped_run(path, bumps):
+    """A settled startup run with ELEC moved by each (start, stop, volts) of bumps."""
+    bits = np.concatenate([np.ones(12, dtype=int), modulator_bits(0.6485, 116)])
+    run = clocked_run(path, bits)
+    elec = run["elec"].copy()
+    for start, stop, volts in bumps:
+        elec[(run["time"] >= start) & (run["time"] < stop)] += volts
+    write_table(path, ["time", "v(bit)", "v(xchannel.bitb)", "v(elec)", "v(vref)", "v(xchannel.out)", "i(vdd)"],
+                [run["time"], run["bit"], run["bitb"], elec, run["vref"], run["out"], np.full(elec.size, -4e-6)])
 
 
 def test_startup_finds_the_settled_clock(tmp_path):
@@ -130,7 +146,7 @@ def test_startup_finds_the_settled_clock(tmp_path):
     clocked_run(tmp_path / "startup.dat", bits)
     result = post(tmp_path, *STARTUP)
     assert result.returncode == 0, result.stderr
-    settled = int(float(result.stdout.split(" = ")[1]))
+    settled = int(float(startup_figures(result)["settle_clocks"]))
     assert 0 < settled <= 12
 
 
@@ -138,8 +154,52 @@ def test_startup_that_never_settles_reads_the_run_length(tmp_path):
     clocked_run(tmp_path / "startup.dat", np.ones(128, dtype=int), elec_offset=0.3)
     result = post(tmp_path, *STARTUP)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "settle_clocks = 128"
+    figures = startup_figures(result)
+    assert figures["settle_clocks"] == "128"
+    assert float(figures["elec_peak_mv"]) == pytest.approx(300, rel=1e-6)
     assert "never settles" in result.stderr
+
+
+def test_startup_electrode_peak_counts_only_after_the_ramp(tmp_path):
+    # -80 mV before the end of the ramp is left out, +50 mV after it is the peak
+    bumped_run(tmp_path / "startup.dat", [(6e-6, 9e-6, -0.08), (30e-6, 31e-6, 0.05)])
+    result = post(tmp_path, *STARTUP)
+    assert result.returncode == 0, result.stderr
+    assert float(startup_figures(result)["elec_peak_mv"]) == pytest.approx(50, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, -0.12), (-0.12, 0.03), (0.12, -0.03), (-0.03, 0.12)])
+def test_startup_electrode_peak_takes_the_larger_excursion_of_either_sign(tmp_path, first, second):
+    bumped_run(tmp_path / "startup.dat", [(20e-6, 21e-6, first), (40e-6, 41e-6, second)])
+    result = post(tmp_path, *STARTUP)
+    assert result.returncode == 0, result.stderr
+    assert float(startup_figures(result)["elec_peak_mv"]) == pytest.approx(120, rel=1e-6)
+
+
+def test_startup_fails_without_the_ramp_end(tmp_path):
+    clocked_run(tmp_path / "startup.dat", np.concatenate([np.ones(12, dtype=int), modulator_bits(0.6485, 116)]))
+    result = post(tmp_path, *STARTUP[:-2])
+    assert result.returncode != 0
+    assert "ramp" in result.stderr
+
+
+def test_startup_fails_with_the_ramp_end_outside_the_run(tmp_path):
+    clocked_run(tmp_path / "startup.dat", np.concatenate([np.ones(12, dtype=int), modulator_bits(0.6485, 116)]))
+    result = post(tmp_path, *STARTUP[:-1], "2e-3")
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "header_only.dat", "ragged.dat"])
+def test_startup_fails_on_broken_data(tmp_path, case):
+    (tmp_path / "startup.dat").write_text((ROOT / "tests" / "cases" / case).read_text())
+    result = post(tmp_path, *STARTUP)
+    assert result.returncode != 0
+    assert "elec_peak_mv" not in result.stdout
+
+
+def test_startup_fails_on_missing_data(tmp_path):
+    result = post(tmp_path, *STARTUP)
+    assert result.returncode != 0
 
 
 FULL_SCALE = ["channel", "--data", "channel.dat", "--first-edge", "5e-6", "--period", "10e-6", "--skip", "16",
