@@ -365,6 +365,9 @@ def channel(folder):
     if main["faults"]:
         raise MeasurementError(f"{len(main['faults'])} regulation faults at +3.0 nA ({listed(main['faults'])})")
     negative = transistor_run(folder, "negative.dat", vdd, NEGATIVE_COUNT)
+    if negative["faults"]:
+        raise MeasurementError(f"{len(negative['faults'])} regulation faults at -7.37 nA "
+                               f"({listed(negative['faults'])})")
     record_figures(main, vdd)
 
     mean = tuple(0.5 * (a + b) for a, b in zip(charges["positive"], charges["negative"]))
@@ -373,16 +376,11 @@ def channel(folder):
     against_model(folder, main, settings, INPUT, COUNT, capacitance)
     against_model(folder, negative, settings, NEGATIVE_INPUT, NEGATIVE_COUNT, capacitance, prefix="negative_")
 
-    # Regulation at -7.37 nA is printed and not judged. At ff ELEC leaves its window in the BIT-1 periods of that
-    # part of the range, which is a fault of the interior inputs and leaves the agreement figures valid.
     table = negative["table"]
     start_time = FIRST_EDGE + SKIP * PERIOD
     print_figure("negative_elec_peak_mv", 1e3 * figures.elec_peak(
         column(table, "time"), column(table, "v(elec)"), column(table, "v(vref)"), start_time,
         start_time + NEGATIVE_COUNT * PERIOD))
-    print_figure("negative_regulation_faults", len(negative["faults"]))
-    if negative["faults"]:
-        print(f"regulation faults at -7.37 nA: {listed(negative['faults'])}")
 
 
 def comparator(folder):
