@@ -12,6 +12,7 @@ END = "<!-- end of generated table -->"
 SOURCES = {
     "channel": "extracted core",
     "full_scale": "extracted core",
+    "interior": "extracted core",
     "startup": "extracted core",
     "offset": "extracted core",
     "ota": "extracted core",

@@ -156,7 +156,7 @@ The first cut was read as netlists and waveforms and run with other inputs, corn
    * - L8
      - moderate
      - The ota bench held the clock low only, the easier phase.
-     - The ota bench and the integrator's core_ota run with the clock held low and held high, in both DAC states and at three levels of OUT, and the rows take the worst.
+     - The ota bench and the integrator's core_ota run with the clock held low and held high, in both DAC states and at three levels of OUT, and the rows take the worst. S8 below adds the phase with the sampling gates off, which the held-high case had missed.
      - Rows ota_gain, ota_phase_margin and core_gain at every corner. At tt the worse phase gives 69.0 dB and 83.2° at tt, and the worst corner (ff) 67.8 dB and 82.9°.
    * - L9
      - low
@@ -165,6 +165,146 @@ The first cut was read as netlists and waveforms and run with other inputs, corn
      - Each held bench prints latch_q and fails when Q and QB are less than 80% of VDD apart (pytest case test_held_operating_point_window).
 
 The first review also worked these cases through and found them to hold: the loop polarity, the count formula, the 4.9 pA step, the power budget, the noise of the DAC halves, the headroom of the OTA and DAC at ss, leakage at ff, comparator metastability at 100 kHz, charge injection and kickback, and the decimator's counter widths.
+
+Cases from the review of the plan after the specification
+----------------------------------------------------------
+
+The plan's run time and the work after the specification were reviewed with the figures of the drawn core's CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - P1
+     - serious
+     - One 260-clock channel transient costs 14 to 15 CPU minutes and the model bench's own transistor run 12 to 13 more, so CI costs about 150 CPU minutes against 90, and the array and the chopped integrator would multiply it.
+     - One command bench per corner (channel) runs the transistor channel once and the model from the same start. DAC units of two 100 µm devices were tried and refused by signoff's model set, whose bins end at 20.2 µm (pending row dac_long_devices). The PMOS master and the feed went from five units to four, 344 transistors against 366. Crosstalk and the chopped mode follow with their issues.
+     - The README gives CI's CPU minutes and the channel transient's from the final CI run. Pending rows channel_runtime and ci_cpu_minutes carry each attempt.
+   * - P2
+     - serious
+     - With nominal devices the chop rows never exercise chopping.
+     - Goes to the chopped integrator's work.
+     - None yet.
+   * - P3
+     - serious
+     - A listed macro would hide its leaves' layouts from the channel benches.
+     - Goes to the drawing of the whole channel.
+     - None yet.
+   * - P4
+     - moderate
+     - A crosstalk check on the count passes a 60 pA error.
+     - Goes to the channel array's work (charge balance with the integrator's residue).
+     - None yet.
+   * - P5
+     - moderate
+     - A readout loaded on CLK and shifted on an asynchronous SCLK races the windows.
+     - Goes to the channel array's readout.
+     - None yet.
+
+Cases from the review of the second landing
+-------------------------------------------
+
+The drawn core, the model, the decimator, the flow and the datasheet were read as netlists, layout, waveforms and reports, and run in copies at other inputs and with changed parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - serious
+     - make sim failed in a fresh clone, because it built the netlists and not the core's GDS.
+     - The sim target builds the layout too.
+     - ``make sim`` in a fresh clone with an empty HOME (@@S1).
+   * - S2
+     - serious
+     - The full-scale rows could not fail with a DAC half below the input: the count error over 64 clocks reads the same whether the loop balances or not.
+     - The full_scale bench prints the headroom, Cint times the slope of OUT at the rising edges over the longest run of the majority bit, signed towards VREF.
+     - Rows full_scale_headroom_positive and full_scale_headroom_negative at every corner (0.121 and 0.120 nA at tt, 0.108 and 0.107 at ss, 0.136 and 0.136 at ff, CI run of commit 4cd7f0f). With IREF at 97 nA at tt (``signoff sim signoff/channel.toml full_scale --corner tt --at iref=97e-9``, repeated by ``make review``) they read -0.165 and -0.166 nA and miss, while the count rows still pass at +0.41 and -0.41. pytest case test_full_scale_headroom_fails_on_a_drifting_out.
+   * - S3
+     - serious
+     - model_agreement could not catch a wrong model, because over 256 clocks the count depends only on the input and the DAC currents.
+     - The channel bench prints the fractional counts ones - Ceff (OUT_end - OUT_start) / (T (Ip + In)) of the transistors and of the model over the same clocks, at +3.0 nA over 256 clocks and at -7.37 nA over 128, and their difference.
+     - Rows model_fraction and model_fraction_negative, within 0.05 of a count at every corner (+0.002, +0.014 and +0.002 at +3.0 nA, -0.006, -0.010 and -0.006 at -7.37 nA, at tt, ss and ff, CI run of commit 4cd7f0f). A copy of the model with 1 fC more on every BIT rise read +0.431 and +0.074 at tt and missed both, while model_agreement still read 0. pytest cases in tests/test_record.py and the Icarus case with a wrong charge per edge.
+   * - S4
+     - serious
+     - No circuit fault moved a figure of the model in CI.
+     - The bench model_comparator finds the model's comparator offset exactly as the channel bench does, and the comparator fault names its row.
+     - Row model_comparator_offset within 10 mV at every corner (0.04, 0.01 and 0.09 mV at tt, ss and ff, and the faults check passed, CI run of commit 4cd7f0f). The planted tests/faults/comparator_input_width.patch moves it to 76.4, 52.8 and 90.6 mV at tt, ss and ff (faults check in CI).
+   * - S5
+     - serious
+     - CI cost 150 to 165 CPU minutes, with two transistor channels per corner and DAC stacks of ten 20 µm devices.
+     - As P1. The 100 µm units are refused by signoff's model set, so the stacks stay at ten devices.
+     - README, from the final CI run (191 CPU minutes and 34.5 minutes on 8 cores, the 260-clock transient 15.1 to 16.3 CPU minutes, CI run of commit 4cd7f0f). Pending rows channel_runtime, ci_cpu_minutes and dac_long_devices.
+   * - S6
+     - serious
+     - The substrate ring and the deep n-well's ring reached their nets through one corner each, about 18 and 12 kOhm to the far side.
+     - Metal 1 over both rings with full contact rows on every side, one continuous loop each, with the VSUB pin and the VDD tie on it.
+     - layout/rings.py on the GDS in ``make test``: tap, li and met1 on at least 95% of every side, contact rows without a gap over 1 µm, one met1 piece, and a tie. It fails every side of both rings on the landed core. pytest cases in tests/test_rings.py with generated GDS files, one side or layer missing each.
+   * - S7
+     - moderate
+     - The extraction counts 46 fF between ELEC and OUT over the MIM, which the top plate shields in silicon, so OUT's simulated swing is about 5% small.
+     - Pending row extraction_mim_overlap with a reason that starts with 'tool:'. OUT's extremes at full scale are held to 0.33 to 0.87 V with their distance from VREF scaled by 1.052.
+     - Rows full_scale_out_low_mim and full_scale_out_high_mim at every corner (OUT from 0.380 to 0.804 V at ff, the worst corner, CI run of commit 4cd7f0f). The same record at ff with the distance scaled by 1.3 reads 0.329 V and misses.
+   * - S8
+     - moderate
+     - The ota bench's clock-high case repeated the clock-low one, because END was tied high and reopened the sampling gates.
+     - A third phase holds the clock high with the gates off, the StrongARM held in its reset and the hold capacitors biased through 1 TOhm, and the rows take the worst of the three phases. The bench fails unless SAMPLE is high in the first two phases and low in the third.
+     - Rows ota_gain, ota_phase_margin and core_gain at every corner (gain at least 66.5, 67.7 and 63.8 dB and phase margin at least 67.7°, 68.1° and 66.9° at tt, ss and ff, the margin's worst in the gates-off phase, CI run of commit 4cd7f0f). The gates-off phase is the worse one for the phase margin: 71.2° at tt against 83.2° with the gates on, before the OTA's larger reference. pytest case test_sampling_gates_must_match_the_phase.
+   * - S9
+     - moderate
+     - ELEC sits 0.25 to 0.38 V off VREF for about 90 µs of the start-up at ss.
+     - The cause is found: the OTA's tail comes up late and the start-up aid overdrives both DAC halves until PSRC and NSNK recover (doc/failures.md). The mend is not built yet.
+     - Row startup_elec_peak on the largest \|ELEC - VREF\| from the end of the supply ramp, at 600 mV from the unmended design (170, 324 and 447 mV at tt, ss and ff, CI run of commit 4cd7f0f). A copy with the bias that never starts reads 1434 mV at tt and misses. Pending row startup_quiet_dac.
+   * - S10
+     - minor
+     - BIT rose 5 to 7 ns later than it fell.
+     - Latch gates at L = 0.5 µm with 19 fF loads, and a 0.5 µm BIT driver to keep its edges off the DAC's switching.
+     - The channel bench prints the longest rise and fall delays and their difference at every corner (longest rise less longest fall -1.32, -3.25 and -0.65 ns at tt, ss and ff, CI run of commit 4cd7f0f; pending row bit_delay_skew). In the comparator bench rise less fall is within -0.15 to +1.23 ns at tt and +0.47 to +1.07 ns at ff; at ss it spans -2.38 to +1.76 ns with the StrongARM's own input-dependent delay.
+   * - S11
+     - minor
+     - The INL depended on where the 4096-clock window fell.
+     - The inl bench takes INL from fractional counts, and prints the single-window figure and its rounding apart.
+     - Stretch row inl at every corner (1.66, 1.12 and 2.31 LSB at tt, ss and ff against 2.44, 1.76 and 2.76 from single windows, CI run of commit 4cd7f0f).
+   * - S12
+     - minor
+     - The comparator's sampling kick reaches the shared VREF.
+     - Goes to the channel array's work, which gives the comparator a copy of VREF of its own.
+     - None yet.
+   * - S13
+     - minor
+     - The DAC columns were not common-centroid: the source unit sat 5.9 µm and the sink 2.8 µm from their masters.
+     - Written-out column orders, PMOS D M M S M M D and NMOS D M M F M M F M S M F M M F M M D, at one pitch, with the trimmed segment drawn alone at the supply end.
+     - layout/centroid.py on a flat extraction in ``make test`` fails a role more than 0.1 µm from its masters; on the landed core it reads 5.902, 2.798 and 0.657 µm (source, sink, feed) and fails. pytest cases in tests/test_centroid.py.
+   * - S14
+     - minor
+     - Antennas and density are not signed off.
+     - Goes to the drawing of the whole channel.
+     - None yet.
+   * - S15
+     - minor
+     - ELEC's capacitance to the substrate came mostly from metal 2 over bare substrate.
+     - The n-well on CS spans the input pair's height up to the INN track, under those buses.
+     - Extracted ELEC to VSUB 4.47 fF against 6.25 fF (integrator extraction of the redrawn core).
+   * - S16
+     - minor
+     - rst_n had no synchroniser, the shortest decision delay came from no CI run, and the supply current was read point-wise.
+     - The datasheet states the release requirement of rst_n. The channel bench prints the shortest decision delay and the supply charge per period.
+     - Datasheet (Pins). Channel bench at every corner (shortest decision 13.2, 19.5 and 11.1 ns and supply charge 57.1, 56.8 and 57.1 pC per period at tt, ss and ff, CI run of commit 4cd7f0f; the decimator's bit_in window still assumes 13.2 ns (pending row flow_bit_in_window)).
+   * - S17
+     - serious
+     - At ff, at inputs of -6 to -9 nA, ELEC sat 2.05 mV below VREF in every BIT-1 period.
+     - The OTA's reference is 1.5 times larger (4.6 µA in the input pair), and the sampling gates reopen slowly.
+     - Rows elec_disturbance_interior and count_interior at +6.5, +8.5, -6.5 and -8.5 nA at every corner over 16 counted clocks, with the regulation and decision checks, and the channel bench's -7.37 nA record judged the same way (largest \|ELEC - VREF\| 2.73, 2.33 and 3.00 mV within 5 ns of an edge, count errors within ±0.29, and at -7.37 nA no regulation fault with a peak of 2.00, 1.56 and 2.22 mV at tt, ss and ff, CI run of commit 4cd7f0f). The previous bias and comparator give three regulation faults at ff and -6.5 nA.
 
 Review runs outside CI
 ----------------------
@@ -175,6 +315,7 @@ Review runs outside CI
 - **R10, diagnostic copy at ss.** The NMOS p-wells of the DAC and of the OTA are moved onto their own ac sources while the deep n-well diodes stay on VSUB, in the schematic (``--schematic``), since the drawn core has no such split. Its last run, on the first-cut DAC, gave 0.0829 µA/V from the substrate paths in both DAC states, while the sink's p-well alone would add 0.098 µA/V with BIT 0 and 0.111 µA/V with BIT 1 and the OTA's NMOS p-well 0.398 µA/V. Without the deep n-well the sum would exceed the 0.25 µA/V limit. It has not been repeated on the resized DAC.
 - **R1, uncancelled copy.** review/no_cancel.patch leaves the faradaic DC at zero in the bulk bench. The bench then fails its operating-point check at tt, as it must (last run on the first-cut DAC).
 - **R8, one sink unit.** review/sink_unit.sp holds one sink unit at the NSNK and drain voltages of the offset bench at tt. Over 200 mismatch samples its current has sigma over mean of 0.224%, against 0.22% by hand.
+- **S2, DAC halves below the input.** ``signoff sim signoff/channel.toml full_scale --corner tt --at iref=97e-9`` sets both halves near 9.83 nA. Its run of 19:37 on the landed core read headroom -0.165 nA at +10.0 nA and -0.166 nA at -10.0 nA, so both headroom rows missed, while the count errors (+0.41, -0.41) passed. ``make review`` repeats it and fails unless both rows miss.
 - **R9, five draws of the offset bench.** ``signoff sim signoff/channel.toml offset --corner tt --seed N`` for N from 1 to 5, each over 30 samples, on the extracted core with both halves at 10.13 nA. The offset column gives the worse of mean plus and mean less 3 sigma.
 
   .. list-table::

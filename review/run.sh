@@ -71,4 +71,14 @@ for seed in 1 2 3 4 5; do
   grep -E "^row (offset|full_scale_source_spread|full_scale_sink_spread)," "build/review/offset_seed_$seed.log" || failed=1
 done
 
+# S2: DAC halves about 9.83 nA (IREF at 97 nA) must miss both headroom rows at full scale
+signoff sim signoff/channel.toml full_scale --corner tt --at iref=97e-9 -j 2 --out build/review/iref_97 \
+  > build/review/iref_97_tt.log 2>&1
+if [ "$(grep -c '^row full_scale_headroom_[a-z]*, missed' build/review/iref_97_tt.log)" = 2 ]; then
+  echo "iref_97: both headroom rows missed, as they must"
+else
+  echo "iref_97: a headroom row did not miss with the DAC halves below the input"
+  failed=1
+fi
+
 exit $failed

@@ -28,56 +28,66 @@ The OTA's positive input, the comparator's reference and the DAC's dump node are
 
 ## Model and decimator
 
-The real-number model (model/channel_model.sv) advances once per clock by charge balance at ELEC, with the OTA's finite gain, the comparator's offset and the charge into ELEC per BIT rise and fall. The command bench model measures its parameters on the transistors at each sign-off corner, runs the model in Icarus and the transistor channel over the same 256 clocks, and compares the counts. The bench inl sweeps the model over ±9 nA with 4096-clock windows. The decimator (rtl/decimator.sv) counts the ones of each 4096-clock window with a 12-bit window counter and a 13-bit accumulator, captures BIT on the falling edge of CLK, and goes through the stock OpenROAD flow on sky130hd by flow/run.sh. The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the range, the overload recovery and every row with its run.
+The real-number model (model/channel_model.sv) advances once per clock by charge balance at ELEC, with the OTA's finite gain, the comparator's offset and the charge into ELEC per BIT rise and fall. The command bench channel runs the transistor channel at each sign-off corner (260 clocks at +3.0 nA and 132 at -7.37 nA), measures the model's parameters on the transistors beside it, and runs the model in Icarus from the same start over the same clocks. It compares the counts and the fractional counts, ones less Ceff·(OUT_end − OUT_start)/(T·(Ip + In)), which move with the model's charges and gain where the count does not. The short bench model_comparator finds the model's comparator offset alone, so that a circuit fault can be judged on a figure of the model at every corner. The bench inl sweeps the model over ±9 nA with 4096-clock windows and takes the INL from fractional counts, with the single-window figure and its rounding printed apart. The decimator (rtl/decimator.sv) counts the ones of each 4096-clock window with a 12-bit window counter and a 13-bit accumulator, captures BIT on the falling edge of CLK, and goes through the stock OpenROAD flow on sky130hd by flow/run.sh. The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the range, the overload recovery and every row with its run.
 
 ## Layout
 
-The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is drawn by layout/integrator.tcl with the PDK's device generators and is about 236 by 254 µm. The DAC's units, masters and feed form two common-centroid columns between dummy rows, PMOS above the OTA and NMOS below it in the core's one deep n-well, whose p-well is tied to VSS. The OTA's input pair (ABBA over BAAB) and load mirror are common-centroid with dummies. ELEC runs on metal 4 from the MIM's top plate to the two switch pairs, and BIT and BITB rise on metal 4 beside the switches, away from the dump and cascode-drain wiring. The only substrate tap is a ring on VSUB.
+The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is drawn by layout/integrator.tcl with the PDK's device generators and is about 236 by 249 µm. The DAC's units, masters and feed form two common-centroid columns between dummy rows at one pitch, PMOS above the OTA (D M M S M M D) and NMOS below it in the core's one deep n-well (D M M F M M F M S M F M M F M M D), whose p-well is tied to VSS. Each role is symmetric about the middle row, and the trimmed segment of each unit is drawn alone at its supply end, so every role's centroid falls on its masters'. `make test` checks that on a flat extraction (layout/centroid.py) and checks on the GDS that both tap rings carry metal 1 and full contact rows on every side (layout/rings.py). The OTA's input pair (ABBA over BAAB) and load mirror are common-centroid with dummies. ELEC runs on metal 4 from the MIM's top plate to the two switch pairs, and BIT and BITB rise on metal 4 beside the switches, away from the dump and cascode-drain wiring. An n-well on the pair's common source lies under the inverting-input buses, which keeps ELEC's capacitance to the substrate at 4.47 fF. The only substrate tap is a ring on VSUB.
 
 ![integrator core](doc/integrator_layout.png)
 
 ## Results
 
-The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of commit 718e387, 26.7 minutes on 8 cores and 150 minutes of CPU). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator and the bench cells as the ones simulated from their SPICE netlists. The datasheet (doc/datasheet.md) lists every row with its conditions.
+The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of commit 4cd7f0f with an empty HOME, 34.5 minutes on 8 cores and 191 minutes of CPU). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator and the bench cells as the ones simulated from their SPICE netlists. The datasheet (doc/datasheet.md) lists every row with its conditions.
 
 | Figure | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
 | Ones for +3.0 nA over 256 clocks | 165 to 167 at tt, 163 to 169 | 166 | 166 | 166 | extracted core |
-| Power while converting | at most 14 µW at tt | 7.18 µW | | | extracted core |
-| Clocks from a supply ramp to regulation | at most 32 | 4 | 15 | 14 | extracted core |
-| Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | -44 to +46 pA | | | extracted core |
-| OTA gain, OUT at 0.33, 0.6 and 0.87 V | at least 60 dB | 69.0 dB | 69.6 dB | 67.8 dB | extracted core |
-| Integrator loop phase margin | at least 60° | 83.2° | 83.3° | 82.9° | extracted core |
-| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.128 µA/V | 0.130 µA/V | 0.127 µA/V | extracted core |
-| The same from transient tones | at most 0.25 µA/V | 0.128 µA/V | 0.130 µA/V | 0.127 µA/V | extracted core |
+| Power while converting | at most 14 µW at tt | 10.27 µW | | | extracted core |
+| Clocks from a supply ramp to regulation | at most 32 | 4 | 16 | 15 | extracted core |
+| Largest \|ELEC - VREF\| after the supply ramp | at most 600 mV | 170 mV | 324 mV | 447 mV | extracted core |
+| Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | -51 to +50 pA | | | extracted core |
+| OTA gain, OUT at 0.33, 0.6 and 0.87 V, three clock phases | at least 60 dB | 66.5 dB | 67.7 dB | 63.8 dB | extracted core |
+| Integrator loop phase margin, three clock phases | at least 60° | 67.7° | 68.1° | 66.9° | extracted core |
+| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.104 µA/V | 0.105 µA/V | 0.108 µA/V | extracted core |
+| The same from transient tones | at most 0.25 µA/V | 0.104 µA/V | 0.105 µA/V | 0.108 µA/V | extracted core |
 | Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.25 pA | 0.26 pA | 0.25 pA | extracted core |
-| OTA offset, 3 sigma of 30 samples (stretch) | ±5 mV | -4.98 to +4.90 mV | | | schematic OTA |
-| Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | 69.0 dB | 69.6 dB | 67.8 dB | extracted core |
-| DRC and LVS of the drawn core | no error, match | 0 errors, match, 59,865 µm² | | | layout |
-| Count less 64 (Iin + Ip)/(Ip + In) at +10.0 nA over 64 clocks | ±2 ones | -0.59 | +0.41 | -0.59 | extracted core |
+| OTA offset, 3 sigma of 30 samples (stretch) | ±5 mV | -4.81 to +4.73 mV | | | schematic OTA |
+| Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | 66.5 dB | 67.7 dB | 63.8 dB | extracted core |
+| DRC and LVS of the drawn core | no error, match | 0 errors, match, 58,687 µm² | | | layout |
+| Count less 64 (Iin + Ip)/(Ip + In) at +10.0 nA over 64 clocks | ±2 ones | -0.59 | -0.59 | -0.59 | extracted core |
 | The same at -10.0 nA | ±2 ones | -0.41 | -0.41 | -0.41 | extracted core |
-| Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 1.95 mV | 1.62 mV | 2.18 mV | extracted core |
-| The same at +10.0 and -10.0 nA | at most 4 mV | 1.54 mV | 0.75 mV | 1.69 mV | extracted core |
+| Headroom at +10.0 and -10.0 nA, DAC half beyond the input | above 0 | 0.121, 0.120 nA | 0.108, 0.107 nA | 0.136, 0.136 nA | extracted core |
+| OUT at full scale, distance from VREF scaled to the MIM's own capacitance | 0.33 to 0.87 V | 0.404 to 0.781 V | 0.425 to 0.761 V | 0.380 to 0.804 V | extracted core |
+| Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 2.56 mV | 2.06 mV | 2.82 mV | extracted core |
+| The same at +10.0 and -10.0 nA | at most 4 mV | 1.94 mV | 1.48 mV | 2.17 mV | extracted core |
+| The same at ±6.5 and ±8.5 nA over 16 clocks | at most 4 mV | 2.73 mV | 2.33 mV | 3.00 mV | extracted core |
+| Count less 16 (Iin + Ip)/(Ip + In) at the same inputs | ±2 ones | ±0.29 | ±0.29 | ±0.29 | extracted core |
 | DAC source and sink currents | above 10 nA | 10.13 nA | 10.13 nA | 10.13 nA | extracted core |
-| DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 10.062, 10.063 nA | | | extracted core |
-| Comparator threshold, mean plus or minus 3 sigma of 30 samples | ±10 mV | -6.43 to +5.04 mV | | | schematic |
-| Longest time BIT equals BITB | at most 5 ns | 0.67 ns | 1.16 ns | 0.42 ns | schematic |
+| DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 10.045, 10.053 nA | | | extracted core |
+| Comparator threshold, mean plus or minus 3 sigma of 30 samples | ±10 mV | -6.44 to +5.02 mV | | | schematic |
+| Longest time BIT equals BITB | at most 5 ns | 0.35 ns | 0.65 ns | 0.24 ns | schematic |
 | Wrong comparator decisions beyond 10 mV, extra BIT transitions | none | 0, 0 | 0, 0 | 0, 0 | schematic |
 | Model count less transistor count, +3.0 nA over 256 clocks | within 1 | 0 (166, 166) | 0 (166, 166) | 0 (166, 166) | model, extracted core |
-| Model INL over ±9 nA, 4096-clock windows (stretch) | at most 2 LSB | 1.91 LSB | 1.50 LSB | 3.01 LSB | model |
+| Model less transistor fractional count, +3.0 nA over 256 clocks | ±0.05 ones | +0.002 | +0.014 | +0.002 | model, extracted core |
+| The same at -7.37 nA over 128 clocks | ±0.05 ones | -0.006 | -0.010 | -0.006 | model, extracted core |
+| The model's comparator offset | ±10 mV | 0.04 mV | 0.01 mV | 0.09 mV | schematic |
+| Model INL over ±9 nA, fractional counts (stretch) | at most 2 LSB | 1.66 LSB | 1.12 LSB | 2.31 LSB | model |
 | Decimator testbench and reset test failures | none | 0 | | | RTL |
 | Decimator setup and hold slack after the stock flow, slow and fast corners | at least 0 | 2498 ns, 0.19 ns | | | routed netlist |
 | Routing DRC, antenna and unrouted nets | none | 0 | | | routed netlist |
 
-Worst cases are given over both DAC states, both clock phases and all output levels. The rows below the specification's own are the project's, from the design review. The OTA offset and the model's INL are stretch rows and gate nothing, and the INL is missed at ff (doc/datasheet.md, Model). The overload recovery is in the datasheet, from `make overload`.
+Worst cases are given over both DAC states, all clock phases (sampling, gates reopened and gates off) and all output levels. The rows below the specification's own are the project's, from the design review. The OTA offset and the model's INL are stretch rows and gate nothing, and the INL is missed at ff (doc/datasheet.md, Model). The overload recovery is in the datasheet, from `make overload` on an earlier core. signoff/pending lists what is not met yet: the run time, the start-up excursion of ELEC, BIT's delay skew at ss, the decimator's bit_in window and two items that signoff's kit files leave open.
 
-The longest runs of CI are the channel transient of 260 clocks and the model bench's own transistor channel (12 to 16 minutes of CPU each on one thread with KLU), the startup bench of 84 clocks (about 4 minutes at each corner, and again for the planted fault) and the full-scale runs of 81 clocks (about 3 minutes each, six of them). The whole of CI took 26.7 minutes on 8 cores and 150 minutes of CPU, so a machine with 2 cores needs about 80 minutes. The channel transient's budget of 3 minutes is missed and listed in signoff/pending.
+## Run time
+
+The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA and the model's parameter decks. In the CI run of commit 4cd7f0f, on 8 cores loaded with about 11 processes, the 260-clock transient took 15.1 (tt), 16.3 (ss) and 15.2 (ff) minutes of CPU on one thread, and the whole channel bench 25 to 28 minutes a corner. On a quiet machine the same transient took 11.7 minutes at tt, against an aim of 5. The DAC's units are stacks of ten 20 µm devices, because signoff's model set ends its bins at L = 20.2 µm and refuses the two 100 µm devices a unit that would have halved the transistor count. The other long runs are the startup bench of 84 clocks (at each corner, and again for the planted fault), six full-scale runs of 81 clocks and twelve interior runs of 18 clocks. The whole of CI took 34.5 minutes on 8 cores and 191 minutes of CPU, against an aim of 90, so a machine with 2 cores needs about 100 of the 120 minutes that one CI run may take.
 
 ## Use
 
 Two commands cover the work:
 
-- `make sim` netlists the schematics and runs the channel bench at tt, printing the count and the power.
+- `make sim` netlists the schematics, draws the integrator core and runs the channel bench at tt, printing the count, the power and the model's agreement (about 25 minutes of CPU on two threads).
 - `make test` builds every netlist and the integrator's layout from source, runs the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ (channel and integrator) and prints signoff/pending. CI runs it through `.ci/run`.
 
 `make review` repeats the design-review runs that stay outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/design_review.rst), `make overload` runs the overload bench at ss, ff and ss with cap low (about 27 minutes on three cores), `make plots` remakes the datasheet's curves from runs at tt (it installs matplotlib into build/plots-venv), and `make plot` redraws doc/integrator_layout.png from the GDS.

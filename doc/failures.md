@@ -15,7 +15,11 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Source spread missed on the drawn core.** With the halves at 10.10 nA, the extracted core's mismatch draw gave the source 0.33% over 30 samples and mean less 3 sigma of 9.993 nA, against 10.017 nA on the schematic's draw. Both halves are now trimmed to 10.13 nA by a source-end device of 17.35 µm in place of 17.9 µm, which keeps Ip + In at 20.26 nA and gives 10.062 and 10.063 nA on the extracted core.
 
+- **DAC units of 100 µm devices refused.** A stack of two 100 µm devices per unit was to cut the channel's transistor count, but the extracted core stopped with "could not find a valid modelname" on an 8/100 µm pfet. signoff simulates with the kit's combined model set, whose 1.8 V nfet and pfet bins end at L = 20.2 µm, although the kit's reference model files reach 100 µm. The units stay stacks of ten 20 µm devices, and the run time stays pending.
+
 - **Planted fault no longer caught.** The start-up fault tied the gate of the DAC's IREF pass device to VSS in dac.sch. Once the channel simulated the DAC from the drawn core, the patched schematic no longer reached the channel's benches, and the startup row still passed at tt and ss in the patched copy, so the faults check failed. The fault now ties the gate of the bias's PCAS branch device to VSS, in the bias leaf that the channel still simulates as a schematic.
+
+- **Start-up excursion of the electrode.** At ss ELEC is -196 mV from VREF at the end of the supply ramp and +318 mV at 26 µs, back within 4 mV only near 120 µs. The OTA's tail, derived from NSNK, comes up only at about 13 µs. The start-up aid pulls PSRC to VSS and overcharges NSNK (0.82 V against 0.61 V), so both DAC halves run far above 10.13 nA until PSRC recovers with the master's own time constant (about 60 µs) and NSNK, which has no pull-down, discharges. Holding the cascode lines off would not help, because PCAS and NCAS also bias the masters' cascodes and would stall their recovery. This is not mended yet.
 
 ## OTA
 
@@ -24,6 +28,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Gain of 55 dB.** A wider cascode-gate generator left only 0.08 V across the input pair. It is now 0.7 by 4 µm, which leaves about 0.15 V.
 - **Input pair out of headroom at ss.** The pfet_01v8 threshold at L = 1 µm put the pair's common source at VDD at 1.62 V. The pair now has L = 0.35 µm, so the common source stays within 1.24 to 1.45 V, and the cascodes are low-threshold devices to keep their gate near 0.6 V.
 - **Transconductance below the plan.** The pfet reaches only about 17/V of gm/Id, so 1.5 µA per input device gives 26 µS instead of 45 µS and the loop crosses unity near 3 MHz. The 3 µA tail was kept for the power budget. The bulk paths into OUT weigh about twice as much as the plan assumed, and the bulk figure still holds with margin.
+
+- **ELEC below its window inside the range at ff.** At an input between -6 and -9 nA the rarer DAC state (BIT 1) carries 16 to 19 nA through Cint, and the OTA's tracking error held ELEC 1.0 to 1.45 mV below VREF through those periods. The sampling gates' reopening about 19.5 ns after the rising edge put a further 0.5 mV on VREF, so ELEC read -2.05 to -2.14 mV from VREF outside the blanking and the channel failed its regulation check at -7.37 nA. The bias now gives the OTA a 1.5 times larger reference (4.6 µA in the input pair), and the comparator's sampling gates reopen slowly, which removed the spike. The worst judged point at ff is now -1.42 mV.
 
 ## Comparator
 
@@ -44,6 +50,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Channel charge of the pair stepped OUT.** With the tail off, the common source first floated during reset and drifted down to the pair's threshold. Each decision then charged the pair's channel, which lifted GP and GN by 60 to 90 mV, and the charge had not returned when the gates reopened, so ELEC stepped by 10 to 16 mV. The common source is now reset to VSS with XP and XN.
 - **Slow integration at ss.** With 85 fF integration capacitors and a 6/6 µm pair the decision took 89 ns at ss. Capacitors of 2/2 µm, low-threshold latch PMOS devices and the pair as two 6/3 µm fingers (the same area) bring it to 42 ns.
 
+- **BIT rose 5 to 7 ns after it fell.** The rising path crossed both NAND gates of the latch at L = 1 µm with their 75 fF load capacitors, so every run of ones was short by 0.10 to 0.14 fC. The latch gates are now 0.5 µm long with 19 fF loads. In the comparator bench rise less fall is -0.15 to +1.23 ns at tt and +0.47 to +1.07 ns at ff. At ss it spans -2.38 to +1.76 ns, set by the StrongARM's own delay, which depends on the sign and size of its input.
+- **Sharper BIT edges kicked VREF.** The faster latch steepened BIT's edges from 0.5 to 0.9 ns to 0.2 ns, and the DAC switches then put -1.8 mV on ELEC - VREF just before BIT crossed mid-supply, outside the blanking. The BIT driver is now 0.5 µm long, for 0.35 to 0.4 ns edges. A long BITB inverter as well made the two switch pairs overlap and still left -1.6 mV, so BITB keeps 0.15 µm.
+
 ## Benches
 
 - **Wrong decisions between breakpoints.** In place of a maximum step, breakpoints every 4 ns over the first 128 ns after each rising edge were tried, so that only the decision is resolved finely. A repeated PWL dropped some of its breakpoints in some periods, and with pulse sources placing every breakpoint the comparator still decided wrongly three times in 40 clocks at tt (BIT 0 with OUT 104 mV and 167 mV below VREF, and BIT 1 with OUT 31 mV above), although every step through those decisions was shorter than 4 ns. The StrongARM had evaluated with 100 ns steps through the rest of the period. A maximum step of 20 ns over the whole period made no wrong decision in 256 clocks at tt, so every transient bench holds the step to 20 ns (5.3 minutes of CPU for the channel transient at tt).
@@ -54,6 +63,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Regulation failed at ff at every BIT edge.** Judging ELEC on every stored point, the startup bench never settled at ff and the channel failed there, with ELEC 2.02 to 2.13 mV below VREF on a single stored point about 1 ns after each BIT edge, where the DAC's switching charge passes. The regulation check now also blanks 5 ns after each BIT edge, as after each clock edge, and the electrode rows hold the peak over every point to 4 mV. At ff the startup settles at clock 14 and the channel's peak is 2.2 mV.
 - **Channel run out of time.** The channel transient on the extracted core took more than the bench's 15 minutes at tt and was stopped. Its time-out and the startup bench's are now 30 minutes. Device bypass ran it 19% faster but read the peak of ELEC as 3.2 mV where the full evaluation gives 1.9 mV, and a charge tolerance of 1e-16 ran it 40% faster with the same bits over 15 clocks but read the peak 0.28 mV lower from fewer stored points, so the channel and full-scale benches keep 1e-18. The startup bench, whose figure is a clock count, runs at 1e-16 and gives the same clocks at every corner (4, 15 and 14).
+
+- **Latch undecided with the sampling gates off.** The ota bench's third phase first held END low with the clock high, so that the gates are off as they are while the DAC switches. The StrongARM then evaluated in the operating point and fought the latch's 10 kOhm tie, and Q sat at 1.53 V. Since a decision under way is no static state, the phase now holds the StrongARM in its reset through 1 kOhm on its evaluate node, and gives the floating hold capacitors their inputs' DC level through 1 TOhm. With the gates off the StrongARM's state does not reach OUT.
 
 ## Layout
 
@@ -66,6 +77,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **One met2 line in a minimum switch pair.** The 0.42 µm wide switch pair holds a single met2 line across its strips, which the common node needs. Its gate contacts leave on met1 beyond the guard ring, and ELEC and DUMP leave on the outer strips' met1.
 - **ELEC shorted to BITB.** Taking the PMOS switch pair's BITB contact further down, to keep its line off the ELEC strip, ran it into the NMOS pair's ELEC strip, which rises at the same place. The contact stays just below the pair, and its line crosses the ELEC strip on met2 (0.2 fF from BITB to ELEC in extraction).
 - **Steering edges coupled into ELEC and VREF.** BIT and BITB ran on met2 from the switches to the DAC channel beside the DUMP and cascode-drain buses, and on met3 tracks beside the DUMP track. Extraction gave 20.2 fF from BIT to VREF and about 7 fF from each steering line to each common node of the switch pairs. On the extracted core at +10 nA (tt), ELEC moved +12.1 mV and -17.6 mV from VREF at the BIT edges and the regulation check failed. The steering lines now leave the gates on met2 stubs of about 2 µm to met4 risers beside the switches, with their ports there and no track in the channel. Extraction now gives at most 0.48 fF from BIT or BITB to VREF, either common node, ELEC or OUT, and the largest excursion of ELEC over the full-scale runs is 1.5 mV.
+
+- **First well under the inverting-input buses too narrow.** A 1.2 µm strip of n-well under each metal-2 bus took ELEC's capacitance to VSUB only from 6.25 to 5.32 fF, because the fringe still reached the substrate beside it. The n-well on CS now spans the input pair's full height up to the INN track, and the extraction gives 4.47 fF.
+- **Ring metal across ELEC.** The NMOS switch's ELEC strip rose on met1 through the top side of the deep n-well's ring, where the ring's new met1 would have shorted it to VDD. The strip now crosses the ring on met2.
 
 ## Decimator and flow
 
