@@ -13,15 +13,15 @@ def rows(name):
 
 
 def test_coincident_roles_pass():
-    found = rows("centroid_coincident.ext")
+    found = rows("centroid_coincident.ext.txt")
     assert set(found) == {"pfet_01v8", "nfet_01v8"}
     assert found["pfet_01v8"]["offset"] == pytest.approx(0, abs=1e-9)
     assert found["pfet_01v8"]["masters"] == 2 and found["pfet_01v8"]["units"] == 1
-    assert centroid.main([str(CASES / "centroid_coincident.ext")]) == 0
+    assert centroid.main([str(CASES / "centroid_coincident.ext.txt")]) == 0
 
 
 def test_offsets_known_with_sign():
-    for name in ("centroid_off.ext", "centroid_off_reordered.ext"):
+    for name in ("centroid_off.ext.txt", "centroid_off_reordered.ext.txt"):
         found = rows(name)
         assert found["pfet_01v8"]["dx"] == pytest.approx(1.0, abs=1e-3)
         assert found["pfet_01v8"]["dy"] == pytest.approx(2.0, abs=1e-3)
@@ -31,22 +31,22 @@ def test_offsets_known_with_sign():
 
 
 def test_tolerance_edge():
-    found = rows("centroid_near.ext")
+    found = rows("centroid_near.ext.txt")
     assert found["pfet_01v8"]["dy"] == pytest.approx(0.05, abs=1e-3)
-    assert centroid.main([str(CASES / "centroid_near.ext")]) == 0
-    assert centroid.main([str(CASES / "centroid_near.ext"), "--tolerance", "0.04"]) == 1
+    assert centroid.main([str(CASES / "centroid_near.ext.txt")]) == 0
+    assert centroid.main([str(CASES / "centroid_near.ext.txt"), "--tolerance", "0.04"]) == 1
 
 
 def test_dummies_and_cascodes_left_out():
-    devices = centroid.read_devices((CASES / "centroid_coincident.ext").read_text())
+    devices = centroid.read_devices((CASES / "centroid_coincident.ext.txt").read_text())
     assert len(devices) == 19
     stacks = centroid.stacks(devices)
     assert len(stacks) == 6
     assert all(len(s["segments"]) == 2 for s in stacks)
 
 
-@pytest.mark.parametrize("name", ["centroid_no_cascode.ext", "centroid_no_masters.ext",
-                                  "centroid_truncated.ext", "centroid_no_scale.ext", "missing.ext"])
+@pytest.mark.parametrize("name", ["centroid_no_cascode.ext.txt", "centroid_no_masters.ext.txt",
+                                  "centroid_truncated.ext.txt", "centroid_no_scale.ext.txt", "missing.ext.txt"])
 def test_bad_input_fails(name):
     assert centroid.main([str(CASES / name)]) == 1
 
