@@ -224,7 +224,7 @@ The drawn core, the model, the decimator, the flow and the datasheet were read a
      - serious
      - make sim failed in a fresh clone, because it built the netlists and not the core's GDS.
      - The sim target builds the layout too.
-     - ``make sim`` in a fresh clone with an empty HOME (@@S1).
+     - ``make sim`` in a fresh clone of commit 4cd7f0f with an empty HOME: 166 ones, 10.27 µW, model_agreement 0, exit 0, in 18 minutes and 30 CPU minutes.
    * - S2
      - serious
      - The full-scale rows could not fail with a DAC half below the input: the count error over 64 clocks reads the same whether the loop balances or not.

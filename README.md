@@ -87,7 +87,7 @@ The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA,
 
 Two commands cover the work:
 
-- `make sim` netlists the schematics, draws the integrator core and runs the channel bench at tt, printing the count, the power and the model's agreement (about 25 minutes of CPU on two threads).
+- `make sim` netlists the schematics, draws the integrator core and runs the channel bench at tt, printing the count, the power and the model's agreement (18 minutes and 30 minutes of CPU on two threads in a fresh clone of commit 4cd7f0f).
 - `make test` builds every netlist and the integrator's layout from source, runs the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ (channel and integrator) and prints signoff/pending. CI runs it through `.ci/run`.
 
 `make review` repeats the design-review runs that stay outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/design_review.rst), `make overload` runs the overload bench at ss, ff and ss with cap low (about 27 minutes on three cores), `make plots` remakes the datasheet's curves from runs at tt (it installs matplotlib into build/plots-venv), and `make plot` redraws doc/integrator_layout.png from the GDS.
