@@ -96,7 +96,7 @@ Cases from the second review
    * - C3
      - moderate
      - A decimator capturing BIT on the rising clock edge races the comparator's decision.
-     - Closed. Every register of the decimator runs on the falling edge of CLK, half a period after the decision, and the SDC holds bit_in to the comparator's decision delays, 13.2 ns (the shortest, at ff) to 41.7 ns (the longest, at ss) after the rising edge.
+     - Closed. Every register of the decimator runs on the falling edge of CLK, half a period after the decision, and the SDC holds bit_in to 11.0 ns (the channel bench's shortest decision, at ff) to 41.7 ns (the comparator bench's longest before the latch was shortened, at ss) after the rising edge.
      - Rows logic (self-checking and reset benches in Icarus, no failures) and flow_setup, flow_hold and flow_violations (the stock flow on sky130hd at its slow and fast corners with a 5% derate) in CI: no failures, setup slack 2498 ns (set by the readout budget), hold slack 0.19 ns at the fast corner, no routing, antenna or unrouted-net violations. The planted fault tests/faults/count_drops_last_bit.patch loads count without the window's last bit and fails the logic row.
    * - C4
      - moderate
@@ -299,7 +299,7 @@ The drawn core, the model, the decimator, the flow and the datasheet were read a
      - minor
      - rst_n had no synchroniser, the shortest decision delay came from no CI run, and the supply current was read point-wise.
      - The datasheet states the release requirement of rst_n. The channel bench prints the shortest decision delay and the supply charge per period.
-     - Datasheet (Pins). Channel bench at every corner (shortest decision 13.2, 19.5 and 11.1 ns and supply charge 57.1, 56.8 and 57.1 pC per period at tt, ss and ff, CI run of commit 4cd7f0f; the decimator's bit_in window still assumes 13.2 ns (pending row flow_bit_in_window)).
+     - Datasheet (Pins). Channel bench at every corner (shortest decision 13.2, 19.5 and 11.1 ns and supply charge 57.1, 56.8 and 57.1 pC per period at tt, ss and ff, CI run of commit 4cd7f0f. The flow's SDC now takes 11.0 ns as the shortest decision).
    * - S17
      - serious
      - At ff, at inputs of -6 to -9 nA, ELEC sat 2.05 mV below VREF in every BIT-1 period.

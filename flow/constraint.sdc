@@ -18,10 +18,10 @@ set_load 0.01 [all_outputs]
 set_max_transition 1.5 [current_design]
 
 # BIT FROM THE COMPARATOR
-# The longest decision, 41.7 ns after the rising edge, is the comparator bench's at ss in the CI run of the extracted
-# core. The shortest, 13.2 ns, is the same bench's decision on a 270 mV input in its run at ff
-# (signoff sim signoff/channel.toml comparator --corner ff).
-set_input_delay -clock clk -min 13.2 [get_ports bit_in]
+# The shortest decision, 11.1 ns after the rising edge, is the channel bench's shortest_delay_ns at ff in the CI run
+# of commit 4cd7f0f, after the latch was shortened. The longest is kept at 41.7 ns, the comparator bench's at ss
+# before that change, which lies above every later decision (27.7 ns in the comparator bench at ss in that run).
+set_input_delay -clock clk -min 11.0 [get_ports bit_in]
 set_input_delay -clock clk -max 41.7 [get_ports bit_in]
 
 # RESET AND READOUT

@@ -77,7 +77,7 @@ The channel configuration simulates the integrator as extracted from its layout 
 | Decimator setup and hold slack after the stock flow, slow and fast corners | at least 0 | 2498 ns, 0.19 ns | | | routed netlist |
 | Routing DRC, antenna and unrouted nets | none | 0 | | | routed netlist |
 
-Worst cases are given over both DAC states, all clock phases (sampling, gates reopened and gates off) and all output levels. The rows below the specification's own are the project's, from the design review. The OTA offset and the model's INL are stretch rows and gate nothing, and the INL is missed at ff (doc/datasheet.md, Model). The overload recovery is in the datasheet, from `make overload` on an earlier core. signoff/pending lists what is not met yet: the run time, the start-up excursion of ELEC, BIT's delay skew at ss, the decimator's bit_in window and two items that signoff's kit files leave open.
+Worst cases are given over both DAC states, all clock phases (sampling, gates reopened and gates off) and all output levels. The rows below the specification's own are the project's, from the design review. The OTA offset and the model's INL are stretch rows and gate nothing, and the INL is missed at ff (doc/datasheet.md, Model). The overload recovery is in the datasheet, from `make overload` on an earlier core. signoff/pending lists what is not met yet: the run time, the start-up excursion of ELEC, BIT's delay skew at ss and two items that signoff's kit files leave open.
 
 ## Run time
 

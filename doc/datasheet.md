@@ -35,7 +35,7 @@ The decimator (rtl/decimator.sv) has these ports:
 
 The decimator's 12-bit window counter and 13-bit accumulator run on the falling edge of CLK, half a period after the comparator's decision.
 
-The decimator has no reset synchroniser, so the release of rst_n must be synchronous. It must come from logic clocked on the rising edge of CLK and reach the decimator within 2.5 µs of that edge, which leaves at least 2.5 µs before the falling edge at which the registers next run. The flow times the release that way (input delay of 0 to 2500 ns after the rising edge). A release from an asynchronous source, such as a power-on reset, must first pass through a two-flop synchroniser clocked on the rising edge of CLK in the logic that drives rst_n. On the 4096th falling edge count takes the accumulator plus that clock's bit, so a window of ones reads 4096. After the stock flow on sky130hd (100 kHz, 5% derate, bit_in constrained to the comparator's decision delays of 13.2 to 41.7 ns) the worst setup slack is 2498 ns, set by the quarter-period budget given to the readout, and the worst hold slack 0.19 ns at the fast corner.
+The decimator has no reset synchroniser, so the release of rst_n must be synchronous. It must come from logic clocked on the rising edge of CLK and reach the decimator within 2.5 µs of that edge, which leaves at least 2.5 µs before the falling edge at which the registers next run. The flow times the release that way (input delay of 0 to 2500 ns after the rising edge). A release from an asynchronous source, such as a power-on reset, must first pass through a two-flop synchroniser clocked on the rising edge of CLK in the logic that drives rst_n. On the 4096th falling edge count takes the accumulator plus that clock's bit, so a window of ones reads 4096. After the stock flow on sky130hd (100 kHz, 5% derate, bit_in constrained to 11.0 to 41.7 ns after the rising edge, which holds every decision of the comparator and channel benches) the worst setup slack is 2498 ns, set by the quarter-period budget given to the readout, and the worst hold slack 0.19 ns at the fast corner.
 
 ## Operating conditions
 
