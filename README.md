@@ -38,7 +38,7 @@ The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is draw
 
 ## Results
 
-The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of commit 4cd7f0f with an empty HOME, 34.5 minutes on 8 cores and 191 minutes of CPU). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator and the bench cells as the ones simulated from their SPICE netlists. The datasheet (doc/datasheet.md) lists every row with its conditions.
+The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of commit 4cd7f0f with an empty HOME, 34.5 minutes on 8 cores and 191 minutes of CPU). The final CI run, on commit 7ea0a21, gave every figure the same. signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator and the bench cells as the ones simulated from their SPICE netlists. The datasheet (doc/datasheet.md) lists every row with its conditions.
 
 | Figure | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ Worst cases are given over both DAC states, all clock phases (sampling, gates re
 
 ## Run time
 
-The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA and the model's parameter decks. In the CI run of commit 4cd7f0f, on 8 cores loaded with about 11 processes, the 260-clock transient took 15.1 (tt), 16.3 (ss) and 15.2 (ff) minutes of CPU on one thread, and the whole channel bench 25 to 28 minutes a corner. On a quiet machine the same transient took 11.7 minutes at tt, against an aim of 5. The DAC's units are stacks of ten 20 µm devices, because signoff's model set ends its bins at L = 20.2 µm and refuses the two 100 µm devices a unit that would have halved the transistor count. The other long runs are the startup bench of 84 clocks (at each corner, and again for the planted fault), six full-scale runs of 81 clocks and twelve interior runs of 18 clocks. The whole of CI took 34.5 minutes on 8 cores and 191 minutes of CPU, against an aim of 90, so a machine with 2 cores needs about 100 of the 120 minutes that one CI run may take.
+The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA and the model's parameter decks. In the CI run of commit 4cd7f0f, on 8 cores loaded with about 11 processes, the 260-clock transient took 15.1 (tt), 16.3 (ss) and 15.2 (ff) minutes of CPU on one thread, and the whole channel bench 25 to 28 minutes a corner. On a quiet machine the same transient took 11.7 minutes at tt, against an aim of 5. The DAC's units are stacks of ten 20 µm devices, because signoff's model set ends its bins at L = 20.2 µm and refuses the two 100 µm devices a unit that would have halved the transistor count. The other long runs are the startup bench of 84 clocks (at each corner, and again for the planted fault), six full-scale runs of 81 clocks and twelve interior runs of 18 clocks. The whole of CI took 34.5 minutes on 8 cores and 191 minutes of CPU in that run, and 35.3 minutes and 206 minutes of CPU in the final CI run on commit 7ea0a21 (the 260-clock transient 16.9 to 18.9 CPU minutes there), against an aim of 90. A machine with 2 cores therefore needs about 100 to 105 of the 120 minutes that one CI run may take.
 
 ## Use
 
