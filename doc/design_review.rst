@@ -234,12 +234,12 @@ The drawn core, the model, the decimator, the flow and the datasheet were read a
      - serious
      - model_agreement could not catch a wrong model, because over 256 clocks the count depends only on the input and the DAC currents.
      - The channel bench prints the fractional counts ones - Ceff (OUT_end - OUT_start) / (T (Ip + In)) of the transistors and of the model over the same clocks, at +3.0 nA over 256 clocks and at -7.37 nA over 128, and their difference.
-     - Rows model_fraction and model_fraction_negative, within 0.05 of a count at every corner (+0.002, +0.014 and +0.002 at +3.0 nA, -0.006, -0.010 and -0.006 at -7.37 nA, at tt, ss and ff, CI run of commit 4cd7f0f). A copy of the model with 1 fC more on every BIT rise read +0.431 and +0.074 at tt and missed both, while model_agreement still read 0. pytest cases in tests/test_record.py and the Icarus case with a wrong charge per edge.
+     - Rows model_fraction and model_fraction_negative, within 0.05 of a count at every corner (+0.002, +0.014 and +0.002 at +3.0 nA, -0.006, -0.010 and -0.006 at -7.37 nA, at tt, ss and ff, CI run of commit 4cd7f0f). A copy of the model with 1 fC more on every BIT rise read +0.431 and +0.074 at tt (channel bench, run of 20:35 on 2026-12-23, on the core before the redraw) and missed both, while model_agreement still read 0. pytest cases in tests/test_record.py and the Icarus case with a wrong charge per edge.
    * - S4
      - serious
      - No circuit fault moved a figure of the model in CI.
      - The bench model_comparator finds the model's comparator offset exactly as the channel bench does, and the comparator fault names its row.
-     - Row model_comparator_offset within 10 mV at every corner (0.04, 0.01 and 0.09 mV at tt, ss and ff, and the faults check passed, CI run of commit 4cd7f0f). The planted tests/faults/comparator_input_width.patch moves it to 76.4, 52.8 and 90.6 mV at tt, ss and ff (faults check in CI).
+     - Row model_comparator_offset within 10 mV at every corner (0.04, 0.01 and 0.09 mV at tt, ss and ff, and the faults check passed, CI run of commit 4cd7f0f). The planted tests/faults/comparator_input_width.patch moves it to 76.4, 52.8 and 90.6 mV at tt, ss and ff (patched copy, run of 20:55 on 2026-12-23), and the faults check passed in both CI runs.
    * - S5
      - serious
      - CI cost 150 to 165 CPU minutes, with two transistor channels per corner and DAC stacks of ten 20 µm devices.
@@ -254,22 +254,22 @@ The drawn core, the model, the decimator, the flow and the datasheet were read a
      - moderate
      - The extraction counts 46 fF between ELEC and OUT over the MIM, which the top plate shields in silicon, so OUT's simulated swing is about 5% small.
      - Pending row extraction_mim_overlap with a reason that starts with 'tool:'. OUT's extremes at full scale are held to 0.33 to 0.87 V with their distance from VREF scaled by 1.052.
-     - Rows full_scale_out_low_mim and full_scale_out_high_mim at every corner (OUT from 0.380 to 0.804 V at ff, the worst corner, CI run of commit 4cd7f0f). The same record at ff with the distance scaled by 1.3 reads 0.329 V and misses.
+     - Rows full_scale_out_low_mim and full_scale_out_high_mim at every corner (OUT from 0.380 to 0.804 V at ff, the worst corner, CI run of commit 4cd7f0f). The full-scale records at ff of the run of 19:44 on 2026-12-23 (core before the redraw), read again with the distance scaled by 1.3 and 1.4 in place of 1.052, give a lowest OUT of 0.329 V at +10.0 nA and a highest of 0.870 V at -10.0 nA, and each row misses.
    * - S8
      - moderate
      - The ota bench's clock-high case repeated the clock-low one, because END was tied high and reopened the sampling gates.
      - A third phase holds the clock high with the gates off, the StrongARM held in its reset and the hold capacitors biased through 1 TOhm, and the rows take the worst of the three phases. The bench fails unless SAMPLE is high in the first two phases and low in the third.
-     - Rows ota_gain, ota_phase_margin and core_gain at every corner (gain at least 66.5, 67.7 and 63.8 dB and phase margin at least 67.7°, 68.1° and 66.9° at tt, ss and ff, the margin's worst in the gates-off phase, CI run of commit 4cd7f0f). The gates-off phase is the worse one for the phase margin: 71.2° at tt against 83.2° with the gates on, before the OTA's larger reference. pytest case test_sampling_gates_must_match_the_phase.
+     - Rows ota_gain, ota_phase_margin and core_gain at every corner (gain at least 66.5, 67.7 and 63.8 dB and phase margin at least 67.7°, 68.1° and 66.9° at tt, ss and ff, the margin's worst in the gates-off phase, CI run of commit 4cd7f0f). The gates-off phase is the worse one for the phase margin: 71.2° at tt against 83.2° with the gates on, before the OTA's larger reference (ota bench, run of 19:35 on 2026-12-23). pytest case test_sampling_gates_must_match_the_phase.
    * - S9
      - moderate
      - ELEC sits 0.25 to 0.38 V off VREF for about 90 µs of the start-up at ss.
      - The cause is found: the OTA's tail comes up late and the start-up aid overdrives both DAC halves until PSRC and NSNK recover (doc/failures.md). The mend is not built yet.
-     - Row startup_elec_peak on the largest \|ELEC - VREF\| from the end of the supply ramp, at 600 mV from the unmended design (170, 324 and 447 mV at tt, ss and ff, CI run of commit 4cd7f0f). A copy with the bias that never starts reads 1434 mV at tt and misses. Pending row startup_quiet_dac.
+     - Row startup_elec_peak on the largest \|ELEC - VREF\| from the end of the supply ramp, at 600 mV from the unmended design (170, 324 and 447 mV at tt, ss and ff, CI run of commit 4cd7f0f). A copy with the bias that never starts reads 1434 mV at tt and misses (startup bench, run of 21:06 on 2026-12-23). Pending row startup_quiet_dac.
    * - S10
      - minor
      - BIT rose 5 to 7 ns later than it fell.
      - Latch gates at L = 0.5 µm with 19 fF loads, and a 0.5 µm BIT driver to keep its edges off the DAC's switching.
-     - The channel bench prints the longest rise and fall delays and their difference at every corner (longest rise less longest fall -1.32, -3.25 and -0.65 ns at tt, ss and ff, CI run of commit 4cd7f0f; pending row bit_delay_skew). In the comparator bench rise less fall is within -0.15 to +1.23 ns at tt and +0.47 to +1.07 ns at ff; at ss it spans -2.38 to +1.76 ns with the StrongARM's own input-dependent delay.
+     - The channel bench prints the longest rise and fall delays and their difference at every corner (longest rise less longest fall -1.32, -3.25 and -0.65 ns at tt, ss and ff, CI run of commit 4cd7f0f; pending row bit_delay_skew). In the comparator bench rise less fall is within -0.15 to +1.23 ns at tt and +0.47 to +1.07 ns at ff; at ss it spans -2.38 to +1.76 ns with the StrongARM's own input-dependent delay (runs of 20:44 to 20:46 on 2026-12-23).
    * - S11
      - minor
      - The INL depended on where the 4096-clock window fell.
@@ -284,7 +284,7 @@ The drawn core, the model, the decimator, the flow and the datasheet were read a
      - minor
      - The DAC columns were not common-centroid: the source unit sat 5.9 µm and the sink 2.8 µm from their masters.
      - Written-out column orders, PMOS D M M S M M D and NMOS D M M F M M F M S M F M M F M M D, at one pitch, with the trimmed segment drawn alone at the supply end.
-     - layout/centroid.py on a flat extraction in ``make test`` fails a role more than 0.1 µm from its masters; on the landed core it reads 5.902, 2.798 and 0.657 µm (source, sink, feed) and fails. pytest cases in tests/test_centroid.py.
+     - layout/centroid.py on a flat extraction in ``make test`` fails a role more than 0.1 µm from its masters; on the landed core it reads 5.902, 2.798 and 0.657 µm (source, sink, feed) and fails (run on a copy of the landed core, 2026-12-23). pytest cases in tests/test_centroid.py.
    * - S14
      - minor
      - Antennas and density are not signed off.
@@ -294,7 +294,7 @@ The drawn core, the model, the decimator, the flow and the datasheet were read a
      - minor
      - ELEC's capacitance to the substrate came mostly from metal 2 over bare substrate.
      - The n-well on CS spans the input pair's height up to the INN track, under those buses.
-     - Extracted ELEC to VSUB 4.47 fF against 6.25 fF (integrator extraction of the redrawn core).
+     - Extracted ELEC to VSUB 4.47 fF against 6.25 fF (integrator extraction of the redrawn core, run of 20:40 on 2026-12-23).
    * - S16
      - minor
      - rst_n had no synchroniser, the shortest decision delay came from no CI run, and the supply current was read point-wise.
@@ -304,7 +304,7 @@ The drawn core, the model, the decimator, the flow and the datasheet were read a
      - serious
      - At ff, at inputs of -6 to -9 nA, ELEC sat 2.05 mV below VREF in every BIT-1 period.
      - The OTA's reference is 1.5 times larger (4.6 µA in the input pair), and the sampling gates reopen slowly.
-     - Rows elec_disturbance_interior and count_interior at +6.5, +8.5, -6.5 and -8.5 nA at every corner over 16 counted clocks, with the regulation and decision checks, and the channel bench's -7.37 nA record judged the same way (largest \|ELEC - VREF\| 2.73, 2.33 and 3.00 mV within 5 ns of an edge, count errors within ±0.29, and at -7.37 nA no regulation fault with a peak of 2.00, 1.56 and 2.22 mV at tt, ss and ff, CI run of commit 4cd7f0f). The previous bias and comparator give three regulation faults at ff and -6.5 nA.
+     - Rows elec_disturbance_interior and count_interior at +6.5, +8.5, -6.5 and -8.5 nA at every corner over 16 counted clocks, with the regulation and decision checks, and the channel bench's -7.37 nA record judged the same way (largest \|ELEC - VREF\| 2.73, 2.33 and 3.00 mV within 5 ns of an edge, count errors within ±0.29, and at -7.37 nA no regulation fault with a peak of 2.00, 1.56 and 2.22 mV at tt, ss and ff, CI run of commit 4cd7f0f). The previous bias and comparator give three regulation faults at ff and -6.5 nA (run of 20:58 on 2026-12-23), so both rows fail.
 
 Review runs outside CI
 ----------------------

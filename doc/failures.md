@@ -29,7 +29,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Input pair out of headroom at ss.** The pfet_01v8 threshold at L = 1 µm put the pair's common source at VDD at 1.62 V. The pair now has L = 0.35 µm, so the common source stays within 1.24 to 1.45 V, and the cascodes are low-threshold devices to keep their gate near 0.6 V.
 - **Transconductance below the plan.** The pfet reaches only about 17/V of gm/Id, so 1.5 µA per input device gives 26 µS instead of 45 µS and the loop crosses unity near 3 MHz. The 3 µA tail was kept for the power budget. The bulk paths into OUT weigh about twice as much as the plan assumed, and the bulk figure still holds with margin.
 
-- **ELEC below its window inside the range at ff.** At an input between -6 and -9 nA the rarer DAC state (BIT 1) carries 16 to 19 nA through Cint, and the OTA's tracking error held ELEC 1.0 to 1.45 mV below VREF through those periods. The sampling gates' reopening about 19.5 ns after the rising edge put a further 0.5 mV on VREF, so ELEC read -2.05 to -2.14 mV from VREF outside the blanking and the channel failed its regulation check at -7.37 nA. The bias now gives the OTA a 1.5 times larger reference (4.6 µA in the input pair), and the comparator's sampling gates reopen slowly, which removed the spike. The worst judged point at ff is now -1.42 mV.
+- **ELEC below its window inside the range at ff.** At an input between -6 and -9 nA the rarer DAC state (BIT 1) carries 16 to 19 nA through Cint, and the OTA's tracking error held ELEC 1.0 to 1.45 mV below VREF through those periods. The sampling gates' reopening about 19.5 ns after the rising edge put a further 0.5 mV on VREF, so ELEC read -2.05 to -2.14 mV from VREF outside the blanking and the channel failed its regulation check at -7.37 nA. The bias now gives the OTA a 1.5 times larger reference (4.6 µA in the input pair), and the comparator's sampling gates reopen slowly, which removed the spike. The worst judged point at ff is now -1.42 mV (interior runs at ff, 21:21 to 21:34 on 2026-12-23).
 
 ## Comparator
 
@@ -50,7 +50,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Channel charge of the pair stepped OUT.** With the tail off, the common source first floated during reset and drifted down to the pair's threshold. Each decision then charged the pair's channel, which lifted GP and GN by 60 to 90 mV, and the charge had not returned when the gates reopened, so ELEC stepped by 10 to 16 mV. The common source is now reset to VSS with XP and XN.
 - **Slow integration at ss.** With 85 fF integration capacitors and a 6/6 µm pair the decision took 89 ns at ss. Capacitors of 2/2 µm, low-threshold latch PMOS devices and the pair as two 6/3 µm fingers (the same area) bring it to 42 ns.
 
-- **BIT rose 5 to 7 ns after it fell.** The rising path crossed both NAND gates of the latch at L = 1 µm with their 75 fF load capacitors, so every run of ones was short by 0.10 to 0.14 fC. The latch gates are now 0.5 µm long with 19 fF loads. In the comparator bench rise less fall is -0.15 to +1.23 ns at tt and +0.47 to +1.07 ns at ff. At ss it spans -2.38 to +1.76 ns, set by the StrongARM's own delay, which depends on the sign and size of its input.
+- **BIT rose 5 to 7 ns after it fell.** The rising path crossed both NAND gates of the latch at L = 1 µm with their 75 fF load capacitors, so every run of ones was short by 0.10 to 0.14 fC. The latch gates are now 0.5 µm long with 19 fF loads. In the comparator bench rise less fall is -0.15 to +1.23 ns at tt and +0.47 to +1.07 ns at ff (runs of 20:44 to 20:46 on 2026-12-23). At ss it spans -2.38 to +1.76 ns, set by the StrongARM's own delay, which depends on the sign and size of its input.
 - **Sharper BIT edges kicked VREF.** The faster latch steepened BIT's edges from 0.5 to 0.9 ns to 0.2 ns, and the DAC switches then put -1.8 mV on ELEC - VREF just before BIT crossed mid-supply, outside the blanking. The BIT driver is now 0.5 µm long, for 0.35 to 0.4 ns edges. A long BITB inverter as well made the two switch pairs overlap and still left -1.6 mV, so BITB keeps 0.15 µm.
 
 ## Benches
