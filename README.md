@@ -81,7 +81,7 @@ Worst cases are given over both DAC states, all clock phases (sampling, gates re
 
 ## Run time
 
-The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA and the model's parameter decks. In the CI run of commit 4cd7f0f, on 8 cores loaded with about 11 processes, the 260-clock transient took 15.1 (tt), 16.3 (ss) and 15.2 (ff) minutes of CPU on one thread, and the whole channel bench 25 to 28 minutes a corner. On a quiet machine the same transient took 11.7 minutes at tt, against an aim of 5. The DAC's units are stacks of ten 20 µm devices, because signoff's model set ends its bins at L = 20.2 µm and refuses the two 100 µm devices a unit that would have halved the transistor count. The other long runs are the startup bench of 84 clocks (at each corner, and again for the planted fault), six full-scale runs of 81 clocks and twelve interior runs of 18 clocks. The whole of CI took 34.5 minutes on 8 cores and 191 minutes of CPU in that run, and 35.3 minutes and 206 minutes of CPU in the final CI run on commit 7ea0a21 (the 260-clock transient 16.9 to 18.9 CPU minutes there), against an aim of 90. A machine with 2 cores therefore needs about 100 to 105 of the 120 minutes that one CI run may take.
+The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA and the model's parameter decks. In the CI run of commit 4cd7f0f, on 8 cores loaded with about 11 processes, the 260-clock transient took 15.1 (tt), 16.3 (ss) and 15.2 (ff) minutes of CPU on one thread, and the whole channel bench 25 to 28 minutes a corner. On a quiet machine the same transient took 11.7 minutes at tt (channel bench, run of 20:13 on 2026-12-23, on the redrawn core before the comparator and bias changes), against an aim of 5. The DAC's units are stacks of ten 20 µm devices, because signoff's model set ends its bins at L = 20.2 µm and refuses the two 100 µm devices a unit that would have halved the transistor count. The other long runs are the startup bench of 84 clocks (at each corner, and again for the planted fault), six full-scale runs of 81 clocks and twelve interior runs of 18 clocks. The whole of CI took 34.5 minutes on 8 cores and 191 minutes of CPU in that run, and 35.3 minutes and 206 minutes of CPU in the final CI run on commit 7ea0a21 (the 260-clock transient 16.9 to 18.9 CPU minutes there), against an aim of 90. A machine with 2 cores therefore needs about 100 to 105 of the 120 minutes that one CI run may take.
 
 ## Use
 
