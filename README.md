@@ -32,7 +32,7 @@ The real-number model (model/channel_model.sv) advances once per clock by charge
 
 ## Layout
 
-The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is drawn by layout/integrator.tcl with the PDK's device generators and is about 236 by 249 µm. The DAC's units, masters and feed form two common-centroid columns between dummy rows at one pitch, PMOS above the OTA (D M M S M M D) and NMOS below it in the core's one deep n-well (D M M F M M F M S M F M M F M M D), whose p-well is tied to VSS. Each role is symmetric about the middle row, and the trimmed segment of each unit is drawn alone at its supply end, so every role's centroid falls on its masters'. `make test` checks that on a flat extraction (layout/centroid.py) and checks on the GDS that both tap rings carry metal 1 and full contact rows on every side (layout/rings.py). The OTA's input pair (ABBA over BAAB) and load mirror are common-centroid with dummies. ELEC runs on metal 4 from the MIM's top plate to the two switch pairs, and BIT and BITB rise on metal 4 beside the switches, away from the dump and cascode-drain wiring. An n-well on the pair's common source lies under the inverting-input buses, which keeps ELEC's capacitance to the substrate at 4.47 fF. The only substrate tap is a ring on VSUB.
+The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is drawn by layout/integrator.tcl with the PDK's device generators and is about 236 by 249 µm. The DAC's units, masters and feed form two common-centroid columns between dummy rows at one pitch, PMOS above the OTA (D M M S M M D) and NMOS below it in the core's one deep n-well (D M M F M M F M S M F M M F M M D), whose p-well is tied to VSS. Each role is symmetric about the middle row, and the trimmed segment of each unit is drawn alone at its supply end, so every role's centroid falls on its masters'. `make test` checks that on a flat extraction (layout/centroid.py) and checks on the GDS that both tap rings carry metal 1 and full contact rows on every side (layout/rings.py). The OTA's input pair (ABBA over BAAB) and load mirror are common-centroid with dummies. ELEC runs on metal 4 from the MIM's top plate to the two switch pairs, and BIT and BITB rise on metal 4 beside the switches, away from the dump and cascode-drain wiring. An n-well on the pair's common source lies under the inverting-input buses, which keeps ELEC's capacitance to the substrate at 4.47 fF (integrator extraction of 20:40 on 2026-12-23). The only substrate tap is a ring on VSUB.
 
 ![integrator core](doc/integrator_layout.png)
 
