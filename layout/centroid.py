@@ -7,6 +7,7 @@ SUPPLIES = ("VDD", "VSS", "VSUB")
 CASCODE_GATES = ("PCAS", "NCAS")
 MIN_LENGTH_UM = 15.0     # stack segments are 17 to 20 um; the OTA's longest devices are 10 um
 TOLERANCE_UM = 0.1
+ROW_UM = 0.5             # segments of one row share their gate centre's y; rows stand 6 um apart
 
 
 class ExtractionError(Exception):
@@ -59,15 +60,21 @@ def read_devices(text):
 
 
 # ROLES
+def is_dummy(device):
+    return device["gate"] in SUPPLIES and all(net == device["gate"] for net in device["terminals"])
+
+
 def stacks(devices):
-    """Group the long segments into series stacks, each with the drain net of its cascode."""
+    """Group the long segments into series stacks, each with the drain net of its cascode.
+
+    The parallel units of a role are strapped node by node, so a role is one group."""
     long = [d for d in devices if d["l"] >= MIN_LENGTH_UM and d["gate"] not in SUPPLIES]
     touches = {}
     for index, device in enumerate(devices):
         for net in device["terminals"]:
             touches.setdefault(net, []).append(index)
 
-    # a node inside a stack joins exactly two long segments and nothing else
+    # a node inside a stack joins long segments and nothing else, and is no supply
     parent = {id(d): id(d) for d in long}
     members = {id(d): d for d in long}
 
@@ -79,8 +86,9 @@ def stacks(devices):
 
     for net, indices in touches.items():
         ends = [devices[i] for i in indices]
-        if len(ends) == 2 and all(id(d) in parent for d in ends):
-            parent[root(id(ends[0]))] = root(id(ends[1]))
+        if net not in SUPPLIES and len(ends) >= 2 and all(id(d) in parent for d in ends):
+            for end in ends[1:]:
+                parent[root(id(end))] = root(id(ends[0]))
 
     groups = {}
     for key in parent:
@@ -99,8 +107,9 @@ def stacks(devices):
         if len(gates) != 1 or len(drains) != 1:
             where = ", ".join(f"({s['x']:.2f}, {s['y']:.2f})" for s in segments[:3])
             raise ExtractionError(f"stack at {where} has gates {sorted(gates)} and cascode drains {sorted(drains)}")
+        units = sum(any(net in SUPPLIES for net in s["terminals"]) for s in segments)
         result.append({"model": segments[0]["model"], "gate": gates.pop(), "drain": drains.pop(),
-                       "segments": segments})
+                       "units": units, "segments": segments})
     return result
 
 
@@ -132,8 +141,8 @@ def roles(devices):
             raise ExtractionError(f"no masters for the {model} role on {gate}")
         master_x, master_y = centroid([s for m in masters[model] for s in m["segments"]])
         x, y = centroid([s for m in members for s in m["segments"]])
-        rows.append({"model": model, "gate": gate, "drain": drain, "units": len(members),
-                     "masters": len(masters[model]), "dx": x - master_x, "dy": y - master_y,
+        rows.append({"model": model, "gate": gate, "drain": drain, "units": sum(m["units"] for m in members),
+                     "masters": sum(m["units"] for m in masters[model]), "dx": x - master_x, "dy": y - master_y,
                      "offset": math.hypot(x - master_x, y - master_y)})
     for model in masters:
         if not any(r["model"] == model for r in rows):
@@ -143,6 +152,48 @@ def roles(devices):
     return rows
 
 
+# DUMMIES
+def columns(devices):
+    """Rows of long segments of each model from the bottom up, with their unit and dummy segments.
+
+    A dummy has its gate and both terminals on one supply. Long devices of neither kind, such
+    as the IREF pass device, stand outside the columns."""
+    found = {}
+    for device in devices:
+        if device["l"] < MIN_LENGTH_UM:
+            continue
+        if is_dummy(device):
+            kind = "dummies"
+        elif device["gate"] not in SUPPLIES:
+            kind = "units"
+        else:
+            continue
+        found.setdefault(device["model"], []).append((device["y"], kind))
+    result = {}
+    for model, segments in found.items():
+        rows = []
+        for y, kind in sorted(segments):
+            if not rows or y - rows[-1]["y"] > ROW_UM:
+                rows.append({"y": y, "units": 0, "dummies": 0})
+            rows[-1][kind] += 1
+        result[model] = rows
+    return result
+
+
+def dummy_ends(devices):
+    """Each column must end in a dummy row at both ends, as long as its longest unit row."""
+    checks = []
+    for model, rows in sorted(columns(devices).items()):
+        longest = max(row["units"] for row in rows)
+        if longest == 0:
+            raise ExtractionError(f"column of {model} holds dummies only")
+        for end, row in (("bottom", rows[0]), ("top", rows[-1])):
+            ok = row["units"] == 0 and row["dummies"] >= longest
+            checks.append({"model": model, "end": end, "y": row["y"], "dummies": row["dummies"],
+                           "units": row["units"], "needed": longest, "ok": ok})
+    return checks
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Centroid of each DAC role against its masters")
     parser.add_argument("ext", help="flat Magic .ext of the core")
@@ -150,11 +201,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         with open(arguments.ext) as handle:
-            rows = roles(read_devices(handle.read()))
+            devices = read_devices(handle.read())
+        rows = roles(devices)
+        ends = dummy_ends(devices)
     except (OSError, ExtractionError) as error:
         print(f"centroid: FAIL: {error}")
         return 1
     failed = 0
+    for end in ends:
+        verdict = "ok" if end["ok"] else "FAIL"
+        failed += verdict == "FAIL"
+        print(f"centroid: {end['model']} column {end['end']} row at {end['y']:.2f} um: {end['dummies']} dummy and "
+              f"{end['units']} unit segments, {end['needed']} dummies needed {verdict}")
     for row in rows:
         verdict = "ok" if row["offset"] <= arguments.tolerance else "FAIL"
         failed += verdict == "FAIL"

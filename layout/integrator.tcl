@@ -369,6 +369,7 @@ proc column {model x ytop direction w roles segments order} {
     set low $ytop
     set high $ytop
     set previous ""
+    set placements [dict create]
     foreach role $order {
         set spec [dict get $roles $role]
         lassign $spec gate source middle
@@ -382,13 +383,51 @@ proc column {model x ytop direction w roles segments order} {
         set levels [list $source $sourcelevel]
         if {$middle ne "."} { dict set levels $middle $middlelevel }
         set ring [expr {$previous eq "" ? $source : ""}]
-        lassign [row [expr {$x + $shift}] $ytop $levels $ring [stack $model $w $lengths $spec $drainlevel]] edge bottom
+        lassign [row [expr {$x + $shift}] $ytop $levels $ring [stack $model $w $lengths $spec $drainlevel]] edge bottom placed
+        if {$gate ne $source} { dict lappend placements $role [list $ytop [lrange $placed 0 end-1]] }
         set right [expr {max($right, $edge)}]
         set low [expr {min($low, $bottom)}]
         set high [expr {max($high, $ytop + 0.51)}]
         set ytop [expr {$ytop + $direction * $pitch}]
         set previous $role
         set previousshift $shift
+    }
+
+    # Parallel units of a role are strapped node by node on a met3 line over the column, so that
+    # every series position holds one device per unit. Each line sits beside its strips, the
+    # first role's to the left and the second's to the right, since both roles share their x.
+    set side -0.8
+    dict for {role rows} $placements {
+        if {[llength $rows] < 2} continue
+        if {$side > 0.8} { error "more than two strapped roles in a column" }
+        set nodes {}
+        foreach unit $rows {
+            lassign $unit rowtop pieces
+            set xs {}
+            set last [expr {[llength $pieces] - 1}]
+            for {set index 0} {$index <= $last} {incr index} {
+                set strips [lrange [dict get [lindex $pieces $index] strips] 1 end]
+                if {$index == $last} { set strips [lrange $strips 0 end-1] }
+                lappend xs {*}$strips
+            }
+            if {$nodes ne {} && $xs ne [lindex $nodes 0 1]} { error "units of $role do not line up" }
+            set piece [lindex $pieces 0]
+            set sy [expr {$rowtop + $sourcelevel - 0.7}]
+            if {$sy < [dict get $piece cy] - $w / 2.0 + 0.179} { error "strap of $role outside its strips" }
+            lappend nodes [list $sy $xs]
+        }
+        foreach sx [lindex $nodes 0 1] {
+            set lx [expr {$sx + $side}]
+            foreach unit $nodes {
+                set sy [lindex $unit 0]
+                via via1 $sx $sy
+                rect m2 [expr {min($sx, $lx) - 0.15}] [expr {$sy - 0.13}] [expr {max($sx, $lx) + 0.15}] [expr {$sy + 0.13}]
+                via via2 $lx $sy
+            }
+            set ys [lmap unit $nodes { lindex $unit 0 }]
+            rect m3 [expr {$lx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$lx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        }
+        set side [expr {$side + 1.6}]
     }
     return [list $right $low $high]
 }
