@@ -12,7 +12,7 @@ PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
 PLOTS_CORES ?= 3
 HELD := build/plots/held/spec
 
-.PHONY: all netlists layout layout-checks plot plots sim test review crossings overload clean
+.PHONY: all netlists layout extracted layout-checks plot plots sim test review crossings overload clean
 
 all: netlists
 
@@ -36,6 +36,19 @@ build/layout/integrator.gds: layout/integrator.tcl
 	! grep -n "Error" build/layout/magic.log
 	test -s $@
 
+# Magic's extraction through signoff, which refuses a configuration whose merged netlist is missing,
+# so that entry is emptied for the run; then the parallel transistors merged
+extracted: build/extracted/integrator_merged.spice
+
+build/extracted/integrator.spice: build/layout/integrator.gds $(NETLISTS) spice/integrator.spice
+	rm -f $@
+	signoff extract -D merged= signoff/integrator.toml integrator
+	test -s $@
+
+build/extracted/integrator_merged.spice: build/extracted/integrator.spice layout/merge.py
+	rm -f $@
+	$(PYTHON) layout/merge.py $< $@
+
 # the DAC roles' centroids on the flat extraction, and the core's tap rings on the GDS
 layout-checks: build/layout/integrator_flat.ext build/layout/integrator.gds
 	$(PYTHON) layout/centroid.py build/layout/integrator_flat.ext
@@ -57,7 +70,7 @@ $(PLOTS_PYTHON):
 	python3 -m venv $(PLOTS_VENV)
 	$(PLOTS_VENV)/bin/pip install -q matplotlib numpy
 
-plots: netlists layout $(PLOTS_PYTHON)
+plots: netlists layout extracted $(PLOTS_PYTHON)
 	signoff sim signoff/channel.toml ota noise bulk --corner tt -j $(PLOTS_CORES) --out build/plots/held
 	$(PLOTS_PYTHON) -m plot.loop $(HELD)/ota/tt doc/loop_gain.png --corner tt --netlist "extracted core"
 	$(PLOTS_PYTHON) -m plot.noise $(HELD)/noise/tt doc/input_noise.png --corner tt --netlist "extracted core"
@@ -65,25 +78,25 @@ plots: netlists layout $(PLOTS_PYTHON)
 	signoff sim signoff/channel.toml inl --corner tt --out build/plots/inl
 	$(PLOTS_PYTHON) -m plot.inl build/plots/inl/spec/inl/tt/inl.dat doc/model_inl.png --corner tt --netlist model
 
-sim: netlists layout
+sim: netlists layout extracted
 	signoff sim signoff/channel.toml channel --corner tt
 
-test: netlists layout layout-checks
+test: netlists layout extracted layout-checks
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # runs of the design review that stay outside CI
-review: netlists
+review: netlists layout extracted
 	review/run.sh
 
 # each block's shortest bench at the crossings of the specification's ranges
-crossings: netlists
+crossings: netlists layout extracted
 	review/crossings.sh
 
 # the overload bench at ss, ff and ss with cap low, three cores for about 27 minutes
-overload: netlists layout
+overload: netlists layout extracted
 	review/overload.sh
 
 clean:
