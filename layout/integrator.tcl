@@ -277,15 +277,16 @@ rect nwell [expr {$right(pair) - 0.5}] [expr {$pairbottom - 0.265}] [expr {[dict
 set elecy [expr {$dtop + 1.2}]
 set mimx [expr {[dict get $tracks OUT] + 3.0}]
 box values [g $mimx]um [g [expr {$elecy + 1.0}]]um [g $mimx]um [g [expr {$elecy + 1.0}]]um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 22.4 l 22.4 bconnect 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 22.4 l 22.4 bconnect 0 ccov -10
 lassign [extent] mx0 my0 mx1 my1
 set outy [expr {$my0 + 12.0}]
 extend OUT $outy
 rect m3 [expr {[dict get $tracks OUT] - 0.2}] [expr {$outy - 1.0}] [expr {$mx0 + 1.0}] [expr {$outy + 1.0}]
-set inny [expr {$my0 + 6.0}]
-extend INN $inny
-via via3 [dict get $tracks INN] $inny 0.4
-rect m4 [expr {[dict get $tracks INN] - 0.25}] [expr {$inny - 1.0}] [expr {$mx0 + 2.0}] [expr {$inny + 1.0}]
+# The top plate's contact covers a tenth of the plate at its right edge, where ELEC lands, and the
+# inverting input joins ELEC's met4 line below the MIM. Met4 over the plate would add to Cint in
+# the extraction, which sees no shield in the top plate.
+extend INN $elecy
+via via3 [dict get $tracks INN] $elecy 0.4
 
 # DAC
 # Every unit is a stack of long segments with its cascode, one row each, the supply end at the
@@ -479,7 +480,7 @@ tap d.DUMP $dump $dumpy
 rect li [expr {$dx - 0.085}] [expr {$nstart + 0.51}] [expr {$dx + 0.085}] $nswitchlow
 
 # ELEC on met4 from the MIM's top plate down past its bottom-plate contact on the right, then
-# over both switches
+# over both switches and left to the inverting input
 foreach x $electaps {
     via via1 $x $elecy
     via via2 $x $elecy
@@ -487,7 +488,7 @@ foreach x $electaps {
     via via3 $x $elecy 0.4
 }
 rect m4 [expr {$mx1 - 4.5}] [expr {$elecy - 0.3}] [expr {$mx1 - 3.5}] [expr {$my0 + 2.0}]
-rect m4 [expr {$mx1 - 4.5}] [expr {$elecy - 0.3}] [expr {[tcl::mathfunc::max {*}$electaps] + 0.3}] [expr {$elecy + 0.3}]
+rect m4 [expr {[dict get $tracks INN] - 0.3}] [expr {$elecy - 0.3}] [expr {[tcl::mathfunc::max {*}$electaps] + 0.3}] [expr {$elecy + 0.3}]
 
 # STEERING LINES
 # BIT and BITB leave the switch gates on short met2 stubs to met4 risers just right of the
