@@ -32,7 +32,9 @@ The real-number model (model/channel_model.sv) advances once per clock by charge
 
 ## Layout
 
-The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is drawn by layout/integrator.tcl with the PDK's device generators and is about 236 by 249 µm. The DAC's units, masters and feed form two common-centroid columns between dummy rows at one pitch, PMOS above the OTA (D M M S M M D) and NMOS below it in the core's one deep n-well (D M M F M M F M S M F M M F M M D), whose p-well is tied to VSS. Each role is symmetric about the middle row, and the trimmed segment of each unit is drawn alone at its supply end, so every role's centroid falls on its masters'. `make test` checks that on a flat extraction (layout/centroid.py) and checks on the GDS that both tap rings carry metal 1 and full contact rows on every side (layout/rings.py). The OTA's input pair (ABBA over BAAB) and load mirror are common-centroid with dummies. ELEC runs on metal 4 from the MIM's top plate to the two switch pairs, and BIT and BITB rise on metal 4 beside the switches, away from the dump and cascode-drain wiring. An n-well on the pair's common source lies under the inverting-input buses, which keeps ELEC's capacitance to the substrate at 4.47 fF (integrator extraction of 20:40 on 2026-12-23). The only substrate tap is a ring on VSUB.
+The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is drawn by layout/integrator.tcl with the PDK's device generators and is about 236 by 249 µm. The DAC's units, masters and feed form two common-centroid columns between dummy rows at one pitch, PMOS above the OTA (D M M S M M D) and NMOS below it in the core's one deep n-well (D M M F M M F M S M F M M F M M D), whose p-well is tied to VSS. Each role is symmetric about the middle row, and the trimmed segment of each unit is drawn alone at its supply end, so every role's centroid falls on its masters'. The units of each master and of the feed are strapped node by node on metal 3 over their column, so each series position of a role holds one device a unit, and the schematic writes each such role as one stack with mult. `make test` checks the centroids and the dummy rows at both ends of each column on a flat extraction (layout/centroid.py) and checks on the GDS that both tap rings carry metal 1 and full contact rows on every side (layout/rings.py). The OTA's input pair (ABBA over BAAB) and load mirror are common-centroid with dummies. The MIM's top plate is contacted over a tenth of its width at its right edge, where ELEC lands on metal 4, and ELEC's metal 4 line runs below the MIM to the two switch pairs and to the inverting input, so little metal 4 lies over the bottom plate. BIT and BITB rise on metal 4 beside the switches, away from the dump and cascode-drain wiring. An n-well on the pair's common source lies under the inverting-input buses. The extraction gives 10.4 fF from ELEC to OUT beside the MIM, 3.83 fF from ELEC and 11.8 fF from OUT to the substrate (`signoff extract` of 02:13 on 2026-12-24). The only substrate tap is a ring on VSUB.
+
+The channel simulates the core from Magic's extraction with its parallel transistors merged and its shorted dummies dropped (layout/merge.py, built by `make extracted`), 75 transistors in place of 344, with every extracted capacitor kept. signoff's pex check matches that netlist against the schematic.
 
 ![integrator core](doc/integrator_layout.png)
 
@@ -81,14 +83,14 @@ Worst cases are given over both DAC states, all clock phases (sampling, gates re
 
 ## Run time
 
-The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA and the model's parameter decks. In the CI run of commit 4cd7f0f, on 8 cores loaded with about 11 processes, the 260-clock transient took 15.1 (tt), 16.3 (ss) and 15.2 (ff) minutes of CPU on one thread, and the whole channel bench 25 to 28 minutes a corner. On a quiet machine the same transient took 11.7 minutes at tt (channel bench, run of 20:13 on 2026-12-23, on the redrawn core before the comparator and bias changes), against an aim of 5. The DAC's units are stacks of ten 20 µm devices, because signoff's model set ends its bins at L = 20.2 µm and refuses the two 100 µm devices a unit that would have halved the transistor count. The other long runs are the startup bench of 84 clocks (at each corner, and again for the planted fault), six full-scale runs of 81 clocks and twelve interior runs of 18 clocks. The whole of CI took 34.5 minutes on 8 cores and 191 minutes of CPU in that run, and 35.3 minutes and 206 minutes of CPU in the final CI run on commit 7ea0a21 (the 260-clock transient 16.9 to 18.9 CPU minutes there), against an aim of 90. A machine with 2 cores therefore needs about 100 to 105 of the 120 minutes that one CI run may take.
+The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA and the model's parameter decks. In the CI run of commit 4cd7f0f, on 8 cores loaded with about 11 processes, the 260-clock transient took 15.1 (tt), 16.3 (ss) and 15.2 (ff) minutes of CPU on one thread, and the whole channel bench 25 to 28 minutes a corner. On a quiet machine the same transient took 11.7 minutes at tt (channel bench, run of 20:13 on 2026-12-23, on the redrawn core before the comparator and bias changes), against an aim of 5. The DAC's units are stacks of ten 20 µm devices, because signoff's model set ends its bins at L = 20.2 µm and refuses the two 100 µm devices a unit that would have halved the transistor count. With the masters and the feed merged into one stack each (60 DAC devices in place of 225), the 260-clock transient took 4.38 minutes of CPU at tt on the merged extraction, with 166 ones (channel bench in build/sim-dac, run of 02:16 on 2026-12-24, load average about 3). The other long runs are the startup bench of 84 clocks (at each corner, and again for the planted fault), six full-scale runs of 81 clocks and twelve interior runs of 18 clocks. The whole of CI took 34.5 minutes on 8 cores and 191 minutes of CPU in that run, and 35.3 minutes and 206 minutes of CPU in the final CI run on commit 7ea0a21 (the 260-clock transient 16.9 to 18.9 CPU minutes there), against an aim of 90. A machine with 2 cores therefore needs about 100 to 105 of the 120 minutes that one CI run may take.
 
 ## Use
 
 Two commands cover the work:
 
-- `make sim` netlists the schematics, draws the integrator core and runs the channel bench at tt, printing the count, the power and the model's agreement (18 minutes and 30 minutes of CPU on two threads in a fresh clone of commit 4cd7f0f).
-- `make test` builds every netlist and the integrator's layout from source, runs the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ (channel and integrator) and prints signoff/pending. CI runs it through `.ci/run`.
+- `make sim` netlists the schematics, draws and extracts the integrator core (`make extracted`) and runs the channel bench at tt, printing the count, the power and the model's agreement (18 minutes and 30 minutes of CPU on two threads in a fresh clone of commit 4cd7f0f).
+- `make test` builds every netlist, the integrator's layout and its merged extraction from source, runs the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ (channel and integrator) and prints signoff/pending. CI runs it through `.ci/run`.
 
 `make review` repeats the design-review runs that stay outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/design_review.rst), `make overload` runs the overload bench at ss, ff and ss with cap low (about 27 minutes on three cores), `make plots` remakes the datasheet's curves from runs at tt (it installs matplotlib into build/plots-venv), and `make plot` redraws doc/integrator_layout.png from the GDS.
 

@@ -80,6 +80,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **First well under the inverting-input buses too narrow.** A 1.2 µm strip of n-well under each metal-2 bus took ELEC's capacitance to VSUB only from 6.25 to 5.32 fF, because the fringe still reached the substrate beside it. The n-well on CS now spans the input pair's full height up to the INN track, and the extraction gives 4.47 fF.
 - **Ring metal across ELEC.** The NMOS switch's ELEC strip rose on met1 through the top side of the deep n-well's ring, where the ring's new met1 would have shorted it to VDD. The strip now crosses the ring on met2.
+- **Inverting input cut off by the smaller MIM contact.** With the top plate contacted over a tenth of its width at its right edge, the inverting input's met4 strap, which had met the fully covered top plate at its left, touched nothing, and LVS found ELEC without the input pair's gates. The inverting input now joins ELEC's met4 line below the MIM, and the extraction gives 10.4 fF from ELEC to OUT beside the MIM instead of 46.2 fF.
 
 ## Decimator and flow
 
