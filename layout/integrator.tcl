@@ -277,15 +277,16 @@ rect nwell [expr {$right(pair) - 0.5}] [expr {$pairbottom - 0.265}] [expr {[dict
 set elecy [expr {$dtop + 1.2}]
 set mimx [expr {[dict get $tracks OUT] + 3.0}]
 box values [g $mimx]um [g [expr {$elecy + 1.0}]]um [g $mimx]um [g [expr {$elecy + 1.0}]]um
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 22.4 l 22.4 bconnect 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w 22.4 l 22.4 bconnect 0 ccov -10
 lassign [extent] mx0 my0 mx1 my1
 set outy [expr {$my0 + 12.0}]
 extend OUT $outy
 rect m3 [expr {[dict get $tracks OUT] - 0.2}] [expr {$outy - 1.0}] [expr {$mx0 + 1.0}] [expr {$outy + 1.0}]
-set inny [expr {$my0 + 6.0}]
-extend INN $inny
-via via3 [dict get $tracks INN] $inny 0.4
-rect m4 [expr {[dict get $tracks INN] - 0.25}] [expr {$inny - 1.0}] [expr {$mx0 + 2.0}] [expr {$inny + 1.0}]
+# The top plate's contact covers a tenth of the plate at its right edge, where ELEC lands, and the
+# inverting input joins ELEC's met4 line below the MIM. Met4 over the plate would add to Cint in
+# the extraction, which sees no shield in the top plate.
+extend INN $elecy
+via via3 [dict get $tracks INN] $elecy 0.4
 
 # DAC
 # Every unit is a stack of long segments with its cascode, one row each, the supply end at the
@@ -369,6 +370,7 @@ proc column {model x ytop direction w roles segments order} {
     set low $ytop
     set high $ytop
     set previous ""
+    set placements [dict create]
     foreach role $order {
         set spec [dict get $roles $role]
         lassign $spec gate source middle
@@ -382,13 +384,51 @@ proc column {model x ytop direction w roles segments order} {
         set levels [list $source $sourcelevel]
         if {$middle ne "."} { dict set levels $middle $middlelevel }
         set ring [expr {$previous eq "" ? $source : ""}]
-        lassign [row [expr {$x + $shift}] $ytop $levels $ring [stack $model $w $lengths $spec $drainlevel]] edge bottom
+        lassign [row [expr {$x + $shift}] $ytop $levels $ring [stack $model $w $lengths $spec $drainlevel]] edge bottom placed
+        if {$gate ne $source} { dict lappend placements $role [list $ytop [lrange $placed 0 end-1]] }
         set right [expr {max($right, $edge)}]
         set low [expr {min($low, $bottom)}]
         set high [expr {max($high, $ytop + 0.51)}]
         set ytop [expr {$ytop + $direction * $pitch}]
         set previous $role
         set previousshift $shift
+    }
+
+    # Parallel units of a role are strapped node by node on a met3 line over the column, so that
+    # every series position holds one device per unit. Each line sits beside its strips, the
+    # first role's to the left and the second's to the right, since both roles share their x.
+    set side -0.8
+    dict for {role rows} $placements {
+        if {[llength $rows] < 2} continue
+        if {$side > 0.8} { error "more than two strapped roles in a column" }
+        set nodes {}
+        foreach unit $rows {
+            lassign $unit rowtop pieces
+            set xs {}
+            set last [expr {[llength $pieces] - 1}]
+            for {set index 0} {$index <= $last} {incr index} {
+                set strips [lrange [dict get [lindex $pieces $index] strips] 1 end]
+                if {$index == $last} { set strips [lrange $strips 0 end-1] }
+                lappend xs {*}$strips
+            }
+            if {$nodes ne {} && $xs ne [lindex $nodes 0 1]} { error "units of $role do not line up" }
+            set piece [lindex $pieces 0]
+            set sy [expr {$rowtop + $sourcelevel - 0.7}]
+            if {$sy < [dict get $piece cy] - $w / 2.0 + 0.179} { error "strap of $role outside its strips" }
+            lappend nodes [list $sy $xs]
+        }
+        foreach sx [lindex $nodes 0 1] {
+            set lx [expr {$sx + $side}]
+            foreach unit $nodes {
+                set sy [lindex $unit 0]
+                via via1 $sx $sy
+                rect m2 [expr {min($sx, $lx) - 0.15}] [expr {$sy - 0.13}] [expr {max($sx, $lx) + 0.15}] [expr {$sy + 0.13}]
+                via via2 $lx $sy
+            }
+            set ys [lmap unit $nodes { lindex $unit 0 }]
+            rect m3 [expr {$lx - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$lx + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        }
+        set side [expr {$side + 1.6}]
     }
     return [list $right $low $high]
 }
@@ -440,7 +480,7 @@ tap d.DUMP $dump $dumpy
 rect li [expr {$dx - 0.085}] [expr {$nstart + 0.51}] [expr {$dx + 0.085}] $nswitchlow
 
 # ELEC on met4 from the MIM's top plate down past its bottom-plate contact on the right, then
-# over both switches
+# over both switches and left to the inverting input
 foreach x $electaps {
     via via1 $x $elecy
     via via2 $x $elecy
@@ -448,7 +488,7 @@ foreach x $electaps {
     via via3 $x $elecy 0.4
 }
 rect m4 [expr {$mx1 - 4.5}] [expr {$elecy - 0.3}] [expr {$mx1 - 3.5}] [expr {$my0 + 2.0}]
-rect m4 [expr {$mx1 - 4.5}] [expr {$elecy - 0.3}] [expr {[tcl::mathfunc::max {*}$electaps] + 0.3}] [expr {$elecy + 0.3}]
+rect m4 [expr {[dict get $tracks INN] - 0.3}] [expr {$elecy - 0.3}] [expr {[tcl::mathfunc::max {*}$electaps] + 0.3}] [expr {$elecy + 0.3}]
 
 # STEERING LINES
 # BIT and BITB leave the switch gates on short met2 stubs to met4 risers just right of the
