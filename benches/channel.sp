@@ -1,7 +1,7 @@
 * channel: the loop started in regulation, a step of input current, ones counted over 256 clocks
 
 .include ../spice/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period=10u first_edge=5u start_bit=0 iin=3n clocks=260
 * KLU solves the extracted core's matrix about a quarter faster than the default sparse solver, with the same bits

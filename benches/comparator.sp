@@ -1,7 +1,7 @@
 * comparator: decisions, glitches, equal outputs and delay against small and large inputs
 
 .include ../spice/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period=10u first_edge=5u
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18

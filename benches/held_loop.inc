@@ -1,7 +1,7 @@
 * Integrator held at its operating point, clock stopped, bit driven from kit buffers
 
 .include ../spice/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param bitstate=0 clockstate=0 endstate=0 rheld=1e20 revaluate=1e20 ifar=0 rhold=1 rbench=1e20 acsub=0 acin=0 acref=0 asub=0 ain=0
 

@@ -1,7 +1,7 @@
 * overload: the loop driven past full scale from regulation, then returned to +3.0 nA
 
 .include ../spice/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * after=180 covers a recovery of up to 116 clocks and the 64 regulated clocks that the settling check asks for
 * after it. Charge balance gives about 50: ELEC falls from its clamp near VDD under the 7.1 nA net sink current

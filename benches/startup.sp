@@ -1,7 +1,7 @@
 * startup: supply ramp from 0 V in 10 us with +3.0 nA at the input
 
 .include ../spice/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period=10u first_edge=5u ramp=10u
 * KLU solves the extracted core's matrix about a quarter faster than the default sparse solver, with the same bits

@@ -43,11 +43,17 @@ def _defines_cell(path):
 
 def _body(path):
     """Lines of a project deck or include, with project includes inlined and the cells' own netlists left out,
-    since $SIGNOFF_NETLIST holds the cells that signoff simulates."""
+    since $SIGNOFF_NETLIST holds the cells that signoff simulates. The kit's files stay named through
+    $PDK_ROOT, which ngspice expands."""
     lines = []
     for line in path.read_text().splitlines():
         match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
-        if match and not match.group(1).startswith("/"):
+        if match and match.group(1).startswith("/"):
+            raise MeasurementError(f"{path}: {match.group(1)} is an absolute path; name the kit through $PDK_ROOT")
+        if match and match.group(1).startswith("$PDK_ROOT/"):
+            if not Path(os.path.expandvars(match.group(1))).is_file():
+                raise MeasurementError(f"{path}: {match.group(1)} is missing")
+        elif match:
             included = (path.parent / match.group(1)).resolve()
             if not included.is_file():
                 raise MeasurementError(f"{path}: included {match.group(1)} is missing")

@@ -1,7 +1,7 @@
 * transition: charge into ELEC per BIT edge, with ELEC held beside VREF and the comparator deciding a driven input
 
 .include ../spice/channel.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period=10u first_edge=2u clocks=14 hold_offset=5m overdrive=50m threshold=0
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18

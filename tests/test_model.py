@@ -238,6 +238,40 @@ def test_composed_deck_leaves_the_cells_to_signoff(monkeypatch):
     assert "sky130_fd_sc_hd.spice" in text
 
 
+def test_composed_deck_names_the_kit_through_pdk_root(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    text = bench.compose("model/transition.sp", "charge per edge")
+    assert ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" in text
+
+
+def test_composed_deck_refuses_an_absolute_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
+    with pytest.raises(MeasurementError):
+        bench._body(deck)
+
+
+def test_composed_deck_refuses_a_kit_file_missing_under_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
+    with pytest.raises(MeasurementError):
+        bench._body(deck)
+
+
+def test_no_deck_names_the_kit_by_an_absolute_path():
+    root = Path(__file__).resolve().parents[1]
+    decks = [*root.glob("benches/*.sp"), *root.glob("benches/*.inc"), *root.glob("model/*.sp"),
+             *root.glob("review/*.sp")]
+    assert decks
+    for deck in decks:
+        for line in deck.read_text().splitlines():
+            if line.lower().startswith(".include"):
+                assert not line.split()[1].startswith("/"), f"{deck.name}: {line}"
+
+
 def test_composed_deck_needs_the_signoff_files(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
