@@ -22,6 +22,17 @@ def fractional_count(ones, out_start, out_end, capacitance, period, source, sink
     return float(ones - capacitance * (out_end - out_start) / (period * (source + sink)))
 
 
+def out_rms_difference(model, transistors):
+    """RMS difference of two records of OUT taken at the same rising edges."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.shape != transistors.shape or model.ndim != 1 or model.size == 0:
+        raise MeasurementError(f"{model.size} model edges against {transistors.size} transistor edges")
+    if not np.all(np.isfinite(model)) or not np.all(np.isfinite(transistors)):
+        raise MeasurementError("OUT is not finite at every edge")
+    return float(np.sqrt(np.mean((model - transistors) ** 2)))
+
+
 # BIT EDGES
 
 def edge_delays(delays, bits):

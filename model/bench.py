@@ -257,8 +257,8 @@ NAMES = ("v(bit)", "v(xchannel.bitb)", "v(elec)", "v(vref)", "v(xchannel.out)")
 
 def transistor_run(folder, data, vdd, count):
     """Waves of one channel run with its decisions checked, the bit before the first counted clock and of every
-    counted clock, OUT - VREF at the first counted edge and at the edge after the last, and the regulation
-    faults of the counted clocks."""
+    counted clock, OUT - VREF at the first counted edge, at the edge after each counted clock and at the edge
+    after the last, and the regulation faults of the counted clocks."""
     table = read_table(folder / data)
     time = column(table, "time")
     bit, bitb, elec, vref, out = (column(table, name) for name in NAMES)
@@ -273,9 +273,9 @@ def transistor_run(folder, data, vdd, count):
 
     instants = figures.sample_instants(FIRST_EDGE, PERIOD, SKIP - 1, count + 1, phase=1.0) - PERIOD / 2 - 1e-9
     bits = figures.logic_levels(value_at(time, bit, instants), vdd)
-    ends = FIRST_EDGE + np.array([SKIP, SKIP + count]) * PERIOD
-    out_start, out_end = value_at(time, out, ends) - value_at(time, vref, ends)
-    return {"table": table, "bits": bits, "out_start": float(out_start), "out_end": float(out_end),
+    edges = FIRST_EDGE + np.arange(SKIP, SKIP + count + 1) * PERIOD
+    outs = value_at(time, out, edges) - value_at(time, vref, edges)
+    return {"table": table, "bits": bits, "out_start": float(outs[0]), "out_end": float(outs[-1]), "outs": outs[1:],
             "faults": faults}
 
 
@@ -335,15 +335,24 @@ def against_model(folder, run, settings, current, count, capacitance, prefix="")
     print_figure(f"{prefix}fraction_transistors", transistors)
     print_figure(f"{prefix}fraction_model", model)
     print_figure(f"{prefix}fraction_error", model - transistors)
+    # model_outs[k] is OUT after clock k, so at the rising edge that ends it
+    print_figure(f"{prefix}out_rms_mv", 1e3 * record.out_rms_difference(model_outs - vref, run["outs"]))
 
 
 # BENCHES
 
+def main_input():
+    """The main record's input: +3.0 nA, or the parameter iin of a run that sets it."""
+    return run_setting("SIGNOFF_IIN") if "SIGNOFF_IIN" in os.environ else INPUT
+
+
 def channel_decks():
-    """Decks of the +3.0 nA record and of the shorter -7.37 nA one, which writes its own data file."""
+    """Decks of the main record and of the shorter -7.37 nA one, which writes its own data file."""
     # a run with --at start_bit=1 starts both records from the other latch state
     latch = [("start_bit", "0", f"{run_setting('SIGNOFF_START_BIT'):.0f}")] if "SIGNOFF_START_BIT" in os.environ else []
-    main = compose("benches/channel.sp", "channel: the transistor channel at +3.0 nA", changes=latch)
+    current = main_input()
+    main = compose("benches/channel.sp", f"channel: the transistor channel at {1e9 * current:+.4g} nA",
+                   changes=[("iin", "3n", f"{1e9 * current:.6g}n")] + latch)
     negative = compose("benches/channel.sp", "channel: the transistor channel at -7.37 nA",
                        changes=[("iin", "3n", f"{1e9 * NEGATIVE_INPUT:.6g}n"),
                                 ("clocks", "260", f"{SKIP + NEGATIVE_COUNT}")] + latch,
@@ -369,7 +378,8 @@ def channel(folder):
 
     main = transistor_run(folder, "channel.dat", vdd, COUNT)
     if main["faults"]:
-        raise MeasurementError(f"{len(main['faults'])} regulation faults at +3.0 nA ({listed(main['faults'])})")
+        raise MeasurementError(f"{len(main['faults'])} regulation faults at {1e9 * main_input():+.4g} nA "
+                               f"({listed(main['faults'])})")
     negative = transistor_run(folder, "negative.dat", vdd, NEGATIVE_COUNT)
     if negative["faults"]:
         raise MeasurementError(f"{len(negative['faults'])} regulation faults at -7.37 nA "
@@ -379,7 +389,8 @@ def channel(folder):
     mean = tuple(0.5 * (a + b) for a, b in zip(charges["positive"], charges["negative"]))
     settings = model_values(values, mean, vref)
     capacitance = measure.model_capacitance(values["CINT"], CELECTRODE, values["GAIN"])
-    against_model(folder, main, settings, INPUT, COUNT, capacitance)
+    print_figure("input_na", 1e9 * main_input())
+    against_model(folder, main, settings, main_input(), COUNT, capacitance)
     against_model(folder, negative, settings, NEGATIVE_INPUT, NEGATIVE_COUNT, capacitance, prefix="negative_")
 
     table = negative["table"]
@@ -431,13 +442,33 @@ def linearity(folder):
 
 BENCHES = {"channel": channel, "comparator": comparator, "inl": linearity}
 
+# PARAMETERS
+# signoff hands a run's parameters to the bench as SIGNOFF_<NAME>. The corner's vref and iref reach every deck
+# through $SIGNOFF_HEADER, and each bench names the others that it uses. A deck's own .param comes after the
+# header and wins, so a parameter that no bench names would be dropped without a word, and fails instead.
+SIGNOFF_SETTINGS = {"CORNER", "PROCESS", "VDD", "TEMP", "RES", "CAP", "HBT", "SEED", "DIR", "NETLIST", "HEADER"}
+HEADER_PARAMETERS = {"VREF", "IREF"}
+USED = {"channel": {"IIN", "START_BIT"}, "comparator": set(), "inl": set()}
+
+
+def check_parameters(bench, environment):
+    given = {key[len("SIGNOFF_"):] for key in environment if key.startswith("SIGNOFF_")}
+    unused = sorted(given - SIGNOFF_SETTINGS - HEADER_PARAMETERS - USED[bench])
+    if unused:
+        raise MeasurementError(f"bench {bench} does not use the parameter {', '.join(name.lower() for name in unused)}")
+
 
 def main():
     parser = argparse.ArgumentParser(description="transistor channel against its model, the model's comparator, "
                                                  "and the model's linearity")
     parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args()
-    run(lambda: BENCHES[arguments.bench](run_folder()))
+
+    def bench():
+        check_parameters(arguments.bench, os.environ)
+        BENCHES[arguments.bench](run_folder())
+
+    run(bench)
 
 
 if __name__ == "__main__":

@@ -304,3 +304,37 @@ def test_channel_decks_refuse_a_garbled_latch_state(monkeypatch):
     monkeypatch.setenv("SIGNOFF_START_BIT", "one")
     with pytest.raises(MeasurementError):
         bench.channel_decks()
+
+
+def test_channel_decks_take_the_input_that_the_run_sets(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_IIN", "-6.1e-9")
+    main, negative = bench.channel_decks()
+    assert "start_bit=0 iin=-6.1n clocks=260" in main
+    assert "iin=-7.37n clocks=132" in negative
+    assert bench.main_input() == pytest.approx(-6.1e-9)
+
+
+def test_channel_decks_refuse_a_garbled_input(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_IIN", "-6.1 nA")
+    with pytest.raises(MeasurementError):
+        bench.channel_decks()
+
+
+def test_benches_accept_the_parameters_that_they_use():
+    given = {"SIGNOFF_CORNER": "ff", "SIGNOFF_VDD": "1.98", "SIGNOFF_VREF": "0.6", "SIGNOFF_IREF": "1e-7",
+             "SIGNOFF_DIR": "/run", "SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice",
+             "PATH": "/usr/bin"}
+    for name in ("channel", "comparator", "inl"):
+        bench.check_parameters(name, given)
+    bench.check_parameters("channel", {**given, "SIGNOFF_IIN": "-6.1e-9", "SIGNOFF_START_BIT": "1"})
+
+
+@pytest.mark.parametrize("name, parameter", [("channel", "SIGNOFF_CLOCKS"), ("comparator", "SIGNOFF_IIN"),
+                                             ("inl", "SIGNOFF_IIN"), ("inl", "SIGNOFF_START_BIT")])
+def test_benches_refuse_a_parameter_that_they_drop(name, parameter):
+    with pytest.raises(MeasurementError, match=parameter[len("SIGNOFF_"):].lower()):
+        bench.check_parameters(name, {"SIGNOFF_VDD": "1.8", parameter: "1"})

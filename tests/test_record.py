@@ -110,6 +110,26 @@ def test_a_wrong_charge_per_fall_fails_the_agreement(tmp_path):
     assert wrong - right < low
 
 
+# OUT AT THE EDGES
+
+@pytest.mark.parametrize("first, second", [([0.010, -0.020, 0.030], [0.013, -0.024, 0.030]),
+                                           ([0.013, -0.024, 0.030], [0.010, -0.020, 0.030])])
+def test_out_rms_difference_of_two_records(first, second):
+    # differences of 3, 4 and 0 mV give sqrt(25 / 3) mV
+    assert record.out_rms_difference(first, second) == pytest.approx(np.sqrt(25e-6 / 3), rel=1e-9)
+
+
+def test_out_rms_difference_of_equal_records_is_zero():
+    assert record.out_rms_difference([0.01, 0.02], [0.01, 0.02]) == 0.0
+
+
+@pytest.mark.parametrize("model, transistors", [([0.01, 0.02], [0.01]), ([], []), ([0.01, float("nan")], [0.01, 0.02]),
+                                                ([[0.01, 0.02]], [[0.01, 0.02]])])
+def test_out_rms_difference_refuses_garbled_records(model, transistors):
+    with pytest.raises(MeasurementError):
+        record.out_rms_difference(model, transistors)
+
+
 # BIT EDGES
 
 @pytest.mark.parametrize("rise, fall", [(24e-9, 18e-9), (18e-9, 24e-9)])
