@@ -1,44 +1,15 @@
 * channel: the loop started in regulation, a step of input current, ones counted over 256 clocks
 
-.include ../spice/channel.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
 .param period=10u first_edge=5u start_bit=0 iin=3n clocks=260
 * KLU solves the extracted core's matrix about a quarter faster than the default sparse solver, with the same bits
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18 klu
 
-* SUPPLIES AND REFERENCES
-* The channel's supply carries IREF too, so the power counts it; the bench cells have their own.
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
-vss vss 0 0
-vsub vsub 0 0
-iref vdd iref {iref}
-vref vref_source 0 {vref}
-rref vref_source vref 1k
+.include channel_rig.inc
 
-* ELECTRODE AND FARADAIC SOURCE
-celectrode elec 0 1p
+* FARADAIC SOURCE
 ifaradaic 0 elec {iin}
 
-* CLOCK THROUGH A KIT BUFFER
-vclock clock_source 0 pulse(0 {vdd} {first_edge} 1n 1n {period/2-1n} {period})
-xclockbuffer clock_source 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_2
-
-* BIT LOADED BY A KIT FLIP-FLOP ON THE FALLING EDGE
-xclockinverter clk 0 0 vbench vbench clkb sky130_fd_sc_hd__inv_1
-xcapture clkb bit 0 0 vbench vbench captured sky130_fd_sc_hd__dfxtp_1
-
-xchannel vdd vss vsub vref elec iref clk bit channel
-
-* START IN REGULATION
-* BIT is the inverse of the latch node qb, so start_bit=1 starts with the sink on ELEC
-.ic v(elec)={vref} v(xchannel.out)={vref}
-+ v(xchannel.xcomparator.q)={start_bit*vdd} v(xchannel.xcomparator.qb)={(1-start_bit)*vdd}
-
-* The latch regenerates 10 to 60 ns after each rising edge, and a latch that regenerates inside one long
-* time step can resolve the wrong way, so the step is held to 20 ns.
-.tran 100n {first_edge+clocks*period+1u} 0 20n
+.tran 100n {first_edge+clocks*period+1u} 0 500n
 
 .control
 set wr_singlescale
