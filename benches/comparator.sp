@@ -29,6 +29,7 @@ cinn inn 0 0.5p
 * CLOCK THROUGH A KIT BUFFER
 vclock clock_source 0 pulse(0 {vdd} {first_edge} 1n 1n {period/2-1n} {period})
 xclockbuffer clock_source 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_2
+.include breakpoints.inc
 
 * LOADS OF THE CHANNEL
 xclockinverter clk 0 0 vbench vbench clkb sky130_fd_sc_hd__inv_1
@@ -38,7 +39,7 @@ cbitb bitb vsub 15f
 
 xcomparator vdd vss vsub clk vref inn bit bitb comparator
 
-.tran 10n 182u 0 2n
+.tran 10n 182u 0 500n
 
 .control
 set wr_singlescale

@@ -34,6 +34,7 @@ cinn inn 0 0.5p
 * CLOCK THROUGH A KIT BUFFER
 vclock clock_source 0 pulse(0 {vdd} {first_edge} 1n 1n {period/2-1n} {period})
 xclockbuffer clock_source 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_2
+.include ../benches/breakpoints.inc
 
 * BIT LOADED BY A KIT FLIP-FLOP ON THE FALLING EDGE
 xclockinverter clk 0 0 vbench vbench clkb sky130_fd_sc_hd__inv_1
@@ -47,8 +48,7 @@ xwires vsub out bit bitb psrc pcas nsnk ncas otap otan wires
 
 .ic v(xcomparator.q)=0 v(xcomparator.qb)={vdd}
 
-* The latch regenerates 10 to 60 ns after each rising edge, so the step is held to 20 ns as in the channel.
-.tran 100n {first_edge+clocks*period} 0 20n
+.tran 100n {first_edge+clocks*period} 0 500n
 
 .control
 set wr_singlescale
