@@ -125,6 +125,22 @@ def expected_ones(current, source, sink, clocks):
     return clocks * density
 
 
+def charge_balance_input(ones, clocks, out_start, out_end, cint, period, source, sink):
+    """Input current of a window from its ones and the charge left on the integrator.
+
+    (In ones - Ip zeros) / N - Cint (OUT_end - OUT_start) / (N T), where OUT is taken at the window's first rising
+    edge and at the edge after its last clock.
+    """
+    values = np.array([ones, clocks, out_start, out_end, cint, period, source, sink], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("the charge balance needs finite ones, OUT, capacitance, period and halves")
+    if clocks <= 0 or cint <= 0 or period <= 0 or source <= 0 or sink <= 0:
+        raise MeasurementError("clocks, capacitance, period and DAC halves must be positive")
+    if not 0 <= ones <= clocks:
+        raise MeasurementError(f"{ones} ones in {clocks} clocks")
+    return float((sink * ones - source * (clocks - ones)) / clocks - cint * (out_end - out_start) / (clocks * period))
+
+
 def longest_run(bits, value):
     """First and last index of the longest run of one bit value, the earliest where runs tie, or None."""
     bits = np.asarray(bits, dtype=int)

@@ -71,13 +71,14 @@ for seed in 1 2 3 4 5; do
   grep -E "^row (offset|full_scale_source_spread|full_scale_sink_spread)," "build/review/offset_seed_$seed.log" || failed=1
 done
 
-# S2: DAC halves about 9.83 nA (IREF at 97 nA) must miss both headroom rows at full scale
-signoff sim signoff/channel.toml full_scale --corner tt --at iref=97e-9 -j 2 --out build/review/iref_97 \
+# S2: DAC halves about 9.83 nA (IREF at 97 nA) must miss the headroom row in both windows of the full-scale record
+signoff sim signoff/channel.toml full_scale --corner tt --at iref=97e-9 --out build/review/iref_97 \
   > build/review/iref_97_tt.log 2>&1
-if [ "$(grep -c '^row full_scale_headroom_[a-z]*, missed' build/review/iref_97_tt.log)" = 2 ]; then
-  echo "iref_97: both headroom rows missed, as they must"
+if grep -q '^row full_scale_headroom, missed' build/review/iref_97_tt.log &&
+   [ "$(grep -c '^headroom_na = -' build/review/iref_97/spec/full_scale/tt_iref_9.7e-08/post.log)" = 2 ]; then
+  echo "iref_97: the headroom row missed at +10.0 and -10.0 nA, as it must"
 else
-  echo "iref_97: a headroom row did not miss with the DAC halves below the input"
+  echo "iref_97: the headroom row did not miss at both ends with the DAC halves below the input"
   failed=1
 fi
 

@@ -203,34 +203,120 @@ def test_startup_fails_on_missing_data(tmp_path):
 
 
 FULL_SCALE = ["channel", "--data", "channel.dat", "--first-edge", "5e-6", "--period", "10e-6", "--skip", "16",
-              "--count", "128", "--no-power", "--halves", "10.10", "10.10"]
+              "--count", "128", "--no-power", "--halves", "10.10", "10.10", "--input", "i(vfaradaic)"]
+NAMES = ["time", "v(bit)", "v(xchannel.bitb)", "v(elec)", "v(vref)", "v(xchannel.out)", "i(vdd)", "i(vfaradaic)"]
+
+
+def stepped_run(path, bits, inputs, length, step_at=0.5):
+    """A regulating run whose input takes one level a window of length clocks, stepping within its first clock."""
+    run = square_run(bits, period=PERIOD, first_edge=FIRST_EDGE, vdd=VDD)
+    time = run["time"]
+    window = np.clip(np.floor((time - FIRST_EDGE) / PERIOD - step_at + 1e-9).astype(int) // length, 0,
+                     len(inputs) - 1)
+    current = np.asarray(inputs, dtype=float)[window]
+    write_table(path, NAMES, [time, run["bit"], run["bitb"], run["elec"], run["vref"], run["out"],
+                              np.full(time.size, -4e-6), current])
+    return run
+
+
+def figure_lists(text):
+    found = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        found.setdefault(name, []).append(float(value))
+    return found
 
 
 def test_full_scale_compares_the_count_with_charge_balance(tmp_path):
     # +10 nA against 10.1 nA halves gives a density of 20.1 / 20.2, 127.37 ones in 128 clocks
     bits = np.concatenate([np.zeros(16, dtype=int), modulator_bits(20.1 / 20.2, 128)])
-    clocked_run(tmp_path / "channel.dat", bits)
-    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "SIGNOFF_IIN": "1e-8", "PATH": ""}
-    result = subprocess.run([sys.executable, "-m", "measure.channel", *FULL_SCALE], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    stepped_run(tmp_path / "channel.dat", bits, [1e-8], 144)
+    result = post(tmp_path, *FULL_SCALE)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["input_na"]) == pytest.approx(10.0)
     assert float(figures["expected_ones"]) == pytest.approx(127.37, abs=0.01)
     assert float(figures["count_error"]) == pytest.approx(bits[16:].sum() - 127.37, abs=0.01)
 
     # the same bits read against -10 nA are 126 ones too many
-    environment["SIGNOFF_IIN"] = "-1e-8"
-    result = subprocess.run([sys.executable, "-m", "measure.channel", *FULL_SCALE], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    stepped_run(tmp_path / "channel.dat", bits, [-1e-8], 144)
+    result = post(tmp_path, *FULL_SCALE)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["count_error"]) == pytest.approx(bits[16:].sum() - 128 * 0.1 / 20.2, abs=0.01)
 
 
-def test_full_scale_needs_the_input_current(tmp_path):
+@pytest.mark.parametrize("order", [(1, -1), (-1, 1)])
+def test_stepped_windows_are_judged_each_against_its_own_input(tmp_path, order):
+    windows = {1: modulator_bits(20.1 / 20.2, 68), -1: modulator_bits(0.1 / 20.2, 68)}
+    bits = np.concatenate([windows[sign] for sign in order])
+    stepped_run(tmp_path / "channel.dat", bits, [sign * 1e-8 for sign in order], 68)
+    arguments = ["channel", "--data", "channel.dat", "--first-edge", "5e-6", "--period", "10e-6", "--skip", "4",
+                 "--count", "64", "--windows", "2", "--no-power", "--halves", "10.10", "10.10",
+                 "--input", "i(vfaradaic)"]
+    result = post(tmp_path, *arguments)
+    assert result.returncode == 0, result.stderr
+    figures = figure_lists(result.stdout)
+    assert figures["input_na"] == pytest.approx([10.0 * sign for sign in order])
+    expected = [64 * (10.1 + 10.0 * sign) / 20.2 for sign in order]
+    assert figures["expected_ones"] == pytest.approx(expected, abs=1e-4)
+    ones = [windows[sign][4:].sum() for sign in order]
+    assert figures["ones"] == ones
+    assert figures["count_error"] == pytest.approx([n - e for n, e in zip(ones, expected)], abs=1e-4)
+    assert len(figures["elec_peak_mv"]) == 2
+
+
+def test_stepped_window_fails_when_the_input_settles_late(tmp_path):
+    # the step lands in the second clock of the window, which is already judged
+    bits = np.concatenate([modulator_bits(20.1 / 20.2, 68), modulator_bits(0.1 / 20.2, 68)])
+    stepped_run(tmp_path / "channel.dat", bits, [1e-8, -1e-8], 68, step_at=1.5)
+    arguments = ["channel", "--data", "channel.dat", "--first-edge", "5e-6", "--period", "10e-6", "--skip", "4",
+                 "--count", "64", "--windows", "2", "--no-power", "--halves", "10.10", "10.10",
+                 "--input", "i(vfaradaic)"]
+    result = post(tmp_path, *arguments)
+    assert result.returncode != 0
+    assert "the input moves" in result.stderr
+
+
+def test_stepped_windows_fail_beyond_the_record(tmp_path):
+    bits = np.concatenate([modulator_bits(20.1 / 20.2, 68), modulator_bits(0.1 / 20.2, 60)])
+    stepped_run(tmp_path / "channel.dat", bits, [1e-8, -1e-8], 68)
+    arguments = ["channel", "--data", "channel.dat", "--first-edge", "5e-6", "--period", "10e-6", "--skip", "4",
+                 "--count", "64", "--windows", "2", "--no-power", "--halves", "10.10", "10.10",
+                 "--input", "i(vfaradaic)"]
+    result = post(tmp_path, *arguments)
+    assert result.returncode != 0
+    assert "outside the simulated time" in result.stderr
+
+
+def test_stepped_windows_fail_on_a_regulation_fault_in_a_settling_clock(tmp_path):
+    bits = np.concatenate([modulator_bits(20.1 / 20.2, 68), modulator_bits(0.1 / 20.2, 68)])
+    run = stepped_run(tmp_path / "channel.dat", bits, [1e-8, -1e-8], 68)
+    # 3 mV on ELEC in the second clock of the second window, ahead of its counted clocks
+    table = (tmp_path / "channel.dat").read_text().splitlines()
+    point = int(np.argmin(np.abs(run["time"] - (FIRST_EDGE + 69.3 * PERIOD))))
+    fields = table[point + 1].split()
+    fields[3] = f"{0.603:.9e}"
+    table[point + 1] = " ".join(fields)
+    (tmp_path / "channel.dat").write_text("\n".join(table) + "\n")
+    arguments = ["channel", "--data", "channel.dat", "--first-edge", "5e-6", "--period", "10e-6", "--skip", "4",
+                 "--count", "64", "--windows", "2", "--no-power", "--halves", "10.10", "10.10",
+                 "--input", "i(vfaradaic)"]
+    result = post(tmp_path, *arguments)
+    assert result.returncode != 0
+    assert "clock 69: ELEC +3.00 mV" in result.stderr
+
+
+def test_full_scale_needs_the_input_vector(tmp_path):
     clocked_run(tmp_path / "channel.dat", np.concatenate([np.zeros(16, dtype=int), np.ones(128, dtype=int)]))
     result = post(tmp_path, *FULL_SCALE)
     assert result.returncode != 0
-    assert "SIGNOFF_IIN" in result.stderr
+    assert "i(vfaradaic)" in result.stderr
+
+
+def test_full_scale_fails_on_a_garbled_record(tmp_path):
+    (tmp_path / "channel.dat").write_text((ROOT / "tests/cases/ragged.dat").read_text())
+    result = post(tmp_path, *FULL_SCALE)
+    assert result.returncode != 0
 
 
 def test_full_scale_headroom_fails_on_a_drifting_out(tmp_path):
@@ -240,12 +326,11 @@ def test_full_scale_headroom_fails_on_a_drifting_out(tmp_path):
     run = square_run(bits, period=PERIOD, first_edge=FIRST_EDGE, vdd=VDD)
     time = run["time"]
     out = 0.51 - 1.7e-3 * (time - FIRST_EDGE) / PERIOD
-    write_table(tmp_path / "channel.dat", ["time", "v(bit)", "v(xchannel.bitb)", "v(elec)", "v(vref)",
-                                           "v(xchannel.out)", "i(vdd)"],
-                [time, run["bit"], run["bitb"], run["elec"], run["vref"], out, np.full(time.size, -4e-6)])
-    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "SIGNOFF_IIN": "1e-8", "PATH": ""}
+    write_table(tmp_path / "channel.dat", NAMES, [time, run["bit"], run["bitb"], run["elec"], run["vref"], out,
+                                                  np.full(time.size, -4e-6), np.full(time.size, 1e-8)])
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "PATH": ""}
     arguments = ["channel", "--data", "channel.dat", "--first-edge", "5e-6", "--period", "10e-6", "--skip", "16",
-                 "--count", "64", "--no-power", "--halves", "10.13", "10.13", "--headroom"]
+                 "--count", "64", "--no-power", "--halves", "10.13", "10.13", "--headroom", "--input", "i(vfaradaic)"]
     result = subprocess.run([sys.executable, "-m", "measure.channel", *arguments], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

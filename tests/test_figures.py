@@ -243,3 +243,47 @@ def test_out_extremes_scale_the_distance_from_vref():
         figures.out_extremes(time, out, vref, 0, 8e-6, 0)
     with pytest.raises(MeasurementError):
         figures.out_extremes(time, out, vref, 0, 11e-6, 1.05)
+
+
+# CHARGE BALANCE
+
+def balanced_loop(current, clocks, source=10.13e-9, sink=10.13e-9, cint=1e-12, period=10e-6, out=0.6):
+    """Ones and OUT at the first and last edge of an ideal first-order loop at one input."""
+    start, ones = out, 0
+    for _ in range(clocks):
+        bit = int(0.6 - out > 0)
+        out -= period * (current + (-sink if bit else source)) / cint
+        ones += bit
+    return ones, start, out
+
+
+@pytest.mark.parametrize("current", [6.5e-9, -8.5e-9, 0.0])
+def test_charge_balance_recovers_the_input_of_a_short_window(current):
+    ones, start, end = balanced_loop(current, 16, out=0.65)
+    assert figures.charge_balance_input(ones, 16, start, end, 1e-12, 10e-6, 10.13e-9, 10.13e-9) == \
+        pytest.approx(current, abs=1e-15)
+
+
+def test_charge_balance_sees_a_half_that_is_1_na_low():
+    # the loop runs with a 9.13 nA sink, the figure assumes 10.13 nA, so at +6.5 nA the error is 1 nA x ones / N
+    ones, start, end = balanced_loop(6.5e-9, 16, sink=9.13e-9, out=0.65)
+    balanced = figures.charge_balance_input(ones, 16, start, end, 1e-12, 10e-6, 10.13e-9, 10.13e-9)
+    assert balanced - 6.5e-9 == pytest.approx(1e-9 * ones / 16, abs=1e-15)
+    assert balanced - 6.5e-9 > 0.5e-9
+
+
+def test_charge_balance_follows_the_sign_of_the_out_step():
+    rising = figures.charge_balance_input(8, 16, 0.60, 0.61, 1e-12, 10e-6, 10e-9, 10e-9)
+    falling = figures.charge_balance_input(8, 16, 0.61, 0.60, 1e-12, 10e-6, 10e-9, 10e-9)
+    # 10 mV on 1 pF over 160 us is 62.5 pA
+    assert rising == pytest.approx(-62.5e-12)
+    assert falling == pytest.approx(62.5e-12)
+
+
+@pytest.mark.parametrize("arguments", [(17, 16, 0.6, 0.6, 1e-12, 10e-6, 10e-9, 10e-9),
+                                       (8, 16, 0.6, float("nan"), 1e-12, 10e-6, 10e-9, 10e-9),
+                                       (8, 0, 0.6, 0.6, 1e-12, 10e-6, 10e-9, 10e-9),
+                                       (8, 16, 0.6, 0.6, 0.0, 10e-6, 10e-9, 10e-9)])
+def test_charge_balance_refuses_garbled_input(arguments):
+    with pytest.raises(MeasurementError):
+        figures.charge_balance_input(*arguments)
