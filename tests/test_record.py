@@ -13,6 +13,9 @@ PERIOD = 10e-6
 SOURCE, SINK = 10.13e-9, 10.13e-9
 
 
+CASES = ROOT / "tests/cases"
+
+
 def row_limits(name):
     rows = tomllib.loads((ROOT / "signoff/channel.toml").read_text())["spec"]
     row = next(row for row in rows if row["name"] == name)
@@ -128,6 +131,37 @@ def test_out_rms_difference_of_equal_records_is_zero():
 def test_out_rms_difference_refuses_garbled_records(model, transistors):
     with pytest.raises(MeasurementError):
         record.out_rms_difference(model, transistors)
+
+
+def recorded_channel():
+    settings, outs = {}, []
+    for line in (CASES / "channel_out_edges_tt.txt").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "parameter":
+            settings[words[1]] = int(words[2]) if words[1] == "BIT_START" else float(words[2])
+        elif words and words[0] == "edge":
+            outs.append(float(words[5]))
+    return settings, np.array(outs)
+
+
+def model_out_rms(folder, settings, outs, name):
+    settings = {**settings, "CLOCKS": outs.size - 1}
+    text = bench.icarus(folder, "model/trace_tb.sv", "trace_tb", settings, name=name)
+    _, model_outs = model.model_trace(text, outs.size - 1)
+    return record.out_rms_difference(model_outs - settings["VREF"], outs[1:])
+
+
+def test_the_recorded_channel_agrees_with_its_model(tmp_path):
+    settings, outs = recorded_channel()
+    assert model_out_rms(tmp_path, settings, outs, "recorded") == pytest.approx(1.232e-3, abs=0.01e-3)
+
+
+@pytest.mark.parametrize("change, least", [({"GAIN": 100.0}, 10e-3), ({"COMPARATOR_OFFSET": 5.0366e-3}, 25e-3)])
+def test_a_model_with_low_gain_or_offset_leaves_the_recorded_channel(tmp_path, change, least):
+    # both changed models decide differently from the transistors within the record, which costs about 200 mV
+    # of OUT at each differing clock
+    settings, outs = recorded_channel()
+    assert model_out_rms(tmp_path, {**settings, **change}, outs, "changed") > least
 
 
 # BIT EDGES
