@@ -66,6 +66,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Latch undecided with the sampling gates off.** The ota bench's third phase first held END low with the clock high, so that the gates are off as they are while the DAC switches. The StrongARM then evaluated in the operating point and fought the latch's 10 kOhm tie, and Q sat at 1.53 V. Since a decision under way is no static state, the phase now holds the StrongARM in its reset through 1 kOhm on its evaluate node, and gives the floating hold capacitors their inputs' DC level through 1 TOhm. With the gates off the StrongARM's state does not reach OUT.
 
+- **Model's OUT apart from the transistors' at ss.** The rms difference of the model's and the transistors' OUT at the 256 counted edges at +3.0 nA was 1.23 mV at tt with every bit the same, but 18.1 mV at ss (14.8 mV at -7.37 nA), where the model, run freely from the transistors' start, decided 6 of 256 clocks differently and each differing clock costs about 200 mV of OUT. At tt the difference is about -2.1 mV after each clock with BIT 0 and -0.1 mV after each with BIT 1: the model leaves out the OTA's finite transconductance, which holds ELEC off VREF by the period's net current over gm and moves OUT with it. A limit that passes ss cannot catch an OTA gain of 100 (11.7 mV at tt, from two differing bits), so the row is not added yet. The model is to take the OTA's transconductance as a measured parameter, and the comparison is to restart from the transistors' OUT and bit at each differing clock.
+
 ## Layout
 
 - **Every via drawn 1000 times too small.** The kit's via helpers read the box in internal units, and the script had switched Magic to micron units, so each helper refused its box. The script keeps Magic's default units and converts the box values itself.
