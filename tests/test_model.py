@@ -238,6 +238,40 @@ def test_composed_deck_leaves_the_cells_to_signoff(monkeypatch):
     assert "sky130_fd_sc_hd.spice" in text
 
 
+def test_composed_deck_names_the_kit_through_pdk_root(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    text = bench.compose("model/transition.sp", "charge per edge")
+    assert ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" in text
+
+
+def test_composed_deck_refuses_an_absolute_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
+    with pytest.raises(MeasurementError):
+        bench._body(deck)
+
+
+def test_composed_deck_refuses_a_kit_file_missing_under_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n")
+    with pytest.raises(MeasurementError):
+        bench._body(deck)
+
+
+def test_no_deck_names_the_kit_by_an_absolute_path():
+    root = Path(__file__).resolve().parents[1]
+    decks = [*root.glob("benches/*.sp"), *root.glob("benches/*.inc"), *root.glob("model/*.sp"),
+             *root.glob("review/*.sp")]
+    assert decks
+    for deck in decks:
+        for line in deck.read_text().splitlines():
+            if line.lower().startswith(".include"):
+                assert not line.split()[1].startswith("/"), f"{deck.name}: {line}"
+
+
 def test_composed_deck_needs_the_signoff_files(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
@@ -270,3 +304,37 @@ def test_channel_decks_refuse_a_garbled_latch_state(monkeypatch):
     monkeypatch.setenv("SIGNOFF_START_BIT", "one")
     with pytest.raises(MeasurementError):
         bench.channel_decks()
+
+
+def test_channel_decks_take_the_input_that_the_run_sets(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_IIN", "-6.1e-9")
+    main, negative = bench.channel_decks()
+    assert "start_bit=0 iin=-6.1n clocks=260" in main
+    assert "iin=-7.37n clocks=132" in negative
+    assert bench.main_input() == pytest.approx(-6.1e-9)
+
+
+def test_channel_decks_refuse_a_garbled_input(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_IIN", "-6.1 nA")
+    with pytest.raises(MeasurementError):
+        bench.channel_decks()
+
+
+def test_benches_accept_the_parameters_that_they_use():
+    given = {"SIGNOFF_CORNER": "ff", "SIGNOFF_VDD": "1.98", "SIGNOFF_VREF": "0.6", "SIGNOFF_IREF": "1e-7",
+             "SIGNOFF_DIR": "/run", "SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice",
+             "PATH": "/usr/bin"}
+    for name in ("channel", "comparator", "inl"):
+        bench.check_parameters(name, given)
+    bench.check_parameters("channel", {**given, "SIGNOFF_IIN": "-6.1e-9", "SIGNOFF_START_BIT": "1"})
+
+
+@pytest.mark.parametrize("name, parameter", [("channel", "SIGNOFF_CLOCKS"), ("comparator", "SIGNOFF_IIN"),
+                                             ("inl", "SIGNOFF_IIN"), ("inl", "SIGNOFF_START_BIT")])
+def test_benches_refuse_a_parameter_that_they_drop(name, parameter):
+    with pytest.raises(MeasurementError, match=parameter[len("SIGNOFF_"):].lower()):
+        bench.check_parameters(name, {"SIGNOFF_VDD": "1.8", parameter: "1"})

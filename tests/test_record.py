@@ -13,6 +13,9 @@ PERIOD = 10e-6
 SOURCE, SINK = 10.13e-9, 10.13e-9
 
 
+CASES = ROOT / "tests/cases"
+
+
 def row_limits(name):
     rows = tomllib.loads((ROOT / "signoff/channel.toml").read_text())["spec"]
     row = next(row for row in rows if row["name"] == name)
@@ -108,6 +111,57 @@ def test_a_wrong_charge_per_fall_fails_the_agreement(tmp_path):
     right = model_fraction(tmp_path, TT, 3e-9, 256, "right")
     wrong = model_fraction(tmp_path, {**TT, "QFALL": TT["QFALL"] - 1e-15}, 3e-9, 256, "wrong")
     assert wrong - right < low
+
+
+# OUT AT THE EDGES
+
+@pytest.mark.parametrize("first, second", [([0.010, -0.020, 0.030], [0.013, -0.024, 0.030]),
+                                           ([0.013, -0.024, 0.030], [0.010, -0.020, 0.030])])
+def test_out_rms_difference_of_two_records(first, second):
+    # differences of 3, 4 and 0 mV give sqrt(25 / 3) mV
+    assert record.out_rms_difference(first, second) == pytest.approx(np.sqrt(25e-6 / 3), rel=1e-9)
+
+
+def test_out_rms_difference_of_equal_records_is_zero():
+    assert record.out_rms_difference([0.01, 0.02], [0.01, 0.02]) == 0.0
+
+
+@pytest.mark.parametrize("model, transistors", [([0.01, 0.02], [0.01]), ([], []), ([0.01, float("nan")], [0.01, 0.02]),
+                                                ([[0.01, 0.02]], [[0.01, 0.02]])])
+def test_out_rms_difference_refuses_garbled_records(model, transistors):
+    with pytest.raises(MeasurementError):
+        record.out_rms_difference(model, transistors)
+
+
+def recorded_channel():
+    settings, outs = {}, []
+    for line in (CASES / "channel_out_edges_tt.txt").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "parameter":
+            settings[words[1]] = int(words[2]) if words[1] == "BIT_START" else float(words[2])
+        elif words and words[0] == "edge":
+            outs.append(float(words[5]))
+    return settings, np.array(outs)
+
+
+def model_out_rms(folder, settings, outs, name):
+    settings = {**settings, "CLOCKS": outs.size - 1}
+    text = bench.icarus(folder, "model/trace_tb.sv", "trace_tb", settings, name=name)
+    _, model_outs = model.model_trace(text, outs.size - 1)
+    return record.out_rms_difference(model_outs - settings["VREF"], outs[1:])
+
+
+def test_the_recorded_channel_agrees_with_its_model(tmp_path):
+    settings, outs = recorded_channel()
+    assert model_out_rms(tmp_path, settings, outs, "recorded") == pytest.approx(1.232e-3, abs=0.01e-3)
+
+
+@pytest.mark.parametrize("change, least", [({"GAIN": 100.0}, 10e-3), ({"COMPARATOR_OFFSET": 5.0366e-3}, 25e-3)])
+def test_a_model_with_low_gain_or_offset_leaves_the_recorded_channel(tmp_path, change, least):
+    # both changed models decide differently from the transistors within the record, which costs about 200 mV
+    # of OUT at each differing clock
+    settings, outs = recorded_channel()
+    assert model_out_rms(tmp_path, {**settings, **change}, outs, "changed") > least
 
 
 # BIT EDGES
