@@ -68,10 +68,11 @@ def startup(arguments):
     bit, bitb, elec, vref, out = waves(table, arguments.names)
     timing = (arguments.first_edge, arguments.period, 0, arguments.count)
 
-    # the electrode is judged from the end of the supply ramp, whether or not the loop has settled
+    # the electrode is judged on every stored point from power-up, and again from the end of the supply ramp
     if arguments.ramp_end is None:
         raise MeasurementError("the end of the supply ramp is not given")
-    print_figure("elec_peak_mv", 1e3 * figures.elec_peak(time, elec, vref, arguments.ramp_end, time[-1]))
+    print_figure("elec_peak_mv", 1e3 * figures.elec_peak(time, elec, vref, time[0], time[-1]))
+    print_figure("elec_peak_after_ramp_mv", 1e3 * figures.elec_peak(time, elec, vref, arguments.ramp_end, time[-1]))
 
     # each clock is judged on every stored point of its period; levels before the supply is up count as out
     # of regulation, not as a failed measurement

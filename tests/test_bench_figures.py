@@ -157,15 +157,29 @@ def test_startup_that_never_settles_reads_the_run_length(tmp_path):
     figures = startup_figures(result)
     assert figures["settle_clocks"] == "128"
     assert float(figures["elec_peak_mv"]) == pytest.approx(300, rel=1e-6)
+    assert float(figures["elec_peak_after_ramp_mv"]) == pytest.approx(300, rel=1e-6)
     assert "never settles" in result.stderr
 
 
-def test_startup_electrode_peak_counts_only_after_the_ramp(tmp_path):
-    # -80 mV before the end of the ramp is left out, +50 mV after it is the peak
-    bumped_run(tmp_path / "startup.dat", [(6e-6, 9e-6, -0.08), (30e-6, 31e-6, 0.05)])
+@pytest.mark.parametrize("during, after, peak, peak_after", [(-0.08, 0.05, 80, 50), (-0.03, 0.05, 50, 50),
+                                                              (0.05, -0.08, 80, 80), (0.08, -0.03, 80, 30)])
+def test_startup_electrode_peak_counts_from_power_up(tmp_path, during, after, peak, peak_after):
+    # one bump inside the supply ramp and one after it; only the second counts after the ramp
+    bumped_run(tmp_path / "startup.dat", [(6e-6, 9e-6, during), (30e-6, 31e-6, after)])
     result = post(tmp_path, *STARTUP)
     assert result.returncode == 0, result.stderr
-    assert float(startup_figures(result)["elec_peak_mv"]) == pytest.approx(50, rel=1e-6)
+    figures = startup_figures(result)
+    assert float(figures["elec_peak_mv"]) == pytest.approx(peak, rel=1e-6)
+    assert float(figures["elec_peak_after_ramp_mv"]) == pytest.approx(peak_after, rel=1e-6)
+
+
+def test_startup_electrode_peak_sees_the_first_stored_point(tmp_path):
+    bumped_run(tmp_path / "startup.dat", [(FIRST_EDGE, FIRST_EDGE + 1e-12, 0.2)])
+    result = post(tmp_path, *STARTUP)
+    assert result.returncode == 0, result.stderr
+    figures = startup_figures(result)
+    assert float(figures["elec_peak_mv"]) == pytest.approx(200, rel=1e-6)
+    assert float(figures["elec_peak_after_ramp_mv"]) < 1
 
 
 @pytest.mark.parametrize("first, second", [(0.03, -0.12), (-0.12, 0.03), (0.12, -0.03), (-0.03, 0.12)])
@@ -174,6 +188,7 @@ def test_startup_electrode_peak_takes_the_larger_excursion_of_either_sign(tmp_pa
     result = post(tmp_path, *STARTUP)
     assert result.returncode == 0, result.stderr
     assert float(startup_figures(result)["elec_peak_mv"]) == pytest.approx(120, rel=1e-6)
+    assert float(startup_figures(result)["elec_peak_after_ramp_mv"]) == pytest.approx(120, rel=1e-6)
 
 
 def test_startup_fails_without_the_ramp_end(tmp_path):
@@ -194,7 +209,7 @@ def test_startup_fails_on_broken_data(tmp_path, case):
     (tmp_path / "startup.dat").write_text((ROOT / "tests" / "cases" / case).read_text())
     result = post(tmp_path, *STARTUP)
     assert result.returncode != 0
-    assert "elec_peak_mv" not in result.stdout
+    assert "elec_peak" not in result.stdout
 
 
 def test_startup_fails_on_missing_data(tmp_path):
