@@ -333,8 +333,8 @@ value=200f}
 C {lab_pin.sym} 1200 2370 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 2430 0 0 {name=l70 sig_type=std_logic lab=VSUB}
 T {PMOS n-well about 30 x 40 um to substrate, estimate} 1230 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -1400 0 0 {name=MSU_1
-W=1
+C {sky130_fd_pr/pfet_01v8.sym} 6600 -1400 0 0 {name=MSU_1
+W=0.5
 L=20
 nf=1
 mult=1
@@ -347,12 +347,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3620 -1430 0 0 {name=l71 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3580 -1400 2 0 {name=l72 sig_type=std_logic lab=NSNK}
-C {lab_pin.sym} 3620 -1370 0 0 {name=l73 sig_type=std_logic lab=msu_1}
-C {lab_pin.sym} 3620 -1400 0 0 {name=l74 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -1320 0 0 {name=MSU_2
-W=1
+C {lab_pin.sym} 6620 -1430 0 0 {name=l1000 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6580 -1400 2 0 {name=l1001 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6620 -1370 0 0 {name=l1002 sig_type=std_logic lab=msu_1}
+C {lab_pin.sym} 6620 -1400 0 0 {name=l1003 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 6600 -1320 0 0 {name=MSU_2
+W=0.5
 L=20
 nf=1
 mult=1
@@ -365,32 +365,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3620 -1350 0 0 {name=l75 sig_type=std_logic lab=msu_1}
-C {lab_pin.sym} 3580 -1320 2 0 {name=l76 sig_type=std_logic lab=NSNK}
-C {lab_pin.sym} 3620 -1290 0 0 {name=l77 sig_type=std_logic lab=msu_2}
-C {lab_pin.sym} 3620 -1320 0 0 {name=l78 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -1240 0 0 {name=MSU_3
-W=1
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3620 -1270 0 0 {name=l79 sig_type=std_logic lab=msu_2}
-C {lab_pin.sym} 3580 -1240 2 0 {name=l80 sig_type=std_logic lab=NSNK}
-C {lab_pin.sym} 3620 -1210 0 0 {name=l81 sig_type=std_logic lab=start}
-C {lab_pin.sym} 3620 -1240 0 0 {name=l82 sig_type=std_logic lab=VDD}
-T {start-up pull-up, 3 x 20 um for about 40 nA at tt; gated by NSNK because its gate area would couple NCAS up during the supply ramp} 3660 -1420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6620 -1350 0 0 {name=l1004 sig_type=std_logic lab=msu_1}
+C {lab_pin.sym} 6580 -1320 2 0 {name=l1005 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6620 -1290 0 0 {name=l1006 sig_type=std_logic lab=start}
+C {lab_pin.sym} 6620 -1320 0 0 {name=l1007 sig_type=std_logic lab=VDD}
+T {start-up pull-up, 2 x 0.5/20 um on VSS, about 0.2 uA; a gate on VSS keeps the threshold of MSD 18 to 72 mV below the master level over 1.62 to 1.98 V and 0 to 70 C, where a gate on NSNK gave -16 to 104 mV; a longer stack charges its own channel too slowly to start within the supply ramp} 6660 -1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1800 0 0 {name=MSD
-W=4
-L=1
+W=30
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -403,10 +385,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 3620 1770 0 0 {name=l83 sig_type=std_logic lab=start}
-C {lab_pin.sym} 3580 1800 2 0 {name=l84 sig_type=std_logic lab=NCAS}
+C {lab_pin.sym} 3580 1800 2 0 {name=l84 sig_type=std_logic lab=NSNK}
 C {lab_pin.sym} 3620 1830 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 1800 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {holds start low once NCAS is up} 3660 1780 0 0 0.2 0.2 {}
+T {holds start low once NSNK is within 18 to 72 mV of the master level, long as the master so that the level tracks it} 3660 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1800 0 0 {name=MSN
 W=1
 L=2
@@ -426,8 +408,64 @@ C {lab_pin.sym} 3980 1800 2 0 {name=l88 sig_type=std_logic lab=start}
 C {lab_pin.sym} 4020 1830 0 0 {name=l89 sig_type=std_logic lab=NSNK}
 C {lab_pin.sym} 4020 1800 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {charges NSNK while start is high} 4060 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1800 0 0 {name=MSP
-W=2
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1800 0 0 {name=MRN
+W=1
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 1770 0 0 {name=l91 sig_type=std_logic lab=pdet}
+C {lab_pin.sym} 4380 1800 2 0 {name=l92 sig_type=std_logic lab=NSNK}
+C {lab_pin.sym} 4420 1830 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420 1800 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {sink-unit density, about 25 nA at tt} 4460 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -1400 0 0 {name=MRP
+W=4
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 -1430 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4380 -1400 2 0 {name=l96 sig_type=std_logic lab=PSRC}
+C {lab_pin.sym} 4420 -1370 0 0 {name=l97 sig_type=std_logic lab=pdet}
+C {lab_pin.sym} 4420 -1400 0 0 {name=l98 sig_type=std_logic lab=VDD}
+T {source-master density at twice MRN, so pdet is high once the source half is half way up} 4460 -1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -1400 0 0 {name=MIP
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4820 -1430 0 0 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4780 -1400 2 0 {name=l100 sig_type=std_logic lab=pdet}
+C {lab_pin.sym} 4820 -1370 0 0 {name=l101 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 4820 -1400 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 1800 0 0 {name=MIN
+W=1
 L=1
 nf=1
 mult=1
@@ -440,8 +478,46 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4420 1770 0 0 {name=l91 sig_type=std_logic lab=PSRC}
-C {lab_pin.sym} 4380 1800 2 0 {name=l92 sig_type=std_logic lab=start}
-C {lab_pin.sym} 4420 1830 0 0 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4420 1800 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {pulls PSRC to VSS while start is high, so that the PMOS master returns it from below} 4460 1780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4820 1770 0 0 {name=l103 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 4780 1800 2 0 {name=l104 sig_type=std_logic lab=pdet}
+C {lab_pin.sym} 4820 1830 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 1800 0 0 {name=l106 sig_type=std_logic lab=VSS}
+T {inverter, so that an NMOS pulls PSRC, which sits below the threshold of a PMOS pull-down} 4860 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 1800 0 0 {name=MSP
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5220 1770 0 0 {name=l107 sig_type=std_logic lab=PSRC}
+C {lab_pin.sym} 5180 1800 2 0 {name=l108 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 5220 1830 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5220 1800 0 0 {name=l110 sig_type=std_logic lab=VSS}
+T {pulls PSRC down while the source half is below about 60% of what NSNK sets, so the source never runs above nominal} 5260 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 1800 0 0 {name=MSC
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5620 1770 0 0 {name=l111 sig_type=std_logic lab=PCAS}
+C {lab_pin.sym} 5580 1800 2 0 {name=l112 sig_type=std_logic lab=start}
+C {lab_pin.sym} 5620 1830 0 0 {name=l113 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5620 1800 0 0 {name=l114 sig_type=std_logic lab=VSS}
+T {pulls PCAS, and through MPQ raises NCAS, while start is high, because NSNK now comes up from below and MNP alone takes about 40 us to bring PCAS down} 5660 1780 0 0 0.2 0.2 {}
