@@ -517,7 +517,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 5620 1770 0 0 {name=l111 sig_type=std_logic lab=PCAS}
-C {lab_pin.sym} 5580 1800 2 0 {name=l112 sig_type=std_logic lab=start}
+C {lab_pin.sym} 5580 1800 2 0 {name=l112 sig_type=std_logic lab=pull}
 C {lab_pin.sym} 5620 1830 0 0 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5620 1800 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {pulls PCAS, and through MPQ raises NCAS, while start is high, because NSNK now comes up from below and MNP alone takes about 40 us to bring PCAS down} 5660 1780 0 0 0.2 0.2 {}
+T {pulls PCAS, and through MPQ raises NCAS, while PSRC is pulled, because NSNK now comes up from below and MNP alone takes about 40 us to bring PCAS down; on start it held NCAS high, which lowered the master level below the threshold of MSD and kept the aid on} 5660 1780 0 0 0.2 0.2 {}
