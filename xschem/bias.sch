@@ -14,7 +14,7 @@ C {opin.sym} -800 -160 0 0 {name=p7 lab=NCAS}
 C {iopin.sym} -800 -120 0 0 {name=p8 lab=OTAP}
 C {iopin.sym} -800 -80 0 0 {name=p9 lab=OTAN}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MNO
-W=14.2
+W=11.8
 L=20
 nf=1
 mult=1
@@ -31,7 +31,7 @@ C {lab_pin.sym} 2020 1770 0 0 {name=l1 sig_type=std_logic lab=notap}
 C {lab_pin.sym} 1980 1800 2 0 {name=l2 sig_type=std_logic lab=NSNK}
 C {lab_pin.sym} 2020 1830 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1800 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {OTAP sink 0.375 uA for a 4.6 uA pair, W set at tt, so that ELEC tracks 18.6 nA through Cint within 1.1 mV at ff} 2060 1780 0 0 0.2 0.2 {}
+T {OTAP sink about 0.31 uA for a 3.75 uA pair, scaled from 14.2 um for 0.375 uA at tt; of 0.25, 0.31 and 0.375 uA the least that holds ELEC within its window at +-6.5 and +-8.5 nA at every corner} 2060 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=MNCO
 W=25
 L=1
@@ -52,7 +52,7 @@ C {lab_pin.sym} 2020 1630 0 0 {name=l7 sig_type=std_logic lab=notap}
 C {lab_pin.sym} 2020 1600 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {cascode at sink-cascode density} 2060 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -1400 0 0 {name=MPO
-W=25.2
+W=31.5
 L=20
 nf=1
 mult=1
@@ -69,7 +69,7 @@ C {lab_pin.sym} 2020 -1370 0 0 {name=l9 sig_type=std_logic lab=potan}
 C {lab_pin.sym} 1980 -1400 2 0 {name=l10 sig_type=std_logic lab=PSRC}
 C {lab_pin.sym} 2020 -1430 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 -1400 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {OTAN source 0.25 uA, W set at tt} 2060 -1420 0 0 0.2 0.2 {}
+T {OTAN source about 0.31 uA, equal to OTAP, so that the VCP sink takes exactly the tail unit of MVCP} 2060 -1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -1200 0 0 {name=MPCO
 W=25
 L=1
@@ -369,7 +369,7 @@ C {lab_pin.sym} 6620 -1350 0 0 {name=l1004 sig_type=std_logic lab=msu_1}
 C {lab_pin.sym} 6580 -1320 2 0 {name=l1005 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 6620 -1290 0 0 {name=l1006 sig_type=std_logic lab=start}
 C {lab_pin.sym} 6620 -1320 0 0 {name=l1007 sig_type=std_logic lab=VDD}
-T {start-up pull-up, 2 x 0.5/20 um on VSS, about 0.2 uA; a gate on VSS keeps the threshold of MSD 18 to 72 mV below the master level over 1.62 to 1.98 V and 0 to 70 C, where a gate on NSNK gave -16 to 104 mV; a longer stack charges its own channel too slowly to start within the supply ramp} 6660 -1460 0 0 0.2 0.2 {}
+T {start-up pull-up, 2 x 0.5/20 um on VSS, about 0.2 uA; a gate on VSS keeps the threshold of MSD 18 to 72 mV below the master level over 1.62 to 1.98 V and 0 to 70 C, where a gate on NSNK gave -12 to 104 mV; a longer stack charges its own channel too slowly to start within the supply ramp} 6660 -1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1800 0 0 {name=MSD
 W=30
 L=20

@@ -30,7 +30,7 @@ C {lab_pin.sym} -280 -370 0 0 {name=l1 sig_type=std_logic lab=OTAP}
 C {lab_pin.sym} -320 -400 2 0 {name=l2 sig_type=std_logic lab=OTAP}
 C {lab_pin.sym} -280 -430 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -280 -400 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {OTAP diode, one 0.25 uA unit} -240 -420 0 0 0.2 0.2 {}
+T {OTAP diode, one 0.31 uA unit} -240 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 -400 0 0 {name=MTAIL1
 W=2
 L=1
@@ -372,7 +372,7 @@ C {lab_pin.sym} -280 350 0 0 {name=l73 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} -320 320 2 0 {name=l74 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} -280 290 0 0 {name=l75 sig_type=std_logic lab=CS}
 C {lab_pin.sym} -280 320 0 0 {name=l76 sig_type=std_logic lab=VDD}
-T {VCP tracks CS, W/L 0.18 at 0.25 uA leaves 0.15 V across the pair} -240 300 0 0 0.2 0.2 {}
+T {VCP tracks CS, W/L 0.18 at the OTAN current of 0.31 uA} -240 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 320 0 0 {name=MCN1
 W=10
 L=1
@@ -467,7 +467,7 @@ C {lab_pin.sym} 1520 290 0 0 {name=l93 sig_type=std_logic lab=OTAN}
 C {lab_pin.sym} 1480 320 2 0 {name=l94 sig_type=std_logic lab=OTAN}
 C {lab_pin.sym} 1520 350 0 0 {name=l95 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 1520 320 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {MCN current density at 0.25 uA} 1560 300 0 0 0.2 0.2 {}
+T {MCN current density at the OTAN current, 0.31 uA} 1560 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 560 0 0 {name=MBN2
 W=0.42
 L=10
@@ -505,7 +505,7 @@ C {lab_pin.sym} 80 530 0 0 {name=l101 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 40 560 2 0 {name=l102 sig_type=std_logic lab=OTAN}
 C {lab_pin.sym} 80 590 0 0 {name=l103 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 80 560 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {MVCP sink, copy of MBN1} 120 540 0 0 0.2 0.2 {}
+T {MVCP sink, copy of MBN1, so it takes the OTAN current that equals one tail unit} 120 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 560 0 0 {name=MSK2
 W=0.42
 L=10
