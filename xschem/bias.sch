@@ -369,7 +369,7 @@ C {lab_pin.sym} 6620 -1350 0 0 {name=l1004 sig_type=std_logic lab=msu_1}
 C {lab_pin.sym} 6580 -1320 2 0 {name=l1005 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 6620 -1290 0 0 {name=l1006 sig_type=std_logic lab=start}
 C {lab_pin.sym} 6620 -1320 0 0 {name=l1007 sig_type=std_logic lab=VDD}
-T {start-up pull-up, 2 x 0.5/20 um on VSS, about 0.2 uA; a gate on VSS keeps the threshold of MSD 18 to 72 mV below the master level over 1.62 to 1.98 V and 0 to 70 C, where a gate on NSNK gave -12 to 104 mV; a longer stack charges its own channel too slowly to start within the supply ramp} 6660 -1460 0 0 0.2 0.2 {}
+T {start-up pull-up, 2 x 0.5/20 um on VSS, 0.18 to 0.49 uA (0.31 uA at tt) held by MSD once started; a gate on VSS keeps the threshold of MSD 18 to 72 mV below the master level over 1.62 to 1.98 V and 0 to 70 C, where a gate on NSNK gave -12 to 104 mV; a longer stack charges its own channel too slowly to start within the supply ramp} 6660 -1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 1800 0 0 {name=MSD
 W=30
 L=20
