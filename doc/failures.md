@@ -19,6 +19,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Planted fault no longer caught.** The start-up fault tied the gate of the DAC's IREF pass device to VSS in dac.sch. Once the channel simulated the DAC from the drawn core, the patched schematic no longer reached the channel's benches, and the startup row still passed at tt and ss in the patched copy, so the faults check failed. The fault now ties the gate of the bias's PCAS branch device to VSS, in the bias leaf that the channel still simulates as a schematic.
 
+- **Planted fault rescued by the start-up aid.** With the PCAS branch's gate slipped to VSS, the offset bench's operating point at tt found the PSRC servo's PCAS pull standing in for the dead branch, and the halves read 9.77 and 9.74 nA, a miss of little more than 2%. The fault now slips the gate of MPQ, the copy into the NCAS diode, which nothing else drives, and the sink reads 0.0002 nA.
 - **Start-up excursion of the electrode.** At ss ELEC is -196 mV from VREF at the end of the supply ramp and +318 mV at 26 µs, back within 4 mV only near 120 µs. The OTA's tail, derived from NSNK, comes up only at about 13 µs. The start-up aid pulls PSRC to VSS and overcharges NSNK (0.82 V against 0.61 V), so both DAC halves run far above 10.13 nA until PSRC recovers with the master's own time constant (about 60 µs) and NSNK, which has no pull-down, discharges. Holding the cascode lines off would not help, because PCAS and NCAS also bias the masters' cascodes and would stall their recovery. The aid now brings NSNK up from below and stops 18 to 72 mV short of the master's level, and a servo pulls PSRC down only until a replica of the source half carries about 60% of what NSNK sets, so neither half runs above nominal. After the ramp ELEC stays within 46, 210 and 42 mV at tt, ss and ff (the ss figure is the ramp's own lag at its end) and within 4 mV from 20 µs, against 170, 324 and 447 mV before and 4 mV only from about 120 µs.
 - **PSRC pull-down stalled at its own threshold.** A PMOS pull-down on PSRC, gated by the servo's comparison node, stopped near 1.0 V at tt, where PSRC settles at 0.72 V, because its source is PSRC itself. The source half stayed off, OTAN with it, and ELEC drifted 185 mV from VREF at 120 µs. An inverter now drives an NMOS pull-down.
 - **Start-up aid on at ff with its pull-up gated by NSNK.** With the detector on NSNK and the pull-up gated by NSNK, the pull-up's current followed the supply so closely that the threshold ran from 104 mV below the master's level (ss, 1.62 V, 0 °C) to 12 mV above it (ff, 1.98 V, 70 °C) in a DC sweep against a replica of the master, and at ff the aid never turned off. The pull-up's gate is now on VSS, which leaves the threshold 18 to 72 mV below the master's level over 1.62 to 1.98 V and 0 to 70 °C.
