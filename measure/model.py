@@ -48,6 +48,19 @@ def effective_capacitance(freq, out, current):
     return capacitance
 
 
+def tracking_resistance(freq, out, current):
+    """Re(Vout / Iin) between the OTA's open-loop pole and its unity-gain frequency: OUT's level per ampere of
+    steady current through Cint, with ELEC held that far off VREF by the OTA's finite transconductance."""
+    freq = float(np.real(freq))
+    out = complex(out)
+    if freq <= 0 or out == 0 or complex(current) == 0:
+        raise MeasurementError("no transfer to OUT at a positive frequency")
+    resistance = (out / complex(current)).real
+    if not resistance > 0:
+        raise MeasurementError(f"tracking resistance {resistance:.4g} Ohm is not positive")
+    return resistance
+
+
 def integrating_capacitance(effective, electrode, gain):
     """Cint from Ceff = Cint (1 + (1 + Celectrode / Cint) / GAIN)."""
     if not gain > 1:

@@ -33,6 +33,40 @@ def out_rms_difference(model, transistors):
     return float(np.sqrt(np.mean((model - transistors) ** 2)))
 
 
+def step_difference(model_bits, model_outs, bits, outs, out_start, offset, band):
+    """RMS difference of OUT after one clock of the model and of the transistors from the same state, and the
+    number of clocks left out.
+
+    The model restarts each clock from the transistors' OUT and bit at its first edge. model_bits and model_outs
+    are its decision and OUT at the next edge, bits holds the transistors' bit before the first clock and one per
+    clock, outs their OUT at the edge after each clock, and out_start at the first edge, all OUT less VREF. A
+    clock whose decisions differ while VREF - OUT lies within band of the model's threshold is left out, because
+    there the comparator's sampling instant and kickback decide.
+    """
+    model_bits = np.asarray(model_bits, dtype=int)
+    model_outs = np.asarray(model_outs, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    outs = np.asarray(outs, dtype=float)
+    clocks = outs.size
+    if outs.ndim != 1 or clocks == 0 or model_outs.shape != outs.shape or model_bits.shape != outs.shape:
+        raise MeasurementError(f"{model_outs.size} model clocks against {outs.size} transistor clocks")
+    if bits.size != clocks + 1:
+        raise MeasurementError(f"{bits.size} bits for {clocks} clocks, expected one more bit than clocks")
+    if not np.all(np.isfinite(model_outs)) or not np.all(np.isfinite(outs)) or not np.isfinite(out_start):
+        raise MeasurementError("OUT is not finite at every edge")
+    if not np.all((bits == 0) | (bits == 1)) or not np.all((model_bits == 0) | (model_bits == 1)):
+        raise MeasurementError("bits must be 0 or 1")
+    if not band >= 0:
+        raise MeasurementError("the band about the threshold must not be negative")
+
+    inputs = -np.concatenate(([out_start], outs[:-1]))
+    left_out = (model_bits != bits[1:]) & (np.abs(inputs - offset) < band)
+    if np.all(left_out):
+        raise MeasurementError("every clock lies at the comparator's threshold")
+    difference = model_outs[~left_out] - outs[~left_out]
+    return float(np.sqrt(np.mean(difference ** 2))), int(np.count_nonzero(left_out))
+
+
 # BIT EDGES
 
 def edge_delays(delays, bits):

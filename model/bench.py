@@ -26,6 +26,7 @@ HOLD_OFFSET = 5e-3                         # V, the OTA's 3 sigma offset bound
 TRANSITION_FIRST_EDGE = 2e-6
 TRANSITION_CLOCKS = 14
 WARM_UP = 3
+THRESHOLD_BAND = 0.25e-3                   # V, about the comparator threshold, where its own sampling decides
 
 SWEEP_INPUTS = np.arange(-36, 37) * 0.25e-9
 SWEEP_SETTLE = 64
@@ -137,7 +138,7 @@ def dac_and_leakage(folder):
 
 def integrator(folder):
     simulate(folder, "integrator", compose("model/integrator.sp", "model: OTA gain and integrating capacitance"))
-    gains, capacitances = [], []
+    gains, capacitances, resistances = [], [], []
     for state in held.STATES:
         held_operating_point(folder / f"integrator-op-{state}.dat")
         table = read_table(folder / f"integrator-gain-{state}.dat")
@@ -145,9 +146,11 @@ def integrator(folder):
         gain = 10 ** (figures.gain_db([out], [vref - elec])[0] / 20)
         table = read_table(folder / f"integrator-cap-{state}.dat")
         effective = measure.effective_capacitance(column(table, "frequency")[0], column(table, "v(out)")[0], 1.0)
+        table = read_table(folder / f"integrator-track-{state}.dat")
+        resistances.append(measure.tracking_resistance(column(table, "frequency")[0], column(table, "v(out)")[0], 1.0))
         gains.append(gain)
         capacitances.append(measure.integrating_capacitance(effective, CELECTRODE, gain))
-    return float(np.mean(capacitances)), float(np.mean(gains))
+    return float(np.mean(capacitances)), float(np.mean(gains)), float(np.mean(resistances))
 
 
 def transition(folder, sign, vdd, offset):
@@ -205,9 +208,10 @@ def parameters(folder):
     print_figure("sink_na", 1e9 * sink)
     print_figure("leak_pa", 1e12 * leakage)
 
-    cint, gain = integrator(folder)
+    cint, gain, rtrack = integrator(folder)
     print_figure("cint_pf", 1e12 * cint)
     print_figure("gain_db", 20 * np.log10(gain))
+    print_figure("rtrack_kohm", 1e-3 * rtrack)
 
     offset = threshold(folder)
     print_figure("comparator_offset_mv", 1e3 * offset)
@@ -220,7 +224,7 @@ def parameters(folder):
         print_figure(f"q_fall_{label}_fc", 1e15 * q_fall)
         print_figure(f"rise_delay_{label}_ns", 1e9 * rise_ns)
         print_figure(f"fall_delay_{label}_ns", 1e9 * fall_ns)
-    return {"ISOURCE": source, "ISINK": sink, "ILEAK": leakage, "CINT": cint, "GAIN": gain,
+    return {"ISOURCE": source, "ISINK": sink, "ILEAK": leakage, "CINT": cint, "GAIN": gain, "RTRACK": rtrack,
             "COMPARATOR_OFFSET": offset}, charges
 
 
@@ -337,6 +341,18 @@ def against_model(folder, run, settings, current, count, capacitance, prefix="")
     print_figure(f"{prefix}fraction_error", model - transistors)
     # model_outs[k] is OUT after clock k, so at the rising edge that ends it
     print_figure(f"{prefix}out_rms_mv", 1e3 * record.out_rms_difference(model_outs - vref, run["outs"]))
+
+    # One clock of the model at a time, each from the transistors' OUT and bit at its first edge, so that a decision
+    # taken the other way at the threshold does not carry over.
+    starts = vref + np.concatenate(([run["out_start"]], run["outs"][:-1]))
+    (folder / "edges.txt").write_text("".join(f"{out:.9e} {int(bit)}\n" for out, bit in zip(starts, run["bits"])))
+    text = icarus(folder, "model/trace_tb.sv", "trace_tb", {**settings, "RESTART": 1}, name=f"{prefix}step_tb")
+    (folder / "edges.txt").rename(folder / f"{prefix}edges.txt")
+    step_bits, step_outs = measure.model_trace(text, count)
+    rms, left_out = record.step_difference(step_bits, step_outs - vref, run["bits"], run["outs"], run["out_start"],
+                                           settings["COMPARATOR_OFFSET"], THRESHOLD_BAND)
+    print_figure(f"{prefix}out_step_rms_mv", 1e3 * rms)
+    print_figure(f"{prefix}threshold_clocks", left_out)
 
 
 # BENCHES

@@ -6,6 +6,7 @@ module channel_model #(
   parameter real CINT = 1e-12,               // F
   parameter real CELECTRODE = 1e-12,         // F, sensor
   parameter real GAIN = 2800.0,              // OTA DC gain, V/V
+  parameter real RTRACK = 0.0,               // Ohm, OUT at an edge above the charge per A of the period's current
   parameter real ISOURCE = 10.13e-9,         // A into ELEC, BIT low
   parameter real ISINK = 10.13e-9,           // A out of ELEC, BIT high
   parameter real ILEAK = 0.0,                // A into ELEC
@@ -22,7 +23,8 @@ module channel_model #(
 
   real iin = 0.0;                            // A into ELEC, set by the testbench
   real out = OUT_START;                      // V, OUT at the last rising edge
-  real idac;
+  real previous;                             // A through Cint in the period that ends at this edge
+  real present;                              // A through Cint in the period that starts
   real charge;
 
   // The OTA's finite gain moves ELEC by -dOUT/GAIN, which charges both capacitors on ELEC.
@@ -30,15 +32,19 @@ module channel_model #(
 
   initial bit_out = BIT_START;
 
+  // The OTA carries each period's current through Cint with ELEC a little off VREF, so OUT at an edge sits
+  // RTRACK times that current above the charge it holds, and the level moves only when the current does.
+
   // DECISION, THEN ONE PERIOD OF CHARGE
   always @(posedge clk) begin : step
     logic decision;
     decision = (VREF - out) > COMPARATOR_OFFSET;
-    idac = decision ? -ISINK : ISOURCE;
-    charge = PERIOD * (iin + ILEAK + idac);
+    previous = iin + ILEAK + (bit_out ? -ISINK : ISOURCE);
+    present = iin + ILEAK + (decision ? -ISINK : ISOURCE);
+    charge = PERIOD * present;
     if (decision && !bit_out) charge = charge + QRISE;
     if (!decision && bit_out) charge = charge + QFALL;
-    out = out - charge / CEFFECTIVE;
+    out = out - charge / CEFFECTIVE + RTRACK * (present - previous);
     bit_out <= decision;
   end
 

@@ -1,4 +1,4 @@
-* integrator: OTA gain and integrating capacitance of the held loop, OUT at VREF
+* integrator: OTA gain, integrating capacitance and tracking level of the held loop, OUT at VREF
 
 .include ../benches/held_loop.inc
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18
@@ -30,6 +30,11 @@ foreach state 0 1
   wrdata integrator-gain-{$state}.dat v(out) v(elec) v(vref)
   ac lin 1 10 10
   wrdata integrator-cap-{$state}.dat v(out) v(elec) v(vref)
+
+  * 100 kHz lies above the OTA's open-loop pole and far below its unity-gain frequency, where the real part of
+  * OUT per ampere is the level that a steady current through Cint leaves on OUT
+  ac lin 1 100k 100k
+  wrdata integrator-track-{$state}.dat v(out) v(elec) v(vref)
 end
 .endc
 .end

@@ -6,6 +6,7 @@ module sweep_tb #(
   parameter real CINT = 1e-12,
   parameter real CELECTRODE = 1e-12,
   parameter real GAIN = 2800.0,
+  parameter real RTRACK = 0.0,
   parameter real ISOURCE = 10.13e-9,
   parameter real ISINK = 10.13e-9,
   parameter real ILEAK = 0.0,
@@ -28,7 +29,7 @@ module sweep_tb #(
   int ones;
 
   channel_model #(
-    .PERIOD(PERIOD), .CINT(CINT), .CELECTRODE(CELECTRODE), .GAIN(GAIN), .ISOURCE(ISOURCE), .ISINK(ISINK),
+    .PERIOD(PERIOD), .CINT(CINT), .CELECTRODE(CELECTRODE), .GAIN(GAIN), .RTRACK(RTRACK), .ISOURCE(ISOURCE), .ISINK(ISINK),
     .ILEAK(ILEAK), .QRISE(QRISE), .QFALL(QFALL), .COMPARATOR_OFFSET(COMPARATOR_OFFSET), .VREF(VREF),
     .OUT_START(VREF), .BIT_START(1'b0)
   ) dut (
@@ -44,6 +45,7 @@ module sweep_tb #(
     $display("parameter CINT %.9e", CINT);
     $display("parameter CELECTRODE %.9e", CELECTRODE);
     $display("parameter GAIN %.9e", GAIN);
+    $display("parameter RTRACK %.9e", RTRACK);
     $display("parameter ISOURCE %.9e", ISOURCE);
     $display("parameter ISINK %.9e", ISINK);
     $display("parameter ILEAK %.9e", ILEAK);

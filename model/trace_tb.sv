@@ -6,6 +6,7 @@ module trace_tb #(
   parameter real CINT = 1e-12,
   parameter real CELECTRODE = 1e-12,
   parameter real GAIN = 2800.0,
+  parameter real RTRACK = 0.0,
   parameter real ISOURCE = 10.13e-9,
   parameter real ISINK = 10.13e-9,
   parameter real ILEAK = 0.0,
@@ -16,7 +17,8 @@ module trace_tb #(
   parameter real OUT_START = 0.6,
   parameter bit  BIT_START = 1'b0,
   parameter real IIN = 3e-9,                 // A into ELEC
-  parameter int  CLOCKS = 256
+  parameter int  CLOCKS = 256,
+  parameter bit  RESTART = 1'b0              // each clock from the state in edges.txt rather than the model's own
 );
 
   localparam real HALF_PERIOD_NS = PERIOD * 0.5e9;
@@ -25,7 +27,7 @@ module trace_tb #(
   logic bit_out;
 
   channel_model #(
-    .PERIOD(PERIOD), .CINT(CINT), .CELECTRODE(CELECTRODE), .GAIN(GAIN), .ISOURCE(ISOURCE), .ISINK(ISINK),
+    .PERIOD(PERIOD), .CINT(CINT), .CELECTRODE(CELECTRODE), .GAIN(GAIN), .RTRACK(RTRACK), .ISOURCE(ISOURCE), .ISINK(ISINK),
     .ILEAK(ILEAK), .QRISE(QRISE), .QFALL(QFALL), .COMPARATOR_OFFSET(COMPARATOR_OFFSET), .VREF(VREF),
     .OUT_START(OUT_START), .BIT_START(BIT_START)
   ) dut (
@@ -41,6 +43,7 @@ module trace_tb #(
     $display("parameter CINT %.9e", CINT);
     $display("parameter CELECTRODE %.9e", CELECTRODE);
     $display("parameter GAIN %.9e", GAIN);
+    $display("parameter RTRACK %.9e", RTRACK);
     $display("parameter ISOURCE %.9e", ISOURCE);
     $display("parameter ISINK %.9e", ISINK);
     $display("parameter ILEAK %.9e", ILEAK);
@@ -53,9 +56,23 @@ module trace_tb #(
   end
 
   // ONE LINE PER CLOCK
-  initial begin
+  initial begin : clocks
+    int file;
+    real out_given;
+    int bit_given;
+
     #1 dut.iin = IIN;
+    if (RESTART) begin
+      file = $fopen("edges.txt", "r");
+      if (file == 0) $fatal(1, "edges.txt cannot be read");
+    end
     for (int k = 0; k < CLOCKS; k++) begin
+      // OUT at the clock's first edge and the bit of the period that ends there
+      if (RESTART) begin
+        if ($fscanf(file, "%f %d", out_given, bit_given) != 2) $fatal(1, "edges.txt ends before clock %0d", k);
+        dut.out = out_given;
+        dut.bit_out = bit_given[0];
+      end
       @(posedge clk);
       #1 $display("clock %0d bit %0d out %.9e", k, bit_out, dut.out);
     end

@@ -52,6 +52,21 @@ def test_effective_capacitance_refuses_the_wrong_sign():
         model.effective_capacitance(10.0, 1 / (2j * np.pi * 10.0 * 1e-12), 1.0)
 
 
+def test_tracking_resistance_is_the_real_part_of_out_per_ampere():
+    # 1.06 pF behind a 97 kOhm level, seen at 100 kHz
+    freq, capacitance, level = 100e3, 1.06e-12, 97e3
+    out = -1 / (2j * np.pi * freq * capacitance) + level
+    assert model.tracking_resistance(freq, out, 1.0) == pytest.approx(97e3, rel=1e-9)
+    assert model.tracking_resistance(freq, 2 * out, 2.0) == pytest.approx(97e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("freq, out", [(100e3, -1 / (2j * np.pi * 100e3 * 1e-12) - 97e3), (0.0, 97e3 + 1e6j),
+                                       (100e3, 0.0)])
+def test_tracking_resistance_refuses_a_level_below_the_charge_or_no_transfer(freq, out):
+    with pytest.raises(MeasurementError):
+        model.tracking_resistance(freq, out, 1.0)
+
+
 def test_integrating_capacitance_undoes_the_finite_gain():
     cint, electrode, gain = 1.0e-12, 1.0e-12, 1000.0
     effective = cint * (1 + (1 + electrode / cint) / gain)

@@ -19,7 +19,7 @@ CASES = ROOT / "tests/cases"
 def row_limits(name):
     rows = tomllib.loads((ROOT / "signoff/channel.toml").read_text())["spec"]
     row = next(row for row in rows if row["name"] == name)
-    return row["min"], row["max"]
+    return row.get("min"), row.get("max")
 
 
 # FRACTIONAL COUNT
@@ -134,14 +134,15 @@ def test_out_rms_difference_refuses_garbled_records(model, transistors):
 
 
 def recorded_channel():
-    settings, outs = {}, []
+    settings, bits, outs = {}, [], []
     for line in (CASES / "channel_out_edges_tt.txt").read_text().splitlines():
         words = line.split()
         if words and words[0] == "parameter":
             settings[words[1]] = int(words[2]) if words[1] == "BIT_START" else float(words[2])
         elif words and words[0] == "edge":
+            bits.append(int(words[3]))
             outs.append(float(words[5]))
-    return settings, np.array(outs)
+    return settings, np.array(bits), np.array(outs)
 
 
 def model_out_rms(folder, settings, outs, name):
@@ -151,17 +152,93 @@ def model_out_rms(folder, settings, outs, name):
     return record.out_rms_difference(model_outs - settings["VREF"], outs[1:])
 
 
+def model_step_rms(folder, settings, bits, outs, name):
+    """The model restarted at each edge from the recorded OUT and bit, as the channel bench runs it."""
+    clocks = outs.size - 1
+    vref = settings["VREF"]
+    (folder / "edges.txt").write_text("".join(f"{vref + out:.9e} {bit}\n" for out, bit in zip(outs[:-1], bits[:-1])))
+    settings = {**settings, "CLOCKS": clocks, "RESTART": 1}
+    text = bench.icarus(folder, "model/trace_tb.sv", "trace_tb", settings, name=name)
+    model_bits, model_outs = model.model_trace(text, clocks)
+    rms, _ = record.step_difference(model_bits, model_outs - vref, bits, outs[1:], outs[0],
+                                    settings["COMPARATOR_OFFSET"], bench.THRESHOLD_BAND)
+    return rms
+
+
 def test_the_recorded_channel_agrees_with_its_model(tmp_path):
-    settings, outs = recorded_channel()
-    assert model_out_rms(tmp_path, settings, outs, "recorded") == pytest.approx(1.232e-3, abs=0.01e-3)
+    settings, bits, outs = recorded_channel()
+    assert model_out_rms(tmp_path, settings, outs, "recorded") == pytest.approx(0.3066e-3, abs=0.01e-3)
+    assert model_step_rms(tmp_path, settings, bits, outs, "step") == pytest.approx(0.0176e-3, abs=0.002e-3)
+    # the row is in mV
+    assert 1e3 * model_step_rms(tmp_path, settings, bits, outs, "step") <= row_limits("model_out_rms")[1]
 
 
-@pytest.mark.parametrize("change, least", [({"GAIN": 100.0}, 10e-3), ({"COMPARATOR_OFFSET": 5.0366e-3}, 25e-3)])
-def test_a_model_with_low_gain_or_offset_leaves_the_recorded_channel(tmp_path, change, least):
-    # both changed models decide differently from the transistors within the record, which costs about 200 mV
-    # of OUT at each differing clock
-    settings, outs = recorded_channel()
-    assert model_out_rms(tmp_path, {**settings, **change}, outs, "changed") > least
+@pytest.mark.parametrize("change", [{"GAIN": 100.0}, {"COMPARATOR_OFFSET": 5.0366e-3},
+                                    {"COMPARATOR_OFFSET": -4.9634e-3}, {"RTRACK": 0.0}])
+def test_a_model_with_low_gain_offset_or_no_tracking_level_fails_the_row(tmp_path, change):
+    settings, bits, outs = recorded_channel()
+    changed = {**settings, **change}
+    assert 1e3 * model_step_rms(tmp_path, changed, bits, outs, "changed") > row_limits("model_out_rms")[1]
+
+
+def test_a_model_with_a_wrong_capacitance_fails_the_row(tmp_path):
+    settings, bits, outs = recorded_channel()
+    changed = {**settings, "CINT": 1.01 * settings["CINT"]}
+    assert 1e3 * model_step_rms(tmp_path, changed, bits, outs, "changed") > row_limits("model_out_rms")[1]
+
+
+# ONE CLOCK OF THE MODEL AT A TIME
+
+STEP_BITS = np.array([0, 1, 0, 1])                   # before the first clock, then one per clock
+STEP_OUTS = np.array([-0.100, 0.020, -0.080])        # OUT - VREF after each clock
+STEP_START = 0.030                                  # OUT - VREF at the first edge
+
+
+@pytest.mark.parametrize("model_outs, transistor_outs", [
+    (STEP_OUTS + np.array([3e-3, -4e-3, 0.0]), STEP_OUTS),
+    (STEP_OUTS, STEP_OUTS + np.array([3e-3, -4e-3, 0.0])),
+])
+def test_step_difference_of_two_records(model_outs, transistor_outs):
+    # differences of 3, 4 and 0 mV give sqrt(25 / 3) mV, whichever record is the model's
+    rms, left_out = record.step_difference(STEP_BITS[1:], model_outs, STEP_BITS, transistor_outs, STEP_START,
+                                           0.0, 0.25e-3)
+    assert rms == pytest.approx(np.sqrt(25e-6 / 3), rel=1e-9)
+    assert left_out == 0
+
+
+def test_step_difference_leaves_out_a_decision_at_the_threshold():
+    # the second clock starts 0.1 mV below VREF, inside the band, and the model decides it the other way
+    start, outs = 0.030, np.array([0.0001, -0.080, 0.050])
+    model_bits = np.array([1, 1, 0])
+    model_outs = np.array([0.0001, -0.080 + 0.190, 0.050])
+    rms, left_out = record.step_difference(model_bits, model_outs, np.array([0, 1, 0, 0]), outs, start, 0.0,
+                                           0.25e-3)
+    assert (rms, left_out) == (0.0, 1)
+
+
+def test_step_difference_counts_a_decision_beyond_the_threshold():
+    # the same clock 2 mV below VREF is no longer the comparator's to decide, so its 190 mV count
+    start, outs = 0.030, np.array([0.002, -0.080, 0.050])
+    model_bits = np.array([1, 1, 0])
+    model_outs = np.array([0.002, -0.080 + 0.190, 0.050])
+    rms, left_out = record.step_difference(model_bits, model_outs, np.array([0, 1, 0, 0]), outs, start, 0.0,
+                                           0.25e-3)
+    assert rms == pytest.approx(0.190 / np.sqrt(3), rel=1e-9)
+    assert left_out == 0
+
+
+@pytest.mark.parametrize("arguments", [
+    (STEP_BITS[1:], STEP_OUTS[:2], STEP_BITS, STEP_OUTS, STEP_START, 0.0, 0.25e-3),
+    (STEP_BITS[1:], STEP_OUTS, STEP_BITS[1:], STEP_OUTS, STEP_START, 0.0, 0.25e-3),
+    (STEP_BITS[1:], STEP_OUTS, STEP_BITS, np.array([-0.1, np.nan, -0.08]), STEP_START, 0.0, 0.25e-3),
+    (np.array([0, 2, 0]), STEP_OUTS, STEP_BITS, STEP_OUTS, STEP_START, 0.0, 0.25e-3),
+    (STEP_BITS[1:], STEP_OUTS, STEP_BITS, STEP_OUTS, STEP_START, 0.0, -1e-3),
+    (np.array([]), np.array([]), np.array([0]), np.array([]), STEP_START, 0.0, 0.25e-3),
+    (np.array([1]), np.array([0.1]), np.array([0, 0]), np.array([-0.1]), 0.0, 0.0, 0.25e-3),
+])
+def test_step_difference_refuses_garbled_records(arguments):
+    with pytest.raises(MeasurementError):
+        record.step_difference(*arguments)
 
 
 # BIT EDGES
