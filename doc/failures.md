@@ -19,7 +19,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Planted fault no longer caught.** The start-up fault tied the gate of the DAC's IREF pass device to VSS in dac.sch. Once the channel simulated the DAC from the drawn core, the patched schematic no longer reached the channel's benches, and the startup row still passed at tt and ss in the patched copy, so the faults check failed. The fault now ties the gate of the bias's PCAS branch device to VSS, in the bias leaf that the channel still simulates as a schematic.
 
-- **Planted fault rescued by the start-up aid.** With the PCAS branch's gate slipped to VSS, the offset bench's operating point at tt found the PSRC servo's PCAS pull standing in for the dead branch, and the halves read 9.77 and 9.74 nA, a miss of little more than 2%. The fault now slips the gate of MPQ, the copy into the NCAS diode, which nothing else drives, and the sink reads 0.0002 nA.
+- **Planted fault rescued by the start-up aid.** With the PCAS branch's gate slipped to VSS, the offset bench's operating point at tt found the PSRC servo's PCAS pull standing in for the dead branch, and the halves read 9.77 and 9.74 nA, a miss of little more than 2%. A slip of MPQ's gate, the copy into the NCAS diode, took the sink to 0.0002 nA instead, but at ff its source half carried 1.03 µA, which put ELEC 1.03 µV from VREF through the bench's 1 Ohm hold, the measurement refused the operating point, and signoff's faults check counted a run with no value as no catch (CI run of the merged branches, 2026-12-24). The fault is back on the PCAS branch, whose halves read 9.44 to 9.86 nA over the corners, below the 10 nA full scale at every corner (offset bench on the patched copy, 2026-12-24).
 - **Start-up excursion of the electrode.** At ss ELEC is -196 mV from VREF at the end of the supply ramp and +318 mV at 26 µs, back within 4 mV only near 120 µs. The OTA's tail, derived from NSNK, comes up only at about 13 µs. The start-up aid pulls PSRC to VSS and overcharges NSNK (0.82 V against 0.61 V), so both DAC halves run far above 10.13 nA until PSRC recovers with the master's own time constant (about 60 µs) and NSNK, which has no pull-down, discharges. Holding the cascode lines off would not help, because PCAS and NCAS also bias the masters' cascodes and would stall their recovery. The aid now brings NSNK up from below and stops 18 to 72 mV short of the master's level, and a servo pulls PSRC down only until a replica of the source half carries about 60% of what NSNK sets, so neither half runs above nominal. After the ramp ELEC stays within 46, 210 and 42 mV at tt, ss and ff (the ss figure is the ramp's own lag at its end) and within 4 mV from 20 µs, against 170, 324 and 447 mV before and 4 mV only from about 120 µs.
 - **PSRC pull-down stalled at its own threshold.** A PMOS pull-down on PSRC, gated by the servo's comparison node, stopped near 1.0 V at tt, where PSRC settles at 0.72 V, because its source is PSRC itself. The source half stayed off, OTAN with it, and ELEC drifted 185 mV from VREF at 120 µs. An inverter now drives an NMOS pull-down.
 - **Start-up aid on at ff with its pull-up gated by NSNK.** With the detector on NSNK and the pull-up gated by NSNK, the pull-up's current followed the supply so closely that the threshold ran from 104 mV below the master's level (ss, 1.62 V, 0 °C) to 12 mV above it (ff, 1.98 V, 70 °C) in a DC sweep against a replica of the master, and at ff the aid never turned off. The pull-up's gate is now on VSS, which leaves the threshold 18 to 72 mV below the master's level over 1.62 to 1.98 V and 0 to 70 °C.
@@ -72,7 +72,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Latch undecided with the sampling gates off.** The ota bench's third phase first held END low with the clock high, so that the gates are off as they are while the DAC switches. The StrongARM then evaluated in the operating point and fought the latch's 10 kOhm tie, and Q sat at 1.53 V. Since a decision under way is no static state, the phase now holds the StrongARM in its reset through 1 kOhm on its evaluate node, and gives the floating hold capacitors their inputs' DC level through 1 TOhm. With the gates off the StrongARM's state does not reach OUT.
 
-- **Model's OUT apart from the transistors' at ss.** The rms difference of the model's and the transistors' OUT at the 256 counted edges at +3.0 nA was 1.23 mV at tt with every bit the same, but 18.1 mV at ss (14.8 mV at -7.37 nA), where the model, run freely from the transistors' start, decided 6 of 256 clocks differently and each differing clock costs about 200 mV of OUT. At tt the difference is about -2.1 mV after each clock with BIT 0 and -0.1 mV after each with BIT 1: the model leaves out the OTA's finite transconductance, which holds ELEC off VREF by the period's net current over gm and moves OUT with it. A limit that passes ss cannot catch an OTA gain of 100 (11.7 mV at tt, from two differing bits), so the row is not added yet. The model is to take the OTA's transconductance as a measured parameter, and the comparison is to restart from the transistors' OUT and bit at each differing clock.
+- **Model's OUT apart from the transistors' at ss.** The rms difference of the model's and the transistors' OUT at the 256 counted edges at +3.0 nA was 1.23 mV at tt with every bit the same, but 18.1 mV at ss (14.8 mV at -7.37 nA), where the model, run freely from the transistors' start, decided 6 of 256 clocks differently and each differing clock costs about 200 mV of OUT. At tt the one-clock difference was +1.96 mV after each BIT fall and -1.96 mV after each rise, exactly 97 kOhm times the change of the current through Cint: the OTA holds ELEC off VREF by the period's current over its transconductance, and OUT follows. The model now takes that level as RTRACK, measured at 100 kHz on the held loop (122, 104 and 145 kOhm at tt, ss and ff), and the rows compare OUT one clock at a time from the transistors' state, 0.018 to 0.051 mV rms at every corner (channel bench runs of 04:10 to 04:15 on 2026-12-24). The freely running model still decides 6 clocks differently at ss.
 
 ## Layout
 
