@@ -44,7 +44,7 @@ Cases from the first review
      - moderate
      - "First crossing of VREF" reads 0 clocks even when the bias never starts.
      - settle_clocks is the first clock after which ELEC stays within 2 mV of VREF, OUT within 0.33 to 0.87 V and every 32 clocks hold 19 to 23 ones, to the end of a run at least 64 clocks longer. A run that never settles fails.
-     - startup bench in CI, 84 clocks with a 20 ns maximum step, judged on every stored point (L7): 4, 15 and 14 clocks at tt, ss and ff. The planted fault tests/faults/bias_not_started.patch ties the gate of the bias's PCAS branch device to VSS, so PCAS and NCAS never form and the DAC carries about 0.5 pA in each half (offset bench at tt in a patched copy); the startup row then fails at every corner (faults check in CI). The fault was first planted at the DAC's IREF pass device, but the channel now simulates the DAC from the drawn core, where a schematic patch does not reach, so it moved to the bias, which is still simulated as a schematic.
+     - startup bench in CI, 84 clocks with a 20 ns maximum step, judged on every stored point (L7): 4, 15 and 14 clocks at tt, ss and ff. The planted fault tests/faults/bias_branch_off.patch ties the gate of the bias's PCAS branch device to VSS. Before the start-up mend PCAS and NCAS then never formed and the startup row failed at every corner. With the mended aid its pull on PCAS stands in for the branch, both halves settle 2 to 7% low, and the fault names the operating-point row full_scale_sink, which misses at every corner (T3). The fault was first planted at the DAC's IREF pass device, but the channel now simulates the DAC from the drawn core, where a schematic patch does not reach, so it moved to the bias, which is still simulated as a schematic.
    * - R7
      - moderate
      - At cap low with the DAC high, full scale and a 25 mV comparator offset, OUT leaves the window in which the gain was checked.
@@ -127,7 +127,7 @@ The first cut was read as netlists and waveforms and run with other inputs, corn
      - serious
      - No bench ran past +3.0 nA, and +9.5 nA left regulation with the 100 ns step.
      - The bench full_scale runs the channel deck at +10.0 and -10.0 nA and counts 64 clocks after 16, with the regulation and decision checks of the channel. Its figure is the count less 64 (Iin + Ip)/(Ip + In) with the nominal halves of 10.13 nA.
-     - Rows full_scale_positive and full_scale_negative at every corner, within 2 ones: count errors of -0.59 to +0.41 ones at +10.0 nA and -0.41 ones at -10.0 nA over tt, ss and ff (extracted).
+     - Rows full_scale_positive and full_scale_negative (since one row, full_scale_count, T3) at every corner, within 2 ones: count errors of -0.59 to +0.41 ones at +10.0 nA and -0.41 ones at -10.0 nA over tt, ss and ff (extracted).
    * - L3
      - serious
      - Each DAC half had 0.70% of mismatch with its mirrors, so mean less 3 sigma was 9.90 nA (source) and 9.88 nA (sink).
@@ -184,7 +184,7 @@ The plan's run time and the work after the specification were reviewed with the 
      - serious
      - One 260-clock channel transient costs 14 to 15 CPU minutes and the model bench's own transistor run 12 to 13 more, so CI costs about 150 CPU minutes against 90, and the array and the chopped integrator would multiply it.
      - One command bench per corner (channel) runs the transistor channel once and the model from the same start. DAC units of two 100 µm devices were tried and refused by signoff's model set, whose bins end at 20.2 µm (pending row dac_long_devices). The PMOS master and the feed went from five units to four, 344 transistors against 366. Crosstalk and the chopped mode follow with their issues.
-     - The README gives CI's CPU minutes and the channel transient's from the final CI run. Pending rows channel_runtime and ci_cpu_minutes carry each attempt.
+     - The README gives CI's CPU minutes and the channel transient's from the final CI run. After the merged master stacks and the 500 ns step of T2 and the stepped records of T3, the CI run of commit 5519b82 took 55.9 CPU minutes and the transient 3.79 CPU minutes at tt, so the pending rows channel_runtime and ci_cpu_minutes, which carried twelve and two attempts, are gone.
    * - P2
      - serious
      - With nominal devices the chop rows never exercise chopping.
@@ -224,12 +224,12 @@ The drawn core, the model, the decimator, the flow and the datasheet were read a
      - serious
      - make sim failed in a fresh clone, because it built the netlists and not the core's GDS.
      - The sim target builds the layout too.
-     - ``make sim`` in a fresh clone of commit 4cd7f0f with an empty HOME: 166 ones, 10.27 µW, model_agreement 0, exit 0, in 18 minutes and 30 CPU minutes.
+     - ``make sim`` in a fresh clone of commit 4cd7f0f with an empty HOME: 166 ones, 10.27 µW, model_agreement 0, exit 0, in 18 minutes and 30 CPU minutes. Repeated in a fresh clone of commit 5519b82, which also builds the merged extraction: 166 ones, 9.33 µW, model_agreement 0, exit 0, in 3.8 minutes and 6.1 CPU minutes.
    * - S2
      - serious
      - The full-scale rows could not fail with a DAC half below the input: the count error over 64 clocks reads the same whether the loop balances or not.
      - The full_scale bench prints the headroom, Cint times the slope of OUT at the rising edges over the longest run of the majority bit, signed towards VREF.
-     - Rows full_scale_headroom_positive and full_scale_headroom_negative at every corner (0.121 and 0.120 nA at tt, 0.108 and 0.107 at ss, 0.136 and 0.136 at ff, CI run of commit 4cd7f0f). With IREF at 97 nA at tt (``signoff sim signoff/channel.toml full_scale --corner tt --at iref=97e-9``, repeated by ``make review``) they read -0.165 and -0.166 nA and miss, while the count rows still pass at +0.41 and -0.41. pytest case test_full_scale_headroom_fails_on_a_drifting_out.
+     - Rows full_scale_headroom_positive and full_scale_headroom_negative (since one row, full_scale_headroom, T3) at every corner (0.121 and 0.120 nA at tt, 0.108 and 0.107 at ss, 0.136 and 0.136 at ff, CI run of commit 4cd7f0f). With IREF at 97 nA at tt (``signoff sim signoff/channel.toml full_scale --corner tt --at iref=97e-9``, repeated by ``make review``) they read -0.165 and -0.166 nA and miss, while the count rows still pass at +0.41 and -0.41. pytest case test_full_scale_headroom_fails_on_a_drifting_out.
    * - S3
      - serious
      - model_agreement could not catch a wrong model, because over 256 clocks the count depends only on the input and the DAC currents.
@@ -304,7 +304,77 @@ The drawn core, the model, the decimator, the flow and the datasheet were read a
      - serious
      - At ff, at inputs of -6 to -9 nA, ELEC sat 2.05 mV below VREF in every BIT-1 period.
      - The OTA's reference is 1.5 times larger (4.6 µA in the input pair), and the sampling gates reopen slowly.
-     - Rows elec_disturbance_interior and count_interior at +6.5, +8.5, -6.5 and -8.5 nA at every corner over 16 counted clocks, with the regulation and decision checks, and the channel bench's -7.37 nA record judged the same way (largest \|ELEC - VREF\| 2.73, 2.33 and 3.00 mV within 5 ns of an edge, count errors within ±0.29, and at -7.37 nA no regulation fault with a peak of 2.00, 1.56 and 2.22 mV at tt, ss and ff, CI run of commit 4cd7f0f). The previous bias and comparator give three regulation faults at ff and -6.5 nA (run of 20:58 on 2026-12-23), so both rows fail.
+     - Rows elec_disturbance_interior and count_interior (since replaced by input_interior, T3) at +6.5, +8.5, -6.5 and -8.5 nA at every corner over 16 counted clocks, with the regulation and decision checks, and the channel bench's -7.37 nA record judged the same way (largest \|ELEC - VREF\| 2.73, 2.33 and 3.00 mV within 5 ns of an edge, count errors within ±0.29, and at -7.37 nA no regulation fault with a peak of 2.00, 1.56 and 2.22 mV at tt, ss and ff, CI run of commit 4cd7f0f). The previous bias and comparator give three regulation faults at ff and -6.5 nA (run of 20:58 on 2026-12-23), so both rows fail.
+
+Cases from the review of the third landing
+------------------------------------------
+
+The repairs of the second review were read as netlists, waveforms and records of the CI run, and run in copies. Runs named by time were made on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - serious
+     - ELEC still left VREF at every power-up, by up to 446 mV at ff, and the row on it held 600 mV, set from that design.
+     - The start-up aid brings NSNK up from below and stops short of the master's level (a detector on NSNK against a weak pull-up), a servo pulls PSRC down only while a replica of the source half carries less than about 60% of what NSNK sets, and PCAS is pulled on the same signal, so neither DAC half runs above nominal. The row is judged from power-up.
+     - Row startup_elec_peak at 320 mV from power-up, every corner (163, 282 and 125 mV at tt, ss and ff, and 43, 213 and 39 mV after the ramp, with settle_clocks 5 at every corner, CI run of commit 5519b82). A copy with the former aid reads 446.5 mV at ff and misses (startup bench, run of 03:45 on the core before the DAC merge). The 50 mV that an electrode tolerates is out of reach inside the bias, because nothing regulates ELEC until the supply passes about 1.0 V (tt) to 1.3 V (ss): pending row startup_quiet_dac with five attempts.
+   * - T2
+     - serious
+     - A clock of the channel transient cost 3.2 to 3.5 CPU seconds, mostly in parallel copies of the master and feed stacks and in time points forced by the 20 ns step.
+     - The NMOS master, the feed and the PMOS master are each one stack with mult, strapped node by node on metal 3 in the layout, and the channel simulates the project's own extraction with parallel transistors merged and shorted dummies dropped (layout/merge.py, 75 transistors in place of 344). Transient decks take a 500 ns maximum step with a breakpoint source every 10 ns from 20 ns before to 100 ns after each rising edge (benches/breakpoints.inc).
+     - The 260-clock record at tt, ss and ff with the new step against the 20 ns reference, on the core before the merge: no differing bit, fractional counts within 0.0004, ELEC's peak within 0.013 mV and OUT within 0.074 mV at the edges, 27 to 33% less CPU (runs of 02:03 to 02:55). The merged core alone took 4.38 CPU minutes at tt with 166 ones (run of 02:16). In the CI run of commit 5519b82 the 260-clock transient took 3.79, 3.93 and 3.69 CPU minutes at tt, ss and ff, within the 5-minute aim and above the 3-minute goal. Copies with one strap via left out (LVS fails), with merge.py writing m one short (pex fails) and without a column's end dummy (centroid check fails) were each seen to fail.
+   * - T3
+     - serious
+     - CI went to 191 and 206 CPU minutes, with twelve interior and six full-scale transients and the bias fault rerunning the start-up bench.
+     - One stepped record per corner for the four interior inputs and one for the two ends of the range, each window judged on its own and its figures printed once a window under one name (rows full_scale_count, full_scale_headroom and input_interior replace the pairs and count_interior). The bias fault (the PCAS branch's gate on VSS) names full_scale_sink, an operating-point row of the offset bench.
+     - The patched copy reads 9.77, 9.44 and 9.86 nA for the source and 9.74, 9.78 and 9.60 nA for the sink at tt, ss and ff, so both full-scale rows miss at every corner (offset bench, run of 04:15). A slip of the NCAS copy's gate was tried first and gave no value at ff, which signoff's faults check counts as no catch (doc/failures.md). With IREF at 97 nA the headroom row misses in both windows (-0.165 and -0.166 nA) while full_scale_count passes (run of 03:11, the core before the DAC merge). input_interior misses in all four windows with IREF at 90 nA (+0.57 to +1.05 nA off) while the count errors stay within 1.3 ones (run of 03:10). The CI run of commit 5519b82 took 55.9 CPU minutes and 9.8 minutes on 8 cores, against 90 (README).
+   * - T4
+     - serious
+     - The locked corners of the comparator, the bias and the macro stood in no configuration and no pending row.
+     - Pending rows comparator, bias and macro until their configurations exist.
+     - signoff/pending, printed by ``make test``.
+   * - T5
+     - serious
+     - The crossings table was older than the bias and comparator changes, and the OTA's larger reference cost 43% of the power and 4 dB of gain at ff.
+     - The OTA reference is 0.31 µA with OTAN equal to it, so the VCP sink takes its tail unit, and ota.sch gives these currents. Its Vdsat and node-level comments were not measured again.
+     - Interior inputs at 0.31 µA: ELEC peak at most 3.19 mV with no regulation fault at any corner (interior runs of 03:09 to 03:19 on the core before the DAC merge; 3.36 mV at ff in the CI run of commit 5519b82). ``make crossings`` on the final design (run of 04:00), in the crossings table below. Power 9.33 µW at tt, OTA gain at least 68.5, 68.9 and 66.0 dB and phase margin at least 69.6°, 70.0° and 68.7° at tt, ss and ff (CI run of commit 5519b82).
+   * - T6
+     - moderate
+     - The 46 fF that the extraction counted between ELEC and OUT came from the MIM's full top-plate contact, not from the command, and the long-device row was a constraint of the models, not a fault of the command.
+     - The MIM is drawn with a tenth of its top plate contacted at its right edge. The 'tool:' row is dropped, and the long-device row is an attempt of channel_runtime.
+     - Extracted ELEC to OUT beside the MIM 10.37 fF against 46.17 fF, ELEC to VSUB 3.83 fF (``signoff extract``, run of 02:13). The OUT rows at full scale are scaled by the remaining 1.2%.
+   * - T7
+     - moderate
+     - The model's fractional count moves with the charges per edge and Cint but not with the OTA's gain or the comparator's offset.
+     - The model takes OUT's tracking level, RTRACK times the period's current through Cint, with RTRACK measured as the real part of OUT per ampere at 100 kHz on the held loop. The channel bench restarts the model at each counted edge from the transistors' OUT and bit and compares OUT one clock later, because the freely running model decides 6 of 256 clocks differently at ss and each such clock costs about 200 mV.
+     - Rows model_out_rms and model_out_rms_negative within 0.3 mV at every corner (0.018, 0.021 and 0.025 mV at +3.0 nA and 0.025, 0.051 and 0.027 mV at -7.37 nA at tt, ss and ff, CI run of commit 5519b82). Copies of the channel bench at tt whose model takes a gain of 100 or 5 mV more comparator offset read 1.79 and 29.7 mV (1.26 and 29.8 mV at -7.37 nA) and miss both rows, while model_agreement and both fractional rows still pass (runs of 04:21). pytest cases on the recorded tt channel: gain 100, ±5 mV of offset, no tracking level and Cint 1% high each fail the row.
+   * - T8
+     - minor
+     - The INL stretch row misses at ff because the switch pairs' charges into ELEC are unbalanced.
+     - Not mended. Each switch pair's shared node carries about 21 fF of extracted wiring, and a wider PMOS dump switch halves the schematic's imbalance.
+     - inl bench at ff on copies (runs of 2026-12-24), pending row inl_stretch.
+   * - T9
+     - minor
+     - The centroid check passed a column without its end dummy, several comments held stale figures, and the datasheet did not say what the start-up peak does to an electrode.
+     - layout/centroid.py requires a full dummy row at both ends of each column. The comments of the rows and the pending list take the figures of the final runs, and the datasheet gives the start-up peak and its charge.
+     - pytest cases centroid_missing_dummy and centroid_short_dummy. A copy without the PMOS column's bottom dummy passes LVS and fails the check.
+   * - T10
+     - minor
+     - Seven benches included the standard cells by one machine's kit path.
+     - Every deck includes them through $PDK_ROOT.
+     - ``PDK_ROOT`` pointing at a copy of the kit elsewhere: the comparator bench passed at tt. A pytest case fails on any deck that names an absolute kit path.
+   * - T11
+     - moderate
+     - The channel command bench ran +3.0 nA whatever input it was given.
+     - The bench runs the transistors and the model at the input it is given and fails on a parameter it does not use.
+     - ``signoff sim signoff/channel.toml channel --corner ff --at iin=-6.1e-9`` counts 51 ones against 50.91 ideal, the model 51. The model_comparator bench with an input set fails with "bench comparator does not use the parameter iin".
 
 Review runs outside CI
 ----------------------
@@ -349,7 +419,7 @@ Review runs outside CI
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` runs the offset bench (bias and DAC), the ota bench (OTA and integrator loop, both clock phases) and the comparator bench at each crossing, with nominal devices. Every row of those benches is met at every crossing. The figures below are from its last run, on the final drawn core.
+``make crossings`` runs the offset bench (bias and DAC), the ota bench (OTA and integrator loop, all three clock phases) and the comparator bench at each crossing, with nominal devices. Every row of those benches is met at every crossing. The figures below are from its run on commit 5519b82 (2026-12-24), with the mended bias, the OTA reference at 0.31 µA and the merged core. The lowest gain, 63.2 dB at ss and 70 °C, is 3.2 dB above the limit.
 
 .. list-table::
    :header-rows: 1
@@ -361,31 +431,31 @@ Crossings of the ranges
      - Comparator: wrong decisions, longest BIT = BITB
    * - ff at 1.62 V, 70 °C
      - 10.128, 10.129 nA
-     - 67.4 dB
-     - 82.7°
-     - 0, 0.54 ns
+     - 66.2 dB
+     - 68.0°
+     - 0, 0.38 ns
    * - ss with cap and resistors low
      - 10.127, 10.128 nA
-     - 69.6 dB
-     - 84.1°
-     - 0, 1.16 ns
+     - 68.9 dB
+     - 70.3°
+     - 0, 0.57 ns
    * - ff with cap and resistors high
-     - 10.129, 10.129 nA
-     - 67.8 dB
-     - 82.0°
-     - 0, 0.42 ns
+     - 10.128, 10.129 nA
+     - 66.0 dB
+     - 68.3°
+     - 0, 0.24 ns
    * - ss at 70 °C
      - 10.127, 10.129 nA
-     - 66.7 dB
-     - 82.5°
-     - 0, 0.87 ns
+     - 63.2 dB
+     - 67.9°
+     - 0, 0.53 ns
    * - tt at 0 °C
      - 10.128, 10.128 nA
      - 69.5 dB
-     - 83.5°
-     - 0, 0.75 ns
+     - 70.3°
+     - 0, 0.36 ns
    * - tt at 70 °C
      - 10.128, 10.129 nA
-     - 67.3 dB
-     - 82.6°
-     - 0, 0.60 ns
+     - 65.2 dB
+     - 68.5°
+     - 0, 0.36 ns

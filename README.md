@@ -28,7 +28,7 @@ The OTA's positive input, the comparator's reference and the DAC's dump node are
 
 ## Model and decimator
 
-The real-number model (model/channel_model.sv) advances once per clock by charge balance at ELEC, with the OTA's finite gain, the comparator's offset and the charge into ELEC per BIT rise and fall. The command bench channel runs the transistor channel at each sign-off corner (260 clocks at +3.0 nA and 132 at -7.37 nA), measures the model's parameters on the transistors beside it, and runs the model in Icarus from the same start over the same clocks. It compares the counts and the fractional counts, ones less Ceff·(OUT_end − OUT_start)/(T·(Ip + In)), which move with the model's charges and gain where the count does not. The short bench model_comparator finds the model's comparator offset alone, so that a circuit fault can be judged on a figure of the model at every corner. The bench inl sweeps the model over ±9 nA with 4096-clock windows and takes the INL from fractional counts, with the single-window figure and its rounding printed apart. The decimator (rtl/decimator.sv) counts the ones of each 4096-clock window with a 12-bit window counter and a 13-bit accumulator, captures BIT on the falling edge of CLK, and goes through the stock OpenROAD flow on sky130hd by flow/run.sh. The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the range, the overload recovery and every row with its run.
+The real-number model (model/channel_model.sv) advances once per clock by charge balance at ELEC, with the OTA's finite gain, the level that the OTA's finite transconductance leaves on OUT while a current flows through Cint, the comparator's offset and the charge into ELEC per BIT rise and fall. The command bench channel runs the transistor channel at each sign-off corner (260 clocks at +3.0 nA and 132 at -7.37 nA), measures the model's parameters on the transistors beside it, and runs the model in Icarus from the same start over the same clocks. It compares the counts, the fractional counts, ones less Ceff·(OUT_end − OUT_start)/(T·(Ip + In)), which move with the model's charges and Cint where the count does not, and OUT one clock after each counted edge with the model restarted there from the transistors' OUT and bit, which moves with the gain and the comparator's offset too. The short bench model_comparator finds the model's comparator offset alone, so that a circuit fault can be judged on a figure of the model at every corner. The bench inl sweeps the model over ±9 nA with 4096-clock windows and takes the INL from fractional counts, with the single-window figure and its rounding printed apart. The decimator (rtl/decimator.sv) counts the ones of each 4096-clock window with a 12-bit window counter and a 13-bit accumulator, captures BIT on the falling edge of CLK, and goes through the stock OpenROAD flow on sky130hd by flow/run.sh. The datasheet (doc/datasheet.md) gives the pins, the operating conditions, the range, the overload recovery and every row with its run.
 
 ## Layout
 
@@ -40,56 +40,60 @@ The channel simulates the core from Magic's extraction with its parallel transis
 
 ## Results
 
-The channel configuration simulates the integrator as extracted from its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of commit 4cd7f0f with an empty HOME, 34.5 minutes on 8 cores and 191 minutes of CPU). The final CI run, on commit 7ea0a21, gave every figure the same. signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator and the bench cells as the ones simulated from their SPICE netlists. The datasheet (doc/datasheet.md) lists every row with its conditions.
+The channel configuration simulates the integrator from the project's merged extraction of its layout (capacitance only) and the bias, comparator and bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of commit 5519b82 with an empty HOME, SIGNOFF PASS on both). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator and the bench cells as the ones simulated from their SPICE netlists. The datasheet (doc/datasheet.md) lists every row with its conditions.
 
 | Figure | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
 | Ones for +3.0 nA over 256 clocks | 165 to 167 at tt, 163 to 169 | 166 | 166 | 166 | extracted core |
-| Power while converting | at most 14 µW at tt | 10.27 µW | | | extracted core |
-| Clocks from a supply ramp to regulation | at most 32 | 4 | 16 | 15 | extracted core |
-| Largest \|ELEC - VREF\| after the supply ramp | at most 600 mV | 170 mV | 324 mV | 447 mV | extracted core |
-| Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | -51 to +50 pA | | | extracted core |
-| OTA gain, OUT at 0.33, 0.6 and 0.87 V, three clock phases | at least 60 dB | 66.5 dB | 67.7 dB | 63.8 dB | extracted core |
-| Integrator loop phase margin, three clock phases | at least 60° | 67.7° | 68.1° | 66.9° | extracted core |
-| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.104 µA/V | 0.105 µA/V | 0.108 µA/V | extracted core |
-| The same from transient tones | at most 0.25 µA/V | 0.104 µA/V | 0.105 µA/V | 0.108 µA/V | extracted core |
+| Power while converting | at most 14 µW at tt | 9.33 µW | 8.20 µW | 10.44 µW | extracted core |
+| Clocks from a supply ramp to regulation | at most 32 | 5 | 5 | 5 | extracted core |
+| Largest \|ELEC - VREF\| from power-up | at most 320 mV | 163 mV | 282 mV | 125 mV | extracted core |
+| The same after the 10 µs supply ramp (printed) | | 43 mV | 213 mV | 39 mV | extracted core |
+| Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | -52 to +45 pA | | | extracted core |
+| OTA gain, OUT at 0.33, 0.6 and 0.87 V, three clock phases | at least 60 dB | 68.5 dB | 68.9 dB | 66.0 dB | extracted core |
+| Integrator loop phase margin, three clock phases | at least 60° | 69.6° | 70.0° | 68.7° | extracted core |
+| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.108 µA/V | 0.109 µA/V | 0.111 µA/V | extracted core |
+| The same from transient tones | at most 0.25 µA/V | 0.108 µA/V | 0.109 µA/V | 0.111 µA/V | extracted core |
 | Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.25 pA | 0.26 pA | 0.25 pA | extracted core |
-| OTA offset, 3 sigma of 30 samples (stretch) | ±5 mV | -4.81 to +4.73 mV | | | schematic OTA |
-| Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | 66.5 dB | 67.7 dB | 63.8 dB | extracted core |
-| DRC and LVS of the drawn core | no error, match | 0 errors, match, 58,687 µm² | | | layout |
-| Count less 64 (Iin + Ip)/(Ip + In) at +10.0 nA over 64 clocks | ±2 ones | -0.59 | -0.59 | -0.59 | extracted core |
-| The same at -10.0 nA | ±2 ones | -0.41 | -0.41 | -0.41 | extracted core |
-| Headroom at +10.0 and -10.0 nA, DAC half beyond the input | above 0 | 0.121, 0.120 nA | 0.108, 0.107 nA | 0.136, 0.136 nA | extracted core |
-| OUT at full scale, distance from VREF scaled to the MIM's own capacitance | 0.33 to 0.87 V | 0.404 to 0.781 V | 0.425 to 0.761 V | 0.380 to 0.804 V | extracted core |
-| Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 2.56 mV | 2.06 mV | 2.82 mV | extracted core |
-| The same at +10.0 and -10.0 nA | at most 4 mV | 1.94 mV | 1.48 mV | 2.17 mV | extracted core |
-| The same at ±6.5 and ±8.5 nA over 16 clocks | at most 4 mV | 2.73 mV | 2.33 mV | 3.00 mV | extracted core |
-| Count less 16 (Iin + Ip)/(Ip + In) at the same inputs | ±2 ones | ±0.29 | ±0.29 | ±0.29 | extracted core |
+| OTA offset, 3 sigma of 30 samples (stretch) | ±5 mV | -4.91 to +4.82 mV | | | schematic OTA |
+| Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | 68.5 dB | 68.9 dB | 66.0 dB | extracted core |
+| DRC and LVS of the drawn core | no error, match | 0 errors, match | | | layout |
+| Count less 64 (Iin + Ip)/(Ip + In) at +10.0 and -10.0 nA over 64 clocks | ±2 ones | 0.41, 0.59 | 0.41, 0.59 | 0.41, 0.59 | extracted core |
+| Headroom at +10.0 and -10.0 nA, DAC half beyond the input | above 0 | 0.124 nA | 0.110 nA | 0.141 nA | extracted core |
+| OUT at full scale, distance from VREF scaled to the MIM's own capacitance | 0.33 to 0.87 V | 0.505 to 0.797 V | 0.515 to 0.775 V | 0.492 to 0.823 V | extracted core |
+| Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 2.71 mV | 2.21 mV | 2.98 mV | extracted core |
+| The same at +10.0 and -10.0 nA | at most 4 mV | 2.01 mV | 1.68 mV | 2.51 mV | extracted core |
+| The same at ±6.5 and ±8.5 nA over 16 clocks | at most 4 mV | 3.06 mV | 2.54 mV | 3.36 mV | extracted core |
+| Input from charge balance less the applied input, same inputs | ±0.3 nA | -0.027 to 0.000 nA | -0.122 to +0.021 nA | -0.023 to +0.087 nA | extracted core |
 | DAC source and sink currents | above 10 nA | 10.13 nA | 10.13 nA | 10.13 nA | extracted core |
-| DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 10.045, 10.053 nA | | | extracted core |
+| DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 10.06, 10.04 nA | | | extracted core |
 | Comparator threshold, mean plus or minus 3 sigma of 30 samples | ±10 mV | -6.44 to +5.02 mV | | | schematic |
-| Longest time BIT equals BITB | at most 5 ns | 0.35 ns | 0.65 ns | 0.24 ns | schematic |
+| Longest time BIT equals BITB | at most 5 ns | 0.35 ns | 0.57 ns | 0.24 ns | schematic |
 | Wrong comparator decisions beyond 10 mV, extra BIT transitions | none | 0, 0 | 0, 0 | 0, 0 | schematic |
 | Model count less transistor count, +3.0 nA over 256 clocks | within 1 | 0 (166, 166) | 0 (166, 166) | 0 (166, 166) | model, extracted core |
-| Model less transistor fractional count, +3.0 nA over 256 clocks | ±0.05 ones | +0.002 | +0.014 | +0.002 | model, extracted core |
-| The same at -7.37 nA over 128 clocks | ±0.05 ones | -0.006 | -0.010 | -0.006 | model, extracted core |
+| Model less transistor fractional count, +3.0 nA over 256 clocks | ±0.05 ones | +0.003 | +0.014 | +0.001 | model, extracted core |
+| The same at -7.37 nA over 128 clocks | ±0.05 ones | -0.007 | -0.010 | -0.006 | model, extracted core |
+| Model less transistor OUT, one clock from each counted edge, rms, +3.0 nA | at most 0.3 mV | 0.018 mV | 0.021 mV | 0.025 mV | model, extracted core |
+| The same at -7.37 nA | at most 0.3 mV | 0.025 mV | 0.051 mV | 0.027 mV | model, extracted core |
 | The model's comparator offset | ±10 mV | 0.04 mV | 0.01 mV | 0.09 mV | schematic |
-| Model INL over ±9 nA, fractional counts (stretch) | at most 2 LSB | 1.66 LSB | 1.12 LSB | 2.31 LSB | model |
+| Model INL over ±9 nA, fractional counts (stretch) | at most 2 LSB | 1.60 LSB | 1.08 LSB | 2.30 LSB | model |
 | Decimator testbench and reset test failures | none | 0 | | | RTL |
 | Decimator setup and hold slack after the stock flow, slow and fast corners | at least 0 | 2498 ns, 0.19 ns | | | routed netlist |
 | Routing DRC, antenna and unrouted nets | none | 0 | | | routed netlist |
 
-Worst cases are given over both DAC states, all clock phases (sampling, gates reopened and gates off) and all output levels. The rows below the specification's own are the project's, from the design review. The OTA offset and the model's INL are stretch rows and gate nothing, and the INL is missed at ff (doc/datasheet.md, Model). The overload recovery is in the datasheet, from `make overload` on an earlier core. signoff/pending lists what is not met yet: the run time, the start-up excursion of ELEC, BIT's delay skew at ss and two items that signoff's kit files leave open.
+Worst cases are given over both DAC states, all clock phases (sampling, gates reopened and gates off), all output levels and every window of the stepped records. The rows below the specification's own are the project's, from the design review. The OTA offset and the model's INL are stretch rows and gate nothing, and the INL is missed at ff (doc/datasheet.md, Model). The overload recovery is in the datasheet, from `make overload` on an earlier core. signoff/pending lists what is not met yet: the 50 mV that an electrode tolerates at power-up, BIT's delay skew at ss, the INL stretch at ff, and the comparator, the bias and the channel macro, which are not drawn yet.
 
 ## Run time
 
-The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA and the model's parameter decks. In the CI run of commit 4cd7f0f, on 8 cores loaded with about 11 processes, the 260-clock transient took 15.1 (tt), 16.3 (ss) and 15.2 (ff) minutes of CPU on one thread, and the whole channel bench 25 to 28 minutes a corner. On a quiet machine the same transient took 11.7 minutes at tt (channel bench, run of 20:13 on 2026-12-23, on the redrawn core before the comparator and bias changes), against an aim of 5. The DAC's units are stacks of ten 20 µm devices, because signoff's model set ends its bins at L = 20.2 µm and refuses the two 100 µm devices a unit that would have halved the transistor count. With the masters and the feed merged into one stack each (60 DAC devices in place of 225), the 260-clock transient took 4.38 minutes of CPU at tt on the merged extraction, with 166 ones (channel bench in build/sim-dac, run of 02:16 on 2026-12-24, load average about 3). The other long runs are the startup bench of 84 clocks (at each corner, and again for the planted fault), six full-scale runs of 81 clocks and twelve interior runs of 18 clocks. The whole of CI took 34.5 minutes on 8 cores and 191 minutes of CPU in that run, and 35.3 minutes and 206 minutes of CPU in the final CI run on commit 7ea0a21 (the 260-clock transient 16.9 to 18.9 CPU minutes there), against an aim of 90. A machine with 2 cores therefore needs about 100 to 105 of the 120 minutes that one CI run may take.
+The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA, the model's parameter decks and the model in Icarus. The DAC's NMOS master, feed and PMOS master are each one stack with mult, strapped node by node in the layout, and the channel simulates the project's own extraction with parallel transistors merged (75 transistors in place of 344). Every clocked deck takes a 500 ns maximum step with breakpoints every 10 ns from 20 ns before to 100 ns after each rising edge, which gave the same bits, fractional counts within 0.0004 and ELEC's peak within 0.013 mV of the 20 ns reference at tt, ss and ff (doc/design_review.rst, T2). The interior inputs and the ends of the range are one stepped record each per corner, and every planted fault aims at a short bench.
+
+In the CI run of commit 5519b82 the 260-clock transient took 3.79 (tt), 3.93 (ss) and 3.69 (ff) minutes of CPU on one thread, against an aim of 5 and a goal of 3, and the whole of CI took 9.8 minutes on 8 cores and 55.9 minutes of CPU (user and system time of .ci/run under /usr/bin/time), against 90. A machine with 2 cores needs about 28 to 35 of the 120 minutes that one CI run may take.
 
 ## Use
 
 Two commands cover the work:
 
-- `make sim` netlists the schematics, draws and extracts the integrator core (`make extracted`) and runs the channel bench at tt, printing the count, the power and the model's agreement (18 minutes and 30 minutes of CPU on two threads in a fresh clone of commit 4cd7f0f).
+- `make sim` netlists the schematics, draws and extracts the integrator core (`make extracted`) and runs the channel bench at tt, printing the count, the power and the model's agreement (3.8 minutes and 6.1 minutes of CPU in a fresh clone of commit 5519b82 with an empty HOME: 166 ones, 9.33 µW, model_agreement 0).
 - `make test` builds every netlist, the integrator's layout and its merged extraction from source, runs the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ (channel and integrator) and prints signoff/pending. CI runs it through `.ci/run`.
 
 `make review` repeats the design-review runs that stay outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/design_review.rst), `make overload` runs the overload bench at ss, ff and ss with cap low (about 27 minutes on three cores), `make plots` remakes the datasheet's curves from runs at tt (it installs matplotlib into build/plots-venv), and `make plot` redraws doc/integrator_layout.png from the GDS.

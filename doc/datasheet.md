@@ -8,7 +8,7 @@ In regulation the charge on ELEC balances over a window, so the fraction of ones
 
     ones / clocks = (Iin + Ip + Ileak) / (Ip + In)
 
-where Iin is the electrode current into ELEC, Ip the DAC source current (BIT low), In the DAC sink current (BIT high) and Ileak the summing-node leakage. With both halves at 10.13 nA, an input of +3.0 nA gives 166 ones over 256 clocks and a window of 4096 clocks has a step of (Ip + In)/4096 = 4.95 pA. The loop converts inputs from -Ip to +In. In the channel at +3.0 nA BIT settles 11 to 26 ns after the rising edge of CLK (channel bench, shortest at ff and longest at ss), and the decimator captures it on the falling edge, half a period later.
+where Iin is the electrode current into ELEC, Ip the DAC source current (BIT low), In the DAC sink current (BIT high) and Ileak the summing-node leakage. With both halves at 10.13 nA, an input of +3.0 nA gives 166 ones over 256 clocks and a window of 4096 clocks has a step of (Ip + In)/4096 = 4.95 pA. The loop converts inputs from -Ip to +In. In the channel at +3.0 nA BIT settles 11 to 27 ns after the rising edge of CLK (channel bench, shortest at ff and longest at ss), and the decimator captures it on the falling edge, half a period later.
 
 ## Pins
 
@@ -64,13 +64,13 @@ The range is set by the two DAC halves, which must both exceed 10 nA. They are t
 
 | Figure | tt | ss | ff | Mismatch, 30 samples at tt |
 |---|---|---|---|---|
-| Ip, DAC source into ELEC | 10.13 nA | 10.13 nA | 10.13 nA | mean less 3 sigma 10.045 nA |
-| In, DAC sink out of ELEC | 10.13 nA | 10.13 nA | 10.13 nA | mean less 3 sigma 10.053 nA |
-| Offset, half the difference plus leakage | | | | -51 to +50 pA (mean less and plus 3 sigma) |
-| Headroom at +10.0 nA, sink beyond the input | 0.121 nA | 0.108 nA | 0.136 nA | |
-| Headroom at -10.0 nA, source beyond the input | 0.120 nA | 0.107 nA | 0.136 nA | |
+| Ip, DAC source into ELEC | 10.13 nA | 10.13 nA | 10.13 nA | mean less 3 sigma 10.06 nA |
+| In, DAC sink out of ELEC | 10.13 nA | 10.13 nA | 10.13 nA | mean less 3 sigma 10.04 nA |
+| Offset, half the difference plus leakage | | | | -52 to +45 pA (mean less and plus 3 sigma) |
+| Headroom at +10.0 nA, sink beyond the input | 0.125 nA | 0.111 nA | 0.142 nA | |
+| Headroom at -10.0 nA, source beyond the input | 0.124 nA | 0.110 nA | 0.141 nA | |
 
-The halves move by less than 0.02% over the corners, because both are mirrored from IREF, which is 100 nA at every corner, through cascoded mirrors. The range is therefore set by mismatch and by the accuracy of IREF. At mean less 3 sigma both halves stay above 10.04 nA on the redrawn core, whose PMOS master and feed have four units in place of five (the five further draws of review run R9 were made on the previous core and gave at least 10.043 nA). The channel converts +10.0 and -10.0 nA at every corner within 0.6 ones of 64 (Iin + Ip)/(Ip + In) over 64 clocks (rows full_scale_positive and full_scale_negative). Because the loop makes an opposite decision only about every 156 clocks there, the count cannot show whether the loop balances, so the headroom rows take the current that the connected half returns beyond the input from Cint (1 pF nominal) times the slope of OUT over the run of ones or zeros. With IREF at 97 nA both read -0.17 nA at tt and fail. Inside the range the channel runs at +6.5, +8.5, -6.5 and -8.5 nA, where the rarer DAC state carries up to 18.6 nA through Cint, with ELEC at most 3.0 mV from VREF (ff, within 5 ns of a clock edge) and every stored point outside the blanking within its 2 mV window. The range figures are from the same CI run as the table below.
+The halves move by less than 0.02% over the corners, because both are mirrored from IREF, which is 100 nA at every corner, through cascoded mirrors. The range is therefore set by mismatch and by the accuracy of IREF. At mean less 3 sigma both halves stay above 10.04 nA on the core with merged master stacks (the five further draws of review run R9 were made on an earlier core and gave at least 10.043 nA). The channel converts +10.0 and -10.0 nA at every corner within 0.6 ones of 64 (Iin + Ip)/(Ip + In) over 64 clocks, each in its own window of one stepped record (row full_scale_count). Because the loop makes an opposite decision only about every 156 clocks there, the count cannot show whether the loop balances, so the headroom row takes the current that the connected half returns beyond the input from Cint (1 pF nominal) times the slope of OUT over the run of ones or zeros. With IREF at 97 nA it reads -0.17 nA in both windows at tt and fails. Inside the range the channel runs at +6.5, +8.5, -6.5 and -8.5 nA in one stepped record, where the rarer DAC state carries up to 18.6 nA through Cint, with ELEC at most 3.4 mV from VREF (ff, within 5 ns of a clock edge) and every stored point outside the blanking within its 2 mV window. Each window's input is also taken by charge balance with the integrator's residue, (In ones - Ip zeros)/N - Cint (OUT_N - OUT_0)/(N T), which comes within 0.13 nA of the applied input at every corner (row input_interior). The range figures are from the same CI run as the table below.
 
 ## Overload recovery
 
@@ -84,39 +84,58 @@ An input beyond a DAC half overloads the loop. The overload bench (`make overloa
 
 These figures are from `make overload` on the commit that added the bench, with the extracted core. During the overload the sink carries only 10.13 nA of the 12 nA, so the excess charges the electrode until ELEC is clamped by the junctions on it, at 1.98 V at ss (0.36 V above VDD) and 2.01 V at ff. After the return the sink removes the excess at In less the input, 7.1 nA. The charge on the electrode and on Cint is about 2.8 pC (1.4 V on each 1 pF), which takes about 39 clocks, and OUT then climbs back into its window in a few more, so the measured 46 to 52 clocks are close to what charge balance predicts. No decision was wrong beyond the comparator's 10 mV offset budget at any corner, overload included. Note that the electrode leaves its potential for the whole overload, so an overloaded window must be discarded, and that the OTA's input gate then sees up to 2.0 V.
 
+## Start-up
+
+The bias has no self-biased loop, so IREF alone starts it. A start-up aid brings NSNK up from below and stops 18 to 72 mV short of the master's level, and a servo pulls PSRC and PCAS down only while a replica of the source half carries less than about 60% of what NSNK sets. Neither DAC half therefore runs above its nominal 10.13 nA while the bias comes up. The aid's pull-up keeps drawing 0.18 to 0.49 µA (0.31 µA at tt) once the bias is up, which the power figure includes.
+
+The startup bench ramps VDD, VREF and IREF from zero over 10 µs with +3.0 nA at the input and judges ELEC on every stored point from power-up. Nothing regulates ELEC until the supply has passed about 1.0 V (tt) to 1.3 V (ss), because the OTA's input pair needs VREF plus its gate voltage plus the tail's headroom, and VREF ramps with the supply. ELEC follows VREF only through its capacitances until then.
+
+| Corner | Largest \|ELEC - VREF\| from power-up | After the ramp | Clocks to regulation |
+|---|---|---|---|
+| tt | 163 mV | 43 mV | 5 |
+| ss | 282 mV | 213 mV | 5 |
+| ff | 125 mV | 39 mV | 5 |
+
+These figures are from the CI run of commit 5519b82. Within 20 µs of power-up ELEC is within 4 mV of VREF at every corner (startup bench runs of 2026-12-24 on the bias before the DAC merge), against about 120 µs with the former start-up aid, which overdrove both DAC halves and took ELEC 324 mV (ss) and 447 mV (ff) from VREF after the ramp.
+
+Note that the electrode then sits 0.1 to 0.3 V from its redox potential for a few microseconds, which moves a few hundred femtocoulombs through a 1 pF electrode and may drive faradaic reactions that the channel does not count, so the first window after power-up must be discarded. An electrode that tolerates no more than about 50 mV needs a switch from ELEC to VREF while the bias is down, or VREF held until the bias is up, which this channel does not have.
+
 ## Model
 
 The real-number model (model/channel_model.sv) advances once per clock by charge balance at ELEC:
 
-    OUT[n+1] = OUT[n] - (T (Iin + Ileak + Idac[n]) + Q[n]) / Ceff
+    OUT[n+1] = OUT[n] - (T I[n] + Q[n]) / Ceff + Rtrack (I[n] - I[n-1])
+    I[n] = Iin + Ileak + Idac[n]
     Ceff = Cint (1 + (1 + Celectrode/Cint) / A)
     BIT[n] = 1 when VREF - OUT[n] exceeds the comparator's offset
 
-Idac[n] is +Ip with BIT low and -In with BIT high, and Q[n] is the charge into ELEC on a BIT rise or a BIT fall, zero otherwise. The channel bench measures every parameter on the transistors at the sign-off corner, with the integrator extracted: Ip, In and Ileak with ELEC held at VREF, Cint and the OTA's gain A from the held loop's .ac response, the comparator's offset by bisection, and the charge per BIT rise and per BIT fall on a clocked run in which the comparator itself decides, with ELEC held 5 mV above and 5 mV below VREF (the specification's bound on the OTA's 3 sigma offset). The measured charges therefore carry the unequal decision delays of the two directions. Beside those decks the same bench runs the transistor channel for 260 clocks at +3.0 nA and for 132 clocks at -7.37 nA, where BIT rises about 0.14 times a clock against 0.35 at +3.0 nA, and then the model in Icarus over the counted clocks of each record (256 and 128), from OUT and BIT at the first counted edge, with the mean of the two offsets' charges. Over 256 clocks the count of a first-order loop depends on the input and the DAC currents alone, so the bench also compares the fractional counts, ones - Ceff (OUT_end - OUT_start) / (T (Ip + In)), which move with the charges per edge, the gain and Cint.
+Idac[n] is +Ip with BIT low and -In with BIT high, and Q[n] is the charge into ELEC on a BIT rise or a BIT fall, zero otherwise. The OTA carries each period's current through Cint with ELEC a little off VREF, by that current over its transconductance, so OUT at an edge sits Rtrack I[n] above the charge that Cint holds, and this level moves only when the current does. Rtrack is the real part of OUT per ampere of input at 100 kHz on the held loop, above the OTA's open-loop pole and far below its unity-gain frequency. The channel bench measures every parameter on the transistors at the sign-off corner, with the integrator extracted: Ip, In and Ileak with ELEC held at VREF, Cint and the OTA's gain A from the held loop's .ac response, the comparator's offset by bisection, and the charge per BIT rise and per BIT fall on a clocked run in which the comparator itself decides, with ELEC held 5 mV above and 5 mV below VREF (the specification's bound on the OTA's 3 sigma offset). The measured charges therefore carry the unequal decision delays of the two directions. Beside those decks the same bench runs the transistor channel for 260 clocks at +3.0 nA and for 132 clocks at -7.37 nA, where BIT rises about 0.14 times a clock against 0.35 at +3.0 nA, and then the model in Icarus over the counted clocks of each record (256 and 128), from OUT and BIT at the first counted edge, with the mean of the two offsets' charges. Over 256 clocks the count of a first-order loop depends on the input and the DAC currents alone, so the bench also compares the fractional counts, ones - Ceff (OUT_end - OUT_start) / (T (Ip + In)), which move with the charges per edge and Cint. It also restarts the model at each counted edge from the transistors' OUT and bit and compares OUT one clock later, which moves with Cint, the gain, Rtrack, the charges and the comparator's offset. The freely running model is no fair judge there, because at ss it takes 6 of 256 decisions the other way (channel bench at ss, run of 04:15 on 2026-12-24), and each costs about 200 mV of OUT.
 
 | Parameter or figure | tt | ss | ff |
 |---|---|---|---|
-| Ip | 10.128 nA | 10.127 nA | 10.129 nA |
+| Ip | 10.128 nA | 10.127 nA | 10.128 nA |
 | In | 10.129 nA | 10.128 nA | 10.129 nA |
-| Ileak (DAC off) | 0.014 pA | 0.010 pA | -0.099 pA |
-| Cint | 1.063 pF | 1.190 pF | 0.944 pF |
-| OTA gain A, OUT at VREF | 70.8 dB | 72.5 dB | 69.2 dB |
+| Ileak (DAC off) | 0.019 pA | 0.011 pA | -0.120 pA |
+| Cint | 1.028 pF | 1.154 pF | 0.908 pF |
+| OTA gain A, OUT at VREF | 73.7 dB | 74.7 dB | 72.7 dB |
+| Rtrack | 122 kOhm | 104 kOhm | 145 kOhm |
 | Comparator offset | 0.04 mV | 0.01 mV | 0.09 mV |
-| Charge per BIT rise, ELEC at VREF + 5 mV and - 5 mV | +0.09, +0.32 fC | +0.24, +0.46 fC | +0.13, +0.36 fC |
-| Charge per BIT fall, ELEC at VREF + 5 mV and - 5 mV | -0.46, -0.40 fC | -0.49, -0.46 fC | -0.64, -0.43 fC |
-| Longest BIT rise and fall after the rising edge, +3.0 nA | 14.5, 15.8 ns | 22.4, 25.7 ns | 12.0, 12.6 ns |
-| Shortest decision, +3.0 nA | 13.2 ns | 19.5 ns | 11.1 ns |
-| Supply charge per period, +3.0 nA | 57.1 pC | 56.8 pC | 57.1 pC |
+| Charge per BIT rise, ELEC at VREF + 5 mV and - 5 mV | +0.09, +0.31 fC | +0.24, +0.47 fC | +0.13, +0.37 fC |
+| Charge per BIT fall, ELEC at VREF + 5 mV and - 5 mV | -0.45, -0.40 fC | -0.48, -0.47 fC | -0.65, -0.44 fC |
+| Longest BIT rise and fall after the rising edge, +3.0 nA | 14.5, 16.0 ns | 22.3, 26.5 ns | 12.0, 12.7 ns |
+| Shortest decision, +3.0 nA | 13.2 ns | 19.7 ns | 11.0 ns |
+| Supply charge per period, +3.0 nA | 51.8 pC | 50.6 pC | 52.7 pC |
 | Expected count, 256 (3 nA + Ip + Ileak)/(Ip + In) | 165.91 | 165.91 | 165.91 |
 | Transistor count and model count, +3.0 nA | 166, 166 | 166, 166 | 166, 166 |
-| Fractional counts less the ideal, transistors and model, +3.0 nA | -0.102, -0.100 | -0.068, -0.054 | -0.131, -0.129 |
+| Fractional counts less the ideal, transistors and model, +3.0 nA | -0.102, -0.099 | -0.068, -0.053 | -0.132, -0.130 |
 | Transistor count and model count, -7.37 nA over 128 clocks | 17, 17 | 17, 17 | 17, 17 |
-| Model less transistors, fractional count, -7.37 nA | -0.006 | -0.010 | -0.006 |
-| Bits in a different clock, +3.0 nA | 0 of 256 | 6 of 256 | 0 of 256 |
+| Model less transistors, fractional count, -7.37 nA | -0.007 | -0.010 | -0.006 |
+| Model less transistors, OUT one clock from each counted edge, rms, +3.0 and -7.37 nA | 0.018, 0.025 mV | 0.021, 0.051 mV | 0.025, 0.027 mV |
+| Bits in a different clock, freely running model, +3.0 nA | 0 of 256 | 6 of 256 | 0 of 256 |
 
-These figures are printed by the channel bench in the CI run of commit 4cd7f0f. The leakage is measured with both DAC halves switched off in the measurement deck, and at ss and tt it sits at the floor that the simulator's gmin of 1e-14 S sets, so it is an upper bound there. The model's count agrees exactly with the transistors' at every corner, and its fractional count within 0.014 of a count (row model_fraction, limit 0.05). A model with 1 fC more on every BIT rise reads +0.43 at tt and fails that row while its count still agrees. The supply charge per period is the mean over the 256 counted periods; i(vdd) rings from trapezoidal integration, so its point values mean nothing.
+These figures are printed by the channel bench in the CI run of commit 5519b82. The leakage is measured with both DAC halves switched off in the measurement deck, and at ss and tt it sits at the floor that the simulator's gmin of 1e-14 S sets, so it is an upper bound there. The model's count agrees exactly with the transistors' at every corner, its fractional count within 0.014 of a count (row model_fraction, limit 0.05), and its OUT one clock from each counted edge within 0.051 mV rms (rows model_out_rms and model_out_rms_negative, limit 0.3 mV). A model with 1 fC more on every BIT rise reads +0.43 at tt and fails the fractional row while its count still agrees, and models with an OTA gain of 100 or 5 mV more comparator offset read 1.79 and 29.7 mV and fail the OUT rows. The supply charge per period is the mean over the 256 counted periods; i(vdd) rings from trapezoidal integration, so its point values mean nothing.
 
-The inl bench repeats the measurements and sweeps the model from -9 to +9 nA in steps of 0.25 nA, each input over 64 settling clocks and one 4096-clock window, with the charges of each offset sign. It takes each input's fractional count, ones less Ceff (OUT_end - OUT_start) / (T (Ip + In)), and prints the worse largest deviation from the best straight line, with the single-window figure of whole counts and its rounding printed apart. The deviation is a bow with its low point at mid-scale, where BIT changes most often, because the rise and fall charges do not cancel (their sum is a few tenths of a femtocoulomb into or out of ELEC) and act as an extra input in proportion to the number of transitions. The stretch row inl reads 1.66, 1.12 and 2.31 LSB at tt, ss and ff, so it is missed at ff, where the charges measured at +5 mV are the least balanced (+0.13 fC per rise against -0.64 fC per fall). The single-window figures are 2.44, 1.76 and 2.76 LSB, about one count of rounding above them.
+The inl bench repeats the measurements and sweeps the model from -9 to +9 nA in steps of 0.25 nA, each input over 64 settling clocks and one 4096-clock window, with the charges of each offset sign. It takes each input's fractional count, ones less Ceff (OUT_end - OUT_start) / (T (Ip + In)), and prints the worse largest deviation from the best straight line, with the single-window figure of whole counts and its rounding printed apart. The deviation is a bow with its low point at mid-scale, where BIT changes most often, because the rise and fall charges do not cancel (their sum is a few tenths of a femtocoulomb into or out of ELEC) and act as an extra input in proportion to the number of transitions. The stretch row inl reads 1.60, 1.08 and 2.30 LSB at tt, ss and ff (CI run of commit 5519b82), so it is missed at ff, where the charges measured at +5 mV are the least balanced (+0.13 fC per rise against -0.65 fC per fall). The single-window figures are 2.32, 1.65 and 2.77 LSB, about one count of rounding above them.
 
 ## Results
 
@@ -124,7 +143,7 @@ Every row of the specification and the project's own rows are listed below with 
 
 <!-- table: generated by doc/datasheet_table.py, do not edit by hand -->
 
-Figures from the CI run of commit 4cd7f0f (.ci/run on a clean clone, 34.5 minutes).
+Figures from the CI run of commit 5519b82 (.ci/run on a clean clone, 9.8 minutes).
 
 Configuration channel:
 
@@ -132,49 +151,49 @@ Configuration channel:
 |---|---|---|---|---|---|---|---|---|---|
 | count_typical | transistors, +3.0 nA counted over 256 clocks | tt | nominal | 166 | 166 | 166 | ones | at least 165, at most 167 | extracted core |
 | count | transistors, +3.0 nA counted over 256 clocks | tt, ss, ff | nominal | 166 | 166 | 166 | ones | at least 163, at most 169 | extracted core |
-| power | transistors, whole channel while converting | tt | nominal | 10.27 | 10.27 | 10.27 | uW | at most 14 | extracted core |
-| startup | transistors, supply ramp to the integrator in regulation at +3.0 nA | tt, ss, ff | nominal | 4 | 4 | 16 | clocks | at most 32 | extracted core |
-| offset | half the DAC current difference plus summing-node leakage, mean plus and minus 3 sigma | tt | 30 | -50.61 |  | 49.5 | pA | at least -300, at most 300 | extracted core |
-| ota_gain | OTA with the sensor load | tt, ss, ff | nominal | 63.82 | 66.45 | 73.46 | dB | at least 60 | extracted core |
-| ota_phase_margin | integrator loop with the sensor load | tt, ss, ff | nominal | 66.88 | 67.72 | 89.01 | deg | at least 60 | extracted core |
-| bulk_transfer | at 1 MHz, ratio of the .ac transfers Vout/Vbulk and Vout/Iin | tt, ss, ff | nominal | 0.08312 | 0.1044 | 0.1084 | uA/V | at most 0.25 | extracted core |
-| bulk_tone | at 1 MHz, from transient tones on the bulk and at the input | tt, ss, ff | nominal | 0.08312 | 0.1044 | 0.1084 | uA/V | at most 0.25 | extracted core |
+| power | transistors, whole channel while converting | tt | nominal | 9.332 | 9.332 | 9.332 | uW | at most 14 | extracted core |
+| startup | transistors, supply ramp to the integrator in regulation at +3.0 nA | tt, ss, ff | nominal | 5 | 5 | 5 | clocks | at most 32 | extracted core |
+| offset | half the DAC current difference plus summing-node leakage, mean plus and minus 3 sigma | tt | 30 | -51.62 |  | 44.64 | pA | at least -300, at most 300 | extracted core |
+| ota_gain | OTA with the sensor load | tt, ss, ff | nominal | 65.97 | 68.47 | 75.3 | dB | at least 60 | extracted core |
+| ota_phase_margin | integrator loop with the sensor load | tt, ss, ff | nominal | 68.7 | 69.56 | 89.12 | deg | at least 60 | extracted core |
+| bulk_transfer | at 1 MHz, ratio of the .ac transfers Vout/Vbulk and Vout/Iin | tt, ss, ff | nominal | 0.08534 | 0.1079 | 0.1105 | uA/V | at most 0.25 | extracted core |
+| bulk_tone | at 1 MHz, from transient tones on the bulk and at the input | tt, ss, ff | nominal | 0.08534 | 0.1079 | 0.1105 | uA/V | at most 0.25 | extracted core |
 | noise | input-referred, 1 to 12 Hz, .noise estimate with the DAC on | tt, ss, ff | nominal | 0.2184 | 0.2546 | 0.2618 | pA rms | at most 2 | extracted core |
 | model_agreement | model against transistors, +3.0 nA over the same 256 clocks of one run | tt, ss, ff | nominal | 0 | 0 | 0 | ones | at most 1 | extracted core |
 | logic | decimator self-checking and reset benches in Icarus | tt | nominal | 0 | 0 | 0 |  | at most 0 | RTL |
 | flow_setup | decimator after the stock flow, slow and fast corners, 5 percent derate | tt | nominal | 2498 | 2498 | 2498 | ns | at least 0 | routed netlist |
 | flow_hold | decimator after the stock flow, slow and fast corners, 5 percent derate | tt | nominal | 0.1928 | 0.1928 | 0.1928 | ns | at least 0 | routed netlist |
 | flow_violations | routing DRC, antenna and unrouted nets of the decimator | tt | nominal | 0 | 0 | 0 |  | at most 0 | routed netlist |
-| inl (stretch) | model, over -9 to +9 nA | tt, ss, ff | nominal | 1.119 | 1.664 | 2.309 | LSB | at most 2 | model |
-| ota_offset (stretch) | mean plus and minus 3 sigma | tt | 30 | -4.814 |  | 4.729 | mV | at least -5, at most 5 | schematic |
+| inl (stretch) | model, over -9 to +9 nA | tt, ss, ff | nominal | 1.079 | 1.604 | 2.302 | LSB | at most 2 | model |
+| ota_offset (stretch) | mean plus and minus 3 sigma | tt | 30 | -4.911 |  | 4.823 | mV | at least -5, at most 5 | schematic |
 | comparator_decisions | wrong final decisions for inputs of 20 to 270 mV, beyond the 10 mV offset budget | tt, ss, ff | nominal | 0 | 0 | 0 |  | at most 0 | schematic |
 | comparator_glitches | BIT transitions beyond one per period | tt, ss, ff | nominal | 0 | 0 | 0 |  | at most 0 | schematic |
-| comparator_equal_outputs | longest time BIT equals BITB within a period | tt, ss, ff | nominal | 0.2408 | 0.3505 | 0.654 | ns | at most 5 | schematic |
+| comparator_equal_outputs | longest time BIT equals BITB within a period | tt, ss, ff | nominal | 0.2397 | 0.3453 | 0.5745 | ns | at most 5 | schematic |
 | comparator_offset | comparator decision threshold, mean plus and minus 3 sigma | tt | 30 | -6.439 |  | 5.016 | mV | at least -10, at most 10 | schematic |
-| model_fraction | model less transistors, fractional counts ones - Ceff (OUT_end - OUT_start) / (T (Ip + In)), +3.0 nA over 256 clocks | tt, ss, ff | nominal | 0.002119 | 0.002119 | 0.01384 | ones | at least -0.05, at most 0.05 | extracted core |
-| model_fraction_negative | model less transistors, fractional counts, -7.37 nA over 128 clocks | tt, ss, ff | nominal | -0.0102 | -0.006448 | -0.005939 | ones | at least -0.05, at most 0.05 | extracted core |
+| model_fraction | model less transistors, fractional counts ones - Ceff (OUT_end - OUT_start) / (T (Ip + In)), +3.0 nA over 256 clocks | tt, ss, ff | nominal | 0.001474 | 0.00256 | 0.01419 | ones | at least -0.05, at most 0.05 | extracted core |
+| model_fraction_negative | model less transistors, fractional counts, -7.37 nA over 128 clocks | tt, ss, ff | nominal | -0.01045 | -0.006915 | -0.006369 | ones | at least -0.05, at most 0.05 | extracted core |
+| model_out_rms | model less transistors, rms of OUT one clock after each counted edge from the transistors' state, +3.0 nA over 256 clocks | tt, ss, ff | nominal | 0.01759 | 0.01759 | 0.02487 | mV | at most 0.3 | extracted core |
+| model_out_rms_negative | model less transistors, rms of OUT one clock after each counted edge from the transistors' state, -7.37 nA over 128 clocks | tt, ss, ff | nominal | 0.02478 | 0.02478 | 0.05131 | mV | at most 0.3 | extracted core |
 | model_comparator_offset | comparator threshold that the model takes, nominal devices | tt, ss, ff | nominal | 0.01221 | 0.03662 | 0.08545 | mV | at least -10, at most 10 | schematic |
-| full_scale_positive | transistors, +10.0 nA over 64 clocks, against 64 (Iin + Ip)/(Ip + In) with the nominal halves (iin 1e-08, clocks 81) | tt, ss, ff | nominal | -0.5893 | -0.5893 | -0.5893 | ones | at least -2, at most 2 | extracted core |
-| full_scale_negative | transistors, -10.0 nA over 64 clocks, against 64 (Iin + Ip)/(Ip + In) with the nominal halves (iin -1e-08, clocks 81) | tt, ss, ff | nominal | -0.4107 | -0.4107 | -0.4107 | ones | at least -2, at most 2 | extracted core |
-| full_scale_headroom_positive | transistors, +10.0 nA: sink current beyond the input, from the slope of OUT over the run of ones (iin 1e-08, clocks 81) | tt, ss, ff | nominal | 0.1076 | 0.1208 | 0.1364 | nA | at least 0 | extracted core |
-| full_scale_headroom_negative | transistors, -10.0 nA: source current beyond the input, from the slope of OUT over the run of zeros (iin -1e-08, clocks 81) | tt, ss, ff | nominal | 0.107 | 0.12 | 0.1361 | nA | at least 0 | extracted core |
-| full_scale_out_low_mim | lowest OUT at +10.0 and -10.0 nA, its distance from VREF scaled to the MIM's own capacitance (iin [1e-08, -1e-08], clocks 81) | tt, ss, ff | nominal | 0.3799 | 0.4042 | 0.7105 | V | at least 0.33 | extracted core |
-| full_scale_out_high_mim | highest OUT at +10.0 and -10.0 nA, its distance from VREF scaled to the MIM's own capacitance (iin [1e-08, -1e-08], clocks 81) | tt, ss, ff | nominal | 0.6014 | 0.7809 | 0.8036 | V | at most 0.87 | extracted core |
-| elec_disturbance | largest \|ELEC - VREF\| on every stored point of the 256 counted clocks, +3.0 nA | tt, ss, ff | nominal | 2.065 | 2.557 | 2.818 | mV | at most 4 | extracted core |
-| elec_disturbance_full_scale | largest \|ELEC - VREF\| on every stored point of the 64 counted clocks, +10.0 and -10.0 nA (iin [1e-08, -1e-08], clocks 81) | tt, ss, ff | nominal | 1.386 | 1.939 | 2.166 | mV | at most 4 | extracted core |
-| elec_disturbance_interior | largest \|ELEC - VREF\| on every stored point of 16 counted clocks, +6.5, +8.5, -6.5 and -8.5 nA (iin [6.5e-09, 8.5e-09, -6.5e-09, -8.5e-09], clocks 18) | tt, ss, ff | nominal | 1.5 | 2.73 | 3.002 | mV | at most 4 | extracted core |
-| count_interior | transistors, 16 counted clocks against 16 (Iin + Ip)/(Ip + In) with the nominal halves, at the same inputs (iin [6.5e-09, 8.5e-09, -6.5e-09, -8.5e-09], clocks 18) | tt, ss, ff | nominal | -0.2873 | 0.2873 | 0.2873 | ones | at least -2, at most 2 | extracted core |
-| startup_elec_peak | largest \|ELEC - VREF\| on every stored point from the end of the 10 us supply ramp, +3.0 nA | tt, ss, ff | nominal | 170.5 | 170.5 | 446.5 | mV | at most 600 | extracted core |
+| full_scale_count | transistors, +10.0 and -10.0 nA over 64 clocks each, against 64 (Iin + Ip)/(Ip + In) with the nominal halves | tt, ss, ff | nominal | 0.4107 | 0.5893 | 0.5893 | ones | at least -2, at most 2 | extracted core |
+| full_scale_headroom | transistors, +10.0 and -10.0 nA: sink current beyond the input over the run of ones, source current over the run of zeros | tt, ss, ff | nominal | 0.1103 | 0.1242 | 0.1418 | nA | at least 0 | extracted core |
+| full_scale_out_low_mim | lowest OUT at +10.0 and -10.0 nA, its distance from VREF scaled to the MIM's own capacitance | tt, ss, ff | nominal | 0.4924 | 0.505 | 0.5981 | V | at least 0.33 | extracted core |
+| full_scale_out_high_mim | highest OUT at +10.0 and -10.0 nA, its distance from VREF scaled to the MIM's own capacitance | tt, ss, ff | nominal | 0.5852 | 0.7974 | 0.8233 | V | at most 0.87 | extracted core |
+| elec_disturbance | largest \|ELEC - VREF\| on every stored point of the 256 counted clocks, +3.0 nA | tt, ss, ff | nominal | 2.211 | 2.708 | 2.981 | mV | at most 4 | extracted core |
+| elec_disturbance_full_scale | largest \|ELEC - VREF\| on every stored point of the 64 counted clocks, +10.0 and -10.0 nA | tt, ss, ff | nominal | 1.503 | 2.008 | 2.507 | mV | at most 4 | extracted core |
+| elec_disturbance_interior | largest \|ELEC - VREF\| on every stored point of 16 counted clocks, +6.5, +8.5, -6.5 and -8.5 nA | tt, ss, ff | nominal | 1.625 | 3.057 | 3.362 | mV | at most 4 | extracted core |
+| input_interior | transistors, input from charge balance with the integrator's residue over 16 clocks, less the applied input, at the same inputs | tt, ss, ff | nominal | -0.122 | -0.02681 | 0.08715 | nA | at least -0.3, at most 0.3 | extracted core |
+| startup_elec_peak | largest \|ELEC - VREF\| on every stored point from power-up through the 10 us supply ramp, +3.0 nA | tt, ss, ff | nominal | 125 | 163.2 | 282.4 | mV | at most 320 | extracted core |
 | full_scale_source | PMOS source current into ELEC, against the 10 nA full scale | tt, ss, ff | nominal | 10.13 | 10.13 | 10.13 | nA | at least 10 | extracted core |
 | full_scale_sink | NMOS sink current out of ELEC, against the 10 nA full scale | tt, ss, ff | nominal | 10.13 | 10.13 | 10.13 | nA | at least 10 | extracted core |
-| full_scale_source_spread | PMOS source current, mean less 3 sigma over mismatch | tt | 30 | 10.05 |  | 10.2 | nA | at least 10 | extracted core |
-| full_scale_sink_spread | NMOS sink current, mean less 3 sigma over mismatch | tt | 30 | 10.05 |  | 10.2 | nA | at least 10 | extracted core |
+| full_scale_source_spread | PMOS source current, mean less 3 sigma over mismatch | tt | 30 | 10.06 |  | 10.2 | nA | at least 10 | extracted core |
+| full_scale_sink_spread | NMOS sink current, mean less 3 sigma over mismatch | tt | 30 | 10.04 |  | 10.23 | nA | at least 10 | extracted core |
 
 Configuration integrator:
 
 | Row | Conditions | Corners | Samples | Min | Typ | Max | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|---|---|
-| core_gain | OTA of the extracted core with the sensor load | tt, ss, ff | nominal | 63.83 | 66.45 | 73.46 | dB | at least 60 | extracted core |
+| core_gain | OTA of the extracted core with the sensor load | tt, ss, ff | nominal | 65.97 | 68.47 | 75.3 | dB | at least 60 | extracted core |
 
 <!-- end of generated table -->
 
