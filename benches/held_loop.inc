@@ -35,6 +35,7 @@ xclockbuffer clock_source 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_2
 * CHANNEL WITH THE BIT PATH BROKEN
 xbias vdd vss vsub psrc pcas nsnk ncas otap otan bias
 xintegrator vdd vss vsub vref elec out bit bitb iref psrc pcas nsnk ncas otap otan integrator
+xclamp vdd vss vsub elec vref nsnk clamp
 xcomparator vdd vss vsub clk vref out comparator_bit comparator_bitb comparator
 xwires vsub out bit bitb psrc pcas nsnk ncas otap otan wires
 

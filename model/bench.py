@@ -12,7 +12,7 @@ from measure.common import held_operating_point, run, run_setting, supply_voltag
 from measure.waves import MeasurementError, column, print_figure, read_table, run_folder, value_at
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("bias", "integrator", "comparator")
+CELLS = ("bias", "integrator", "comparator", "clamp")
 
 PERIOD = 10e-6
 FIRST_EDGE = 5e-6

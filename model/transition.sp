@@ -43,6 +43,7 @@ xcapture clkb bit 0 0 vbench vbench captured sky130_fd_sc_hd__dfxtp_1
 * CHANNEL WITH THE COMPARATOR ON THE DRIVEN INPUT
 xbias vdd vss vsub psrc pcas nsnk ncas otap otan bias
 xintegrator vdd vss vsub vref elec out bit bitb iref psrc pcas nsnk ncas otap otan integrator
+xclamp vdd vss vsub elec vref nsnk clamp
 xcomparator vdd vss vsub clk vref inn bit bitb comparator
 xwires vsub out bit bitb psrc pcas nsnk ncas otap otan wires
 

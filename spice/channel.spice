@@ -1,8 +1,9 @@
-* Potentiostat channel: bias, integrator and comparator
+* Potentiostat channel: bias, integrator, comparator and electrode clamp
 
 .include ../build/xschem/bias.spice
 .include ../build/xschem/comparator.spice
 .include integrator.spice
+.include clamp.spice
 
 .subckt channel VDD VSS VSUB VREF ELEC IREF CLK BIT
 
@@ -10,6 +11,7 @@ xbias VDD VSS VSUB psrc pcas nsnk ncas otap otan bias
 xintegrator VDD VSS VSUB VREF ELEC out BIT bitb IREF psrc pcas nsnk ncas otap otan integrator
 xcomparator VDD VSS VSUB CLK VREF out BIT bitb comparator
 xwires VSUB out BIT bitb psrc pcas nsnk ncas otap otan wires
+xclamp VDD VSS VSUB ELEC VREF nsnk clamp
 
 .ends channel
 
