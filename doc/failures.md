@@ -21,6 +21,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Planted fault rescued by the start-up aid.** With the PCAS branch's gate slipped to VSS, the offset bench's operating point at tt found the PSRC servo's PCAS pull standing in for the dead branch, and the halves read 9.77 and 9.74 nA, a miss of little more than 2%. A slip of MPQ's gate, the copy into the NCAS diode, took the sink to 0.0002 nA instead, but at ff its source half carried 1.03 µA, which put ELEC 1.03 µV from VREF through the bench's 1 Ohm hold, the measurement refused the operating point, and signoff's faults check counted a run with no value as no catch (CI run of the merged branches, 2026-12-24). The fault is back on the PCAS branch, whose halves read 9.44 to 9.86 nA over the corners, below the 10 nA full scale at every corner (offset bench on the patched copy, 2026-12-24).
 - **Start-up excursion of the electrode.** At ss ELEC is -196 mV from VREF at the end of the supply ramp and +318 mV at 26 µs, back within 4 mV only near 120 µs. The OTA's tail, derived from NSNK, comes up only at about 13 µs. The start-up aid pulls PSRC to VSS and overcharges NSNK (0.82 V against 0.61 V), so both DAC halves run far above 10.13 nA until PSRC recovers with the master's own time constant (about 60 µs) and NSNK, which has no pull-down, discharges. Holding the cascode lines off would not help, because PCAS and NCAS also bias the masters' cascodes and would stall their recovery. The aid now brings NSNK up from below and stops 18 to 72 mV short of the master's level, and a servo pulls PSRC down only until a replica of the source half carries about 60% of what NSNK sets, so neither half runs above nominal. After the ramp ELEC stays within 46, 210 and 42 mV at tt, ss and ff (the ss figure is the ramp's own lag at its end) and within 4 mV from 20 µs, against 170, 324 and 447 mV before and 4 mV only from about 120 µs.
+- **Electrode off VREF during the supply ramp.** With the start-up aid mended, ELEC still lagged VREF by 163, 282 and 125 mV at tt, ss and ff from power-up (CI run of commit 5519b82), because VREF ramps with the supply and nothing regulates ELEC until the supply passes about 1.0 V (tt) to 1.3 V (ss). Even with its bias up the OTA tracked the ramp 110 to 150 mV behind at tt from 5 to 9 µs. A native NMOS clamp from ELEC to VREF now holds the electrode from power-up, its gate coupled to VDD by 200 fF and released by a weak pull-down on NSNK once the bias is up, and ELEC stays within 7.6, 6.8 and 9.5 mV of VREF from power-up (startup bench runs of 2026-12-24).
+- **Clamp's release device failed the initial timepoint at ss.** A 0.42 by 20 µm NMOS as the clamp's pull-down stopped the startup bench at ss at its initial timepoint ("Timestep too small", named at the bias's p-well diode), while tt and ff ran; without that device, or at 0.5 by 20 µm, the bench ran at ss. The release device is 0.5 µm wide.
 - **PSRC pull-down stalled at its own threshold.** A PMOS pull-down on PSRC, gated by the servo's comparison node, stopped near 1.0 V at tt, where PSRC settles at 0.72 V, because its source is PSRC itself. The source half stayed off, OTAN with it, and ELEC drifted 185 mV from VREF at 120 µs. An inverter now drives an NMOS pull-down.
 - **Start-up aid on at ff with its pull-up gated by NSNK.** With the detector on NSNK and the pull-up gated by NSNK, the pull-up's current followed the supply so closely that the threshold ran from 104 mV below the master's level (ss, 1.62 V, 0 °C) to 12 mV above it (ff, 1.98 V, 70 °C) in a DC sweep against a replica of the master, and at ff the aid never turned off. The pull-up's gate is now on VSS, which leaves the threshold 18 to 72 mV below the master's level over 1.62 to 1.98 V and 0 to 70 °C.
 - **Pull-up too slow to start in the ramp.** A pull-up of 25 devices of 1/20 µm, gated on VSS, needed about 30 µs to charge its own channel, so the aid started 15 to 30 µs after the ramp and ELEC stayed 200 mV from VREF at ss until then. The pull-up is now two devices of 0.5/20 µm, and the detector is 30/20 µm to match its larger current.
