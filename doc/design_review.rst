@@ -224,7 +224,7 @@ The drawn core, the model, the decimator, the flow and the datasheet were read a
      - serious
      - make sim failed in a fresh clone, because it built the netlists and not the core's GDS.
      - The sim target builds the layout too.
-     - ``make sim`` in a fresh clone of commit 4cd7f0f with an empty HOME: 166 ones, 10.27 µW, model_agreement 0, exit 0, in 18 minutes and 30 CPU minutes. Repeated in a fresh clone of commit 5519b82, which also builds the merged extraction: 166 ones, 9.33 µW, model_agreement 0, exit 0, in 3.8 minutes and 6.1 CPU minutes.
+     - ``make sim`` in a fresh clone of commit 4cd7f0f with an empty HOME: 166 ones, 10.27 µW, model_agreement 0, exit 0, in 18 minutes and 30 CPU minutes. Repeated in a fresh clone of commit 5519b82, which also builds the merged extraction: 166 ones, 9.33 µW, model_agreement 0, exit 0, in 3.8 minutes and 6.1 CPU minutes, and in one of commit fc5b157, with the electrode clamp: the same figures in 4.3 minutes and 6.8 CPU minutes.
    * - S2
      - serious
      - The full-scale rows could not fail with a DAC half below the input: the count error over 64 clocks reads the same whether the loop balances or not.

@@ -92,7 +92,7 @@ In the CI run of commit 722154a the 260-clock transient took 4.46 (tt), 4.72 (ss
 
 Two commands cover the work:
 
-- `make sim` netlists the schematics, draws and extracts the integrator core (`make extracted`) and runs the channel bench at tt, printing the count, the power and the model's agreement (3.8 minutes and 6.1 minutes of CPU in a fresh clone of commit 5519b82 with an empty HOME: 166 ones, 9.33 µW, model_agreement 0).
+- `make sim` netlists the schematics, draws and extracts the integrator core (`make extracted`) and runs the channel bench at tt, printing the count, the power and the model's agreement (4.3 minutes and 6.8 minutes of CPU in a fresh clone of commit fc5b157 with an empty HOME: 166 ones, 9.33 µW, model_agreement 0).
 - `make test` builds every netlist, the integrator's layout and its merged extraction from source, runs the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ (channel and integrator) and prints signoff/pending. CI runs it through `.ci/run`.
 
 `make review` repeats the design-review runs that stay outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/design_review.rst), `make overload` runs the overload bench at ss, ff and ss with cap low (about 27 minutes on three cores), `make plots` remakes the datasheet's curves from runs at tt (it installs matplotlib into build/plots-venv), and `make plot` redraws doc/integrator_layout.png from the GDS.
