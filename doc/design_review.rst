@@ -184,7 +184,7 @@ The plan's run time and the work after the specification were reviewed with the 
      - serious
      - One 260-clock channel transient costs 14 to 15 CPU minutes and the model bench's own transistor run 12 to 13 more, so CI costs about 150 CPU minutes against 90, and the array and the chopped integrator would multiply it.
      - One command bench per corner (channel) runs the transistor channel once and the model from the same start. DAC units of two 100 µm devices were tried and refused by signoff's model set, whose bins end at 20.2 µm (pending row dac_long_devices). The PMOS master and the feed went from five units to four, 344 transistors against 366. Crosstalk and the chopped mode follow with their issues.
-     - The README gives CI's CPU minutes and the channel transient's from the final CI run. After the merged master stacks and the 500 ns step of T2 and the stepped records of T3, the CI run of commit 722154a took 65.7 CPU minutes and the transient 4.46 CPU minutes at tt, so the pending rows channel_runtime and ci_cpu_minutes, which carried twelve and two attempts, are gone.
+     - The README gives CI's CPU minutes and the channel transient's from the final CI run. After the merged master stacks and the 500 ns step of T2 and the stepped records of T3, the CI run of commit 1c78013 took 62.1 CPU minutes and the transient 4.25 CPU minutes at tt, so the pending rows channel_runtime and ci_cpu_minutes, which carried twelve and two attempts, are gone.
    * - P2
      - serious
      - With nominal devices the chop rows never exercise chopping.
@@ -324,17 +324,17 @@ The repairs of the second review were read as netlists, waveforms and records of
      - serious
      - ELEC still left VREF at every power-up, by up to 446 mV at ff, and the row on it held 600 mV, set from that design.
      - The start-up aid brings NSNK up from below and stops short of the master's level (a detector on NSNK against a weak pull-up), a servo pulls PSRC down only while a replica of the source half carries less than about 60% of what NSNK sets, and PCAS is pulled on the same signal, so neither DAC half runs above nominal. Because nothing regulates ELEC until the supply passes about 1.0 V (tt) to 1.3 V (ss), an electrode clamp, a native NMOS from ELEC to VREF whose gate is coupled to VDD and released once NSNK is up, holds the electrode from power-up. The row is judged from power-up at the 50 mV an electrode tolerates.
-     - Row startup_elec_peak at 50 mV from power-up, every corner (7.6, 6.8 and 9.5 mV at tt, ss and ff, with settle_clocks 6, 9 and 3, CI run of commit 722154a). Without the clamp the mended aid reads 163, 282 and 125 mV (CI run of commit 5519b82), and a copy with the former aid reads 446.5 mV at ff (startup bench, run of 03:45 on the core before the DAC merge), so both fail. The offset bench with the clamp reads -51.6 to +44.6 pA at tt, as without it (run of 05:01).
+     - Row startup_elec_peak at 50 mV from power-up, every corner (7.5, 6.8 and 9.9 mV at tt, ss and ff, with settle_clocks 6, 9 and 3, CI run of commit 1c78013). Without the clamp the mended aid reads 163, 282 and 125 mV (CI run of commit 5519b82), and a copy with the former aid reads 446.5 mV at ff (startup bench, run of 03:45 on the core before the DAC merge), so both fail. The offset bench with the clamp reads -51.6 to +44.6 pA at tt, as without it (run of 05:01).
    * - T2
      - serious
      - A clock of the channel transient cost 3.2 to 3.5 CPU seconds, mostly in parallel copies of the master and feed stacks and in time points forced by the 20 ns step.
      - The NMOS master, the feed and the PMOS master are each one stack with mult, strapped node by node on metal 3 in the layout, and the channel simulates the project's own extraction with parallel transistors merged and shorted dummies dropped (layout/merge.py, 75 transistors in place of 344). Transient decks take a 500 ns maximum step with a breakpoint source every 10 ns from 20 ns before to 100 ns after each rising edge (benches/breakpoints.inc).
-     - The 260-clock record at tt, ss and ff with the new step against the 20 ns reference, on the core before the merge: no differing bit, fractional counts within 0.0004, ELEC's peak within 0.013 mV and OUT within 0.074 mV at the edges, 27 to 33% less CPU (runs of 02:03 to 02:55). The merged core alone took 4.38 CPU minutes at tt with 166 ones (run of 02:16). In the CI run of commit 5519b82 the 260-clock transient took 3.79, 3.93 and 3.69 CPU minutes at tt, ss and ff, and in that of commit 722154a, with the electrode clamp, 4.46, 4.72 and 4.30, within the 5-minute aim and above the 3-minute goal. Copies with one strap via left out (LVS fails), with merge.py writing m one short (pex fails) and without a column's end dummy (centroid check fails) were each seen to fail.
+     - The 260-clock record at tt, ss and ff with the new step against the 20 ns reference, on the core before the merge: no differing bit, fractional counts within 0.0004, ELEC's peak within 0.013 mV and OUT within 0.074 mV at the edges, 27 to 33% less CPU (runs of 02:03 to 02:55). The merged core alone took 4.38 CPU minutes at tt with 166 ones (run of 02:16). In the CI run of commit 5519b82 the 260-clock transient took 3.79, 3.93 and 3.69 CPU minutes at tt, ss and ff, and in that of commit 1c78013, with the electrode clamp, 4.25, 4.45 and 4.20, within the 5-minute aim and above the 3-minute goal. Copies with one strap via left out (LVS fails), with merge.py writing m one short (pex fails) and without a column's end dummy (centroid check fails) were each seen to fail.
    * - T3
      - serious
      - CI went to 191 and 206 CPU minutes, with twelve interior and six full-scale transients and the bias fault rerunning the start-up bench.
      - One stepped record per corner for the four interior inputs and one for the two ends of the range, each window judged on its own and its figures printed once a window under one name (rows full_scale_count, full_scale_headroom and input_interior replace the pairs and count_interior). The bias fault (the PCAS branch's gate on VSS) names full_scale_sink, an operating-point row of the offset bench.
-     - The patched copy reads 9.77, 9.44 and 9.86 nA for the source and 9.74, 9.78 and 9.60 nA for the sink at tt, ss and ff, so both full-scale rows miss at every corner (offset bench, run of 04:15). A slip of the NCAS copy's gate was tried first and gave no value at ff, which signoff's faults check counts as no catch (doc/failures.md). With IREF at 97 nA the headroom row misses in both windows (-0.165 and -0.166 nA) while full_scale_count passes (run of 03:11, the core before the DAC merge). input_interior misses in all four windows with IREF at 90 nA (+0.57 to +1.05 nA off) while the count errors stay within 1.3 ones (run of 03:10). The CI run of commit 5519b82 took 55.9 CPU minutes and 9.8 minutes on 8 cores, and that of commit 722154a 65.7 CPU minutes and 11.2 minutes, against 90 (README).
+     - The patched copy reads 9.77, 9.44 and 9.86 nA for the source and 9.74, 9.78 and 9.60 nA for the sink at tt, ss and ff, so both full-scale rows miss at every corner (offset bench, run of 04:15). A slip of the NCAS copy's gate was tried first and gave no value at ff, which signoff's faults check counts as no catch (doc/failures.md). With IREF at 97 nA the headroom row misses in both windows (-0.165 and -0.166 nA) while full_scale_count passes (run of 03:11, the core before the DAC merge). input_interior misses in all four windows with IREF at 90 nA (+0.57 to +1.05 nA off) while the count errors stay within 1.3 ones (run of 03:10). The CI run of commit 5519b82 took 55.9 CPU minutes and 9.8 minutes on 8 cores, and that of commit 1c78013 62.1 CPU minutes and 10.6 minutes, against 90 (README).
    * - T4
      - serious
      - The locked corners of the comparator, the bias and the macro stood in no configuration and no pending row.

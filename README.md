@@ -40,19 +40,19 @@ The channel simulates the core from Magic's extraction with its parallel transis
 
 ## Results
 
-The channel configuration simulates the integrator from the project's merged extraction of its layout (capacitance only) and the bias, the comparator, the electrode clamp and the bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of commit 722154a with an empty HOME, SIGNOFF PASS on both). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator, the clamp and the bench cells as the ones simulated from their SPICE netlists. The datasheet (doc/datasheet.md) lists every row with its conditions.
+The channel configuration simulates the integrator from the project's merged extraction of its layout (capacitance only) and the bias, the comparator, the electrode clamp and the bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of commit 1c78013 with an empty HOME, SIGNOFF PASS on both). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator, the clamp and the bench cells as the ones simulated from their SPICE netlists. The datasheet (doc/datasheet.md) lists every row with its conditions.
 
 | Figure | Limit | tt | ss | ff | Netlist |
 |---|---|---|---|---|---|
 | Ones for +3.0 nA over 256 clocks | 165 to 167 at tt, 163 to 169 | 166 | 166 | 166 | extracted core |
 | Power while converting | at most 14 µW at tt | 9.33 µW | 8.20 µW | 10.44 µW | extracted core |
 | Clocks from a supply ramp to regulation | at most 32 | 6 | 9 | 3 | extracted core |
-| Largest \|ELEC - VREF\| from power-up | at most 50 mV | 7.6 mV | 6.8 mV | 9.5 mV | extracted core |
+| Largest \|ELEC - VREF\| from power-up | at most 50 mV | 7.5 mV | 6.8 mV | 9.9 mV | extracted core |
 | Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | -52 to +45 pA | | | extracted core |
 | OTA gain, OUT at 0.33, 0.6 and 0.87 V, three clock phases | at least 60 dB | 68.5 dB | 68.9 dB | 66.7 dB | extracted core |
 | Integrator loop phase margin, three clock phases | at least 60° | 69.6° | 70.0° | 68.7° | extracted core |
-| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.112 µA/V | 0.113 µA/V | 0.115 µA/V | extracted core |
-| The same from transient tones | at most 0.25 µA/V | 0.112 µA/V | 0.113 µA/V | 0.115 µA/V | extracted core |
+| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.123 µA/V | 0.124 µA/V | 0.127 µA/V | extracted core |
+| The same from transient tones | at most 0.25 µA/V | 0.123 µA/V | 0.124 µA/V | 0.127 µA/V | extracted core |
 | Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.25 pA | 0.26 pA | 0.25 pA | extracted core |
 | OTA offset, 3 sigma of 30 samples (stretch) | ±5 mV | -4.91 to +4.82 mV | | | schematic OTA |
 | Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | 68.5 dB | 68.9 dB | 66.7 dB | extracted core |
@@ -60,9 +60,9 @@ The channel configuration simulates the integrator from the project's merged ext
 | Count less 64 (Iin + Ip)/(Ip + In) at +10.0 and -10.0 nA over 64 clocks | ±2 ones | 0.41, 0.59 | 0.41, 0.59 | 0.41, 0.59 | extracted core |
 | Headroom at +10.0 and -10.0 nA, DAC half beyond the input | above 0 | 0.124 nA | 0.110 nA | 0.141 nA | extracted core |
 | OUT at full scale, distance from VREF scaled to the MIM's own capacitance | 0.33 to 0.87 V | 0.505 to 0.797 V | 0.515 to 0.775 V | 0.492 to 0.823 V | extracted core |
-| Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 2.71 mV | 2.20 mV | 2.97 mV | extracted core |
-| The same at +10.0 and -10.0 nA | at most 4 mV | 2.01 mV | 1.68 mV | 2.50 mV | extracted core |
-| The same at ±6.5 and ±8.5 nA over 16 clocks | at most 4 mV | 3.05 mV | 2.52 mV | 3.34 mV | extracted core |
+| Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 2.69 mV | 2.19 mV | 2.96 mV | extracted core |
+| The same at +10.0 and -10.0 nA | at most 4 mV | 2.00 mV | 1.67 mV | 2.49 mV | extracted core |
+| The same at ±6.5 and ±8.5 nA over 16 clocks | at most 4 mV | 3.04 mV | 2.51 mV | 3.31 mV | extracted core |
 | Input from charge balance less the applied input, same inputs | ±0.3 nA | -0.027 to 0.000 nA | -0.122 to +0.021 nA | -0.023 to +0.087 nA | extracted core |
 | DAC source and sink currents | above 10 nA | 10.13 nA | 10.13 nA | 10.13 nA | extracted core |
 | DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 10.06, 10.04 nA | | | extracted core |
@@ -70,12 +70,12 @@ The channel configuration simulates the integrator from the project's merged ext
 | Longest time BIT equals BITB | at most 5 ns | 0.35 ns | 0.57 ns | 0.24 ns | schematic |
 | Wrong comparator decisions beyond 10 mV, extra BIT transitions | none | 0, 0 | 0, 0 | 0, 0 | schematic |
 | Model count less transistor count, +3.0 nA over 256 clocks | within 1 | 0 (166, 166) | 0 (166, 166) | 0 (166, 166) | model, extracted core |
-| Model less transistor fractional count, +3.0 nA over 256 clocks | ±0.05 ones | -0.001 | +0.017 | +0.000 | model, extracted core |
-| The same at -7.37 nA over 128 clocks | ±0.05 ones | -0.008 | -0.010 | -0.006 | model, extracted core |
-| Model less transistor OUT, one clock from each counted edge, rms, +3.0 nA | at most 0.3 mV | 0.018 mV | 0.021 mV | 0.025 mV | model, extracted core |
-| The same at -7.37 nA | at most 0.3 mV | 0.026 mV | 0.050 mV | 0.028 mV | model, extracted core |
+| Model less transistor fractional count, +3.0 nA over 256 clocks | ±0.05 ones | -0.001 | +0.013 | +0.003 | model, extracted core |
+| The same at -7.37 nA over 128 clocks | ±0.05 ones | -0.008 | -0.011 | -0.006 | model, extracted core |
+| Model less transistor OUT, one clock from each counted edge, rms, +3.0 nA | at most 0.3 mV | 0.016 mV | 0.016 mV | 0.026 mV | model, extracted core |
+| The same at -7.37 nA | at most 0.3 mV | 0.026 mV | 0.048 mV | 0.026 mV | model, extracted core |
 | The model's comparator offset | ±10 mV | 0.04 mV | 0.01 mV | 0.09 mV | schematic |
-| Model INL over ±9 nA, fractional counts (stretch) | at most 2 LSB | 1.61 LSB | 1.05 LSB | 2.30 LSB | model |
+| Model INL over ±9 nA, fractional counts (stretch) | at most 2 LSB | 1.66 LSB | 1.06 LSB | 2.29 LSB | model |
 | Decimator testbench and reset test failures | none | 0 | | | RTL |
 | Decimator setup and hold slack after the stock flow, slow and fast corners | at least 0 | 2498 ns, 0.19 ns | | | routed netlist |
 | Routing DRC, antenna and unrouted nets | none | 0 | | | routed netlist |
@@ -86,7 +86,7 @@ Worst cases are given over both DAC states, all clock phases (sampling, gates re
 
 The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA, the model's parameter decks and the model in Icarus. The DAC's NMOS master, feed and PMOS master are each one stack with mult, strapped node by node in the layout, and the channel simulates the project's own extraction with parallel transistors merged (75 transistors in place of 344). Every clocked deck takes a 500 ns maximum step with breakpoints every 10 ns from 20 ns before to 100 ns after each rising edge, which gave the same bits, fractional counts within 0.0004 and ELEC's peak within 0.013 mV of the 20 ns reference at tt, ss and ff (doc/design_review.rst, T2). The interior inputs and the ends of the range are one stepped record each per corner, and every planted fault aims at a short bench.
 
-In the CI run of commit 722154a the 260-clock transient took 4.46 (tt), 4.72 (ss) and 4.30 (ff) minutes of CPU on one thread, against an aim of 5 and a goal of 3, and the whole of CI took 11.2 minutes on 8 cores and 65.7 minutes of CPU (user and system time of .ci/run under /usr/bin/time), against 90. The CI run of commit 5519b82, before the electrode clamp, gave 3.69 to 3.93 minutes for the transient and 55.9 minutes for the whole. A machine with 2 cores needs about 33 to 40 of the 120 minutes that one CI run may take.
+In the CI run of commit 1c78013 the 260-clock transient took 4.25 (tt), 4.45 (ss) and 4.20 (ff) minutes of CPU on one thread, against an aim of 5 and a goal of 3, and the whole of CI took 10.6 minutes on 8 cores and 62.1 minutes of CPU (user and system time of .ci/run under /usr/bin/time), against 90. The CI run of commit 5519b82, before the electrode clamp, gave 3.69 to 3.93 minutes for the transient and 55.9 minutes for the whole. A machine with 2 cores needs about 31 to 38 of the 120 minutes that one CI run may take.
 
 ## Use
 

@@ -94,11 +94,11 @@ The startup bench ramps VDD, VREF and IREF from zero over 10 µs with +3.0 nA at
 
 | Corner | Largest \|ELEC - VREF\| from power-up | Clocks to regulation |
 |---|---|---|
-| tt | 7.6 mV | 6 |
+| tt | 7.5 mV | 6 |
 | ss | 6.8 mV | 9 |
-| ff | 9.5 mV | 3 |
+| ff | 9.9 mV | 3 |
 
-These figures are from the CI run of commit 722154a. Without the clamp ELEC lagged VREF through the ramp by 163, 282 and 125 mV at tt, ss and ff (CI run of commit 5519b82), and with the former start-up aid, which overdrove both DAC halves, it left VREF by 324 mV (ss) and 447 mV (ff) after the ramp. While the clamp holds ELEC the electrode's current flows into VREF and the loop does not count it, so the first window after power-up must be discarded.
+These figures are from the CI run of commit 1c78013. Without the clamp ELEC lagged VREF through the ramp by 163, 282 and 125 mV at tt, ss and ff (CI run of commit 5519b82), and with the former start-up aid, which overdrove both DAC halves, it left VREF by 324 mV (ss) and 447 mV (ff) after the ramp. While the clamp holds ELEC the electrode's current flows into VREF and the loop does not count it, so the first window after power-up must be discarded.
 
 ## Model
 
@@ -120,22 +120,22 @@ Idac[n] is +Ip with BIT low and -In with BIT high, and Q[n] is the charge into E
 | OTA gain A, OUT at VREF | 73.7 dB | 74.7 dB | 72.7 dB |
 | Rtrack | 122 kOhm | 104 kOhm | 145 kOhm |
 | Comparator offset | 0.04 mV | 0.01 mV | 0.09 mV |
-| Charge per BIT rise, ELEC at VREF + 5 mV and - 5 mV | +0.09, +0.31 fC | +0.25, +0.47 fC | +0.13, +0.36 fC |
-| Charge per BIT fall, ELEC at VREF + 5 mV and - 5 mV | -0.45, -0.41 fC | -0.48, -0.46 fC | -0.65, -0.43 fC |
-| Longest BIT rise and fall after the rising edge, +3.0 nA | 14.5, 16.0 ns | 22.4, 26.6 ns | 12.0, 12.6 ns |
-| Shortest decision, +3.0 nA | 13.2 ns | 19.6 ns | 11.0 ns |
+| Charge per BIT rise, ELEC at VREF + 5 mV and - 5 mV | +0.08, +0.31 fC | +0.25, +0.44 fC | +0.13, +0.37 fC |
+| Charge per BIT fall, ELEC at VREF + 5 mV and - 5 mV | -0.45, -0.40 fC | -0.49, -0.45 fC | -0.65, -0.44 fC |
+| Longest BIT rise and fall after the rising edge, +3.0 nA | 14.5, 16.0 ns | 22.4, 26.7 ns | 12.0, 12.6 ns |
+| Shortest decision, +3.0 nA | 13.2 ns | 19.7 ns | 11.0 ns |
 | Supply charge per period, +3.0 nA | 51.8 pC | 50.6 pC | 52.7 pC |
 | Expected count, 256 (3 nA + Ip + Ileak)/(Ip + In) | 165.91 | 165.91 | 165.91 |
 | Transistor count and model count, +3.0 nA | 166, 166 | 166, 166 | 166, 166 |
-| Fractional counts less the ideal, transistors and model, +3.0 nA | -0.102, -0.103 | -0.067, -0.051 | -0.132, -0.131 |
+| Fractional counts less the ideal, transistors and model, +3.0 nA | -0.102, -0.103 | -0.068, -0.055 | -0.132, -0.129 |
 | Transistor count and model count, -7.37 nA over 128 clocks | 17, 17 | 17, 17 | 17, 17 |
-| Model less transistors, fractional count, -7.37 nA | -0.008 | -0.010 | -0.006 |
-| Model less transistors, OUT one clock from each counted edge, rms, +3.0 and -7.37 nA | 0.018, 0.026 mV | 0.021, 0.050 mV | 0.025, 0.028 mV |
+| Model less transistors, fractional count, -7.37 nA | -0.008 | -0.011 | -0.006 |
+| Model less transistors, OUT one clock from each counted edge, rms, +3.0 and -7.37 nA | 0.016, 0.026 mV | 0.016, 0.048 mV | 0.026, 0.026 mV |
 | Bits in a different clock, freely running model, +3.0 nA | 0 of 256 | 6 of 256 | 0 of 256 |
 
-These figures are printed by the channel bench in the CI run of commit 722154a. The leakage is measured with both DAC halves switched off in the measurement deck, and at ss and tt it sits at the floor that the simulator's gmin of 1e-14 S sets, so it is an upper bound there. The model's count agrees exactly with the transistors' at every corner, its fractional count within 0.017 of a count (row model_fraction, limit 0.05), and its OUT one clock from each counted edge within 0.050 mV rms (rows model_out_rms and model_out_rms_negative, limit 0.3 mV). A model with 1 fC more on every BIT rise reads +0.43 at tt and fails the fractional row while its count still agrees, and models with an OTA gain of 100 or 5 mV more comparator offset read 1.79 and 29.7 mV and fail the OUT rows. The supply charge per period is the mean over the 256 counted periods; i(vdd) rings from trapezoidal integration, so its point values mean nothing.
+These figures are printed by the channel bench in the CI run of commit 1c78013. The leakage is measured with both DAC halves switched off in the measurement deck, and at ss and tt it sits at the floor that the simulator's gmin of 1e-14 S sets, so it is an upper bound there. The model's count agrees exactly with the transistors' at every corner, its fractional count within 0.013 of a count (row model_fraction, limit 0.05), and its OUT one clock from each counted edge within 0.048 mV rms (rows model_out_rms and model_out_rms_negative, limit 0.3 mV). A model with 1 fC more on every BIT rise reads +0.43 at tt and fails the fractional row while its count still agrees, and models with an OTA gain of 100 or 5 mV more comparator offset read 1.79 and 29.7 mV and fail the OUT rows. The supply charge per period is the mean over the 256 counted periods; i(vdd) rings from trapezoidal integration, so its point values mean nothing.
 
-The inl bench repeats the measurements and sweeps the model from -9 to +9 nA in steps of 0.25 nA, each input over 64 settling clocks and one 4096-clock window, with the charges of each offset sign. It takes each input's fractional count, ones less Ceff (OUT_end - OUT_start) / (T (Ip + In)), and prints the worse largest deviation from the best straight line, with the single-window figure of whole counts and its rounding printed apart. The deviation is a bow with its low point at mid-scale, where BIT changes most often, because the rise and fall charges do not cancel (their sum is a few tenths of a femtocoulomb into or out of ELEC) and act as an extra input in proportion to the number of transitions. The stretch row inl reads 1.61, 1.05 and 2.30 LSB at tt, ss and ff (CI run of commit 722154a), so it is missed at ff, where the charges measured at +5 mV are the least balanced (+0.13 fC per rise against -0.65 fC per fall). The single-window figures are 2.45, 1.71 and 2.88 LSB, about one count of rounding above them.
+The inl bench repeats the measurements and sweeps the model from -9 to +9 nA in steps of 0.25 nA, each input over 64 settling clocks and one 4096-clock window, with the charges of each offset sign. It takes each input's fractional count, ones less Ceff (OUT_end - OUT_start) / (T (Ip + In)), and prints the worse largest deviation from the best straight line, with the single-window figure of whole counts and its rounding printed apart. The deviation is a bow with its low point at mid-scale, where BIT changes most often, because the rise and fall charges do not cancel (their sum is a few tenths of a femtocoulomb into or out of ELEC) and act as an extra input in proportion to the number of transitions. The stretch row inl reads 1.66, 1.06 and 2.29 LSB at tt, ss and ff (CI run of commit 1c78013), so it is missed at ff, where the charges measured at +5 mV are the least balanced (+0.13 fC per rise against -0.65 fC per fall). The single-window figures are 2.47, 1.68 and 2.88 LSB, about one count of rounding above them.
 
 ## Results
 
@@ -143,7 +143,7 @@ Every row of the specification and the project's own rows are listed below with 
 
 <!-- table: generated by doc/datasheet_table.py, do not edit by hand -->
 
-Figures from the CI run of commit 722154a (.ci/run on a clean clone, 11.2 minutes).
+Figures from the CI run of commit 1c78013 (.ci/run on a clean clone, 10.6 minutes).
 
 Configuration channel:
 
@@ -155,35 +155,35 @@ Configuration channel:
 | startup | transistors, supply ramp to the integrator in regulation at +3.0 nA | tt, ss, ff | nominal | 3 | 6 | 9 | clocks | at most 32 | extracted core |
 | offset | half the DAC current difference plus summing-node leakage, mean plus and minus 3 sigma | tt | 30 | -51.62 |  | 44.64 | pA | at least -300, at most 300 | extracted core |
 | ota_gain | OTA with the sensor load | tt, ss, ff | nominal | 66.73 | 68.49 | 75.3 | dB | at least 60 | extracted core |
-| ota_phase_margin | integrator loop with the sensor load | tt, ss, ff | nominal | 68.71 | 69.58 | 89.12 | deg | at least 60 | extracted core |
-| bulk_transfer | at 1 MHz, ratio of the .ac transfers Vout/Vbulk and Vout/Iin | tt, ss, ff | nominal | 0.08939 | 0.1122 | 0.1146 | uA/V | at most 0.25 | extracted core |
-| bulk_tone | at 1 MHz, from transient tones on the bulk and at the input | tt, ss, ff | nominal | 0.08936 | 0.1122 | 0.1146 | uA/V | at most 0.25 | extracted core |
+| ota_phase_margin | integrator loop with the sensor load | tt, ss, ff | nominal | 68.74 | 69.61 | 89.12 | deg | at least 60 | extracted core |
+| bulk_transfer | at 1 MHz, ratio of the .ac transfers Vout/Vbulk and Vout/Iin | tt, ss, ff | nominal | 0.1011 | 0.1227 | 0.1265 | uA/V | at most 0.25 | extracted core |
+| bulk_tone | at 1 MHz, from transient tones on the bulk and at the input | tt, ss, ff | nominal | 0.1011 | 0.1227 | 0.1265 | uA/V | at most 0.25 | extracted core |
 | noise | input-referred, 1 to 12 Hz, .noise estimate with the DAC on | tt, ss, ff | nominal | 0.2184 | 0.2546 | 0.2618 | pA rms | at most 2 | extracted core |
 | model_agreement | model against transistors, +3.0 nA over the same 256 clocks of one run | tt, ss, ff | nominal | 0 | 0 | 0 | ones | at most 1 | extracted core |
 | logic | decimator self-checking and reset benches in Icarus | tt | nominal | 0 | 0 | 0 |  | at most 0 | RTL |
 | flow_setup | decimator after the stock flow, slow and fast corners, 5 percent derate | tt | nominal | 2498 | 2498 | 2498 | ns | at least 0 | routed netlist |
 | flow_hold | decimator after the stock flow, slow and fast corners, 5 percent derate | tt | nominal | 0.1928 | 0.1928 | 0.1928 | ns | at least 0 | routed netlist |
 | flow_violations | routing DRC, antenna and unrouted nets of the decimator | tt | nominal | 0 | 0 | 0 |  | at most 0 | routed netlist |
-| inl (stretch) | model, over -9 to +9 nA | tt, ss, ff | nominal | 1.046 | 1.608 | 2.297 | LSB | at most 2 | model |
+| inl (stretch) | model, over -9 to +9 nA | tt, ss, ff | nominal | 1.06 | 1.657 | 2.288 | LSB | at most 2 | model |
 | ota_offset (stretch) | mean plus and minus 3 sigma | tt | 30 | -4.911 |  | 4.823 | mV | at least -5, at most 5 | schematic |
 | comparator_decisions | wrong final decisions for inputs of 20 to 270 mV, beyond the 10 mV offset budget | tt, ss, ff | nominal | 0 | 0 | 0 |  | at most 0 | schematic |
 | comparator_glitches | BIT transitions beyond one per period | tt, ss, ff | nominal | 0 | 0 | 0 |  | at most 0 | schematic |
 | comparator_equal_outputs | longest time BIT equals BITB within a period | tt, ss, ff | nominal | 0.2397 | 0.3453 | 0.5745 | ns | at most 5 | schematic |
 | comparator_offset | comparator decision threshold, mean plus and minus 3 sigma | tt | 30 | -6.439 |  | 5.016 | mV | at least -10, at most 10 | schematic |
-| model_fraction | model less transistors, fractional counts ones - Ceff (OUT_end - OUT_start) / (T (Ip + In)), +3.0 nA over 256 clocks | tt, ss, ff | nominal | -0.0009498 | -0.0009498 | 0.01655 | ones | at least -0.05, at most 0.05 | extracted core |
-| model_fraction_negative | model less transistors, fractional counts, -7.37 nA over 128 clocks | tt, ss, ff | nominal | -0.009968 | -0.007509 | -0.006475 | ones | at least -0.05, at most 0.05 | extracted core |
-| model_out_rms | model less transistors, rms of OUT one clock after each counted edge from the transistors' state, +3.0 nA over 256 clocks | tt, ss, ff | nominal | 0.01766 | 0.01766 | 0.02488 | mV | at most 0.3 | extracted core |
-| model_out_rms_negative | model less transistors, rms of OUT one clock after each counted edge from the transistors' state, -7.37 nA over 128 clocks | tt, ss, ff | nominal | 0.02616 | 0.02616 | 0.05002 | mV | at most 0.3 | extracted core |
+| model_fraction | model less transistors, fractional counts ones - Ceff (OUT_end - OUT_start) / (T (Ip + In)), +3.0 nA over 256 clocks | tt, ss, ff | nominal | -0.001297 | -0.001297 | 0.01258 | ones | at least -0.05, at most 0.05 | extracted core |
+| model_fraction_negative | model less transistors, fractional counts, -7.37 nA over 128 clocks | tt, ss, ff | nominal | -0.01076 | -0.007643 | -0.005878 | ones | at least -0.05, at most 0.05 | extracted core |
+| model_out_rms | model less transistors, rms of OUT one clock after each counted edge from the transistors' state, +3.0 nA over 256 clocks | tt, ss, ff | nominal | 0.01583 | 0.01583 | 0.02627 | mV | at most 0.3 | extracted core |
+| model_out_rms_negative | model less transistors, rms of OUT one clock after each counted edge from the transistors' state, -7.37 nA over 128 clocks | tt, ss, ff | nominal | 0.02621 | 0.02621 | 0.04799 | mV | at most 0.3 | extracted core |
 | model_comparator_offset | comparator threshold that the model takes, nominal devices | tt, ss, ff | nominal | 0.01221 | 0.03662 | 0.08545 | mV | at least -10, at most 10 | schematic |
 | full_scale_count | transistors, +10.0 and -10.0 nA over 64 clocks each, against 64 (Iin + Ip)/(Ip + In) with the nominal halves | tt, ss, ff | nominal | 0.4107 | 0.5893 | 0.5893 | ones | at least -2, at most 2 | extracted core |
 | full_scale_headroom | transistors, +10.0 and -10.0 nA: sink current beyond the input over the run of ones, source current over the run of zeros | tt, ss, ff | nominal | 0.1103 | 0.1242 | 0.1419 | nA | at least 0 | extracted core |
 | full_scale_out_low_mim | lowest OUT at +10.0 and -10.0 nA, its distance from VREF scaled to the MIM's own capacitance | tt, ss, ff | nominal | 0.4924 | 0.505 | 0.5981 | V | at least 0.33 | extracted core |
 | full_scale_out_high_mim | highest OUT at +10.0 and -10.0 nA, its distance from VREF scaled to the MIM's own capacitance | tt, ss, ff | nominal | 0.5852 | 0.7974 | 0.8234 | V | at most 0.87 | extracted core |
-| elec_disturbance | largest \|ELEC - VREF\| on every stored point of the 256 counted clocks, +3.0 nA | tt, ss, ff | nominal | 2.205 | 2.706 | 2.971 | mV | at most 4 | extracted core |
-| elec_disturbance_full_scale | largest \|ELEC - VREF\| on every stored point of the 64 counted clocks, +10.0 and -10.0 nA | tt, ss, ff | nominal | 1.494 | 2.008 | 2.495 | mV | at most 4 | extracted core |
-| elec_disturbance_interior | largest \|ELEC - VREF\| on every stored point of 16 counted clocks, +6.5, +8.5, -6.5 and -8.5 nA | tt, ss, ff | nominal | 1.623 | 3.048 | 3.337 | mV | at most 4 | extracted core |
-| input_interior | transistors, input from charge balance with the integrator's residue over 16 clocks, less the applied input, at the same inputs | tt, ss, ff | nominal | -0.122 | -0.02684 | 0.08712 | nA | at least -0.3, at most 0.3 | extracted core |
-| startup_elec_peak | largest \|ELEC - VREF\| on every stored point from power-up through the 10 us supply ramp, +3.0 nA | tt, ss, ff | nominal | 6.779 | 7.57 | 9.487 | mV | at most 50 | extracted core |
+| elec_disturbance | largest \|ELEC - VREF\| on every stored point of the 256 counted clocks, +3.0 nA | tt, ss, ff | nominal | 2.192 | 2.685 | 2.957 | mV | at most 4 | extracted core |
+| elec_disturbance_full_scale | largest \|ELEC - VREF\| on every stored point of the 64 counted clocks, +10.0 and -10.0 nA | tt, ss, ff | nominal | 1.48 | 1.997 | 2.485 | mV | at most 4 | extracted core |
+| elec_disturbance_interior | largest \|ELEC - VREF\| on every stored point of 16 counted clocks, +6.5, +8.5, -6.5 and -8.5 nA | tt, ss, ff | nominal | 1.616 | 3.039 | 3.313 | mV | at most 4 | extracted core |
+| input_interior | transistors, input from charge balance with the integrator's residue over 16 clocks, less the applied input, at the same inputs | tt, ss, ff | nominal | -0.122 | -0.02683 | 0.08706 | nA | at least -0.3, at most 0.3 | extracted core |
+| startup_elec_peak | largest \|ELEC - VREF\| on every stored point from power-up through the 10 us supply ramp, +3.0 nA | tt, ss, ff | nominal | 6.789 | 7.506 | 9.899 | mV | at most 50 | extracted core |
 | full_scale_source | PMOS source current into ELEC, against the 10 nA full scale | tt, ss, ff | nominal | 10.13 | 10.13 | 10.13 | nA | at least 10 | extracted core |
 | full_scale_sink | NMOS sink current out of ELEC, against the 10 nA full scale | tt, ss, ff | nominal | 10.13 | 10.13 | 10.13 | nA | at least 10 | extracted core |
 | full_scale_source_spread | PMOS source current, mean less 3 sigma over mismatch | tt | 30 | 10.06 |  | 10.2 | nA | at least 10 | extracted core |
