@@ -349,7 +349,7 @@ The repairs of the second review were read as netlists, waveforms and records of
      - moderate
      - The 46 fF that the extraction counted between ELEC and OUT came from the MIM's full top-plate contact, not from the command, and the long-device row was a constraint of the models, not a fault of the command.
      - The MIM is drawn with a tenth of its top plate contacted at its right edge. The 'tool:' row is dropped, and the long-device row is an attempt of channel_runtime.
-     - Extracted ELEC to OUT beside the MIM 10.37 fF against 46.17 fF, ELEC to VSUB 3.83 fF (``signoff extract``, run of 02:13). The OUT rows at full scale are scaled by the remaining 1.2%.
+     - Extracted ELEC to OUT beside the MIM 10.37 fF against 46.17 fF, ELEC to VSUB 3.83 fF (``signoff extract``, run of 02:13). The OUT rows at full scale are scaled by the remaining 1.2%. The ff full-scale record of the CI run of commit 1c78013, read again with a scale of 1.3, gives a highest OUT of 0.887 V at -10.0 nA and full_scale_out_high_mim misses. The lowest OUT stays at 0.46 V even then, because the stepped windows at +10.0 nA end before OUT reaches the low end of its 156-clock sawtooth, so full_scale_out_low_mim could fail only on a far larger error; the per-point OUT window of the regulation check (0.33 to 0.87 V) stands beside it.
    * - T7
      - moderate
      - The model's fractional count moves with the charges per edge and Cint but not with the OTA's gain or the comparator's offset.

@@ -206,25 +206,19 @@ def test_step_difference_of_two_records(model_outs, transistor_outs):
     assert left_out == 0
 
 
-def test_step_difference_leaves_out_a_decision_at_the_threshold():
-    # the second clock starts 0.1 mV below VREF, inside the band, and the model decides it the other way
-    start, outs = 0.030, np.array([0.0001, -0.080, 0.050])
-    model_bits = np.array([1, 1, 0])
-    model_outs = np.array([0.0001, -0.080 + 0.190, 0.050])
-    rms, left_out = record.step_difference(model_bits, model_outs, np.array([0, 1, 0, 0]), outs, start, 0.0,
-                                           0.25e-3)
-    assert (rms, left_out) == (0.0, 1)
-
-
-def test_step_difference_counts_a_decision_beyond_the_threshold():
-    # the same clock 2 mV below VREF is no longer the comparator's to decide, so its 190 mV count
-    start, outs = 0.030, np.array([0.002, -0.080, 0.050])
-    model_bits = np.array([1, 1, 0])
-    model_outs = np.array([0.002, -0.080 + 0.190, 0.050])
-    rms, left_out = record.step_difference(model_bits, model_outs, np.array([0, 1, 0, 0]), outs, start, 0.0,
-                                           0.25e-3)
-    assert rms == pytest.approx(0.190 / np.sqrt(3), rel=1e-9)
-    assert left_out == 0
+@pytest.mark.parametrize("first_out, rms, left_out", [
+    # 0.1 mV below VREF lies inside the band, so the clock decided the other way is left out
+    (0.0001, 0.0, 1),
+    # 2 mV below VREF is no longer the comparator's to decide, so the clock's 190 mV counts
+    (0.002, 0.190 / np.sqrt(3), 0),
+])
+def test_step_difference_at_and_beyond_the_threshold(first_out, rms, left_out):
+    outs = np.array([first_out, -0.080, 0.050])
+    model_outs = np.array([first_out, -0.080 + 0.190, 0.050])
+    found = record.step_difference(np.array([1, 1, 0]), model_outs, np.array([0, 1, 0, 0]), outs, 0.030, 0.0,
+                                   0.25e-3)
+    assert found[0] == pytest.approx(rms, rel=1e-9, abs=1e-12)
+    assert found[1] == left_out
 
 
 @pytest.mark.parametrize("arguments", [
