@@ -358,7 +358,7 @@ The repairs of the second review were read as netlists, waveforms and records of
    * - T8
      - minor
      - The INL stretch row misses at ff because the switch pairs' charges into ELEC are unbalanced.
-     - Not mended. Each switch pair's shared node carries about 21 fF of extracted wiring, and a wider PMOS dump switch halves the schematic's imbalance.
+     - Not mended. Each switch pair's shared node carries about 21 fF of extracted wiring, and a wider PMOS dump switch halves the schematic's imbalance. With that switch at 0.84 µm in the schematic and in a copy of the merged extraction the row reads 2.06 LSB at ff (run of 06:15), so the wiring's share is the larger; a shorter cascode-drain route is not built.
      - inl bench at ff on copies (runs of 2026-12-24), pending row inl_stretch.
    * - T9
      - minor
