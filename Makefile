@@ -27,13 +27,14 @@ build/xschem/%.spice: xschem/%.sch
 	grep -q '^\.ends' $@
 
 # Magic exits 0 after a script error, so the GDS is removed first and its log is checked.
-layout: build/layout/integrator.gds
+DRAWN := integrator
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/integrator.gds: layout/integrator.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl > build/layout/magic.log 2>&1 < /dev/null
-	! grep -n "Error" build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	! grep -n "Error" build/layout/$*.log
 	test -s $@
 
 # Magic's extraction through signoff, which refuses a configuration whose merged netlist is missing,
