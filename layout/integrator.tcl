@@ -1,45 +1,8 @@
-set count 0
 set buses [dict create]
 set tracks [dict create]
 set reach [dict create]
 
-# PAINT HELPERS
-proc g {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
-
-proc extent {} { lmap v [box values] { magic::i2u $v } }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [g [expr {min($x0, $x1)}]]um [g [expr {min($y0, $y1)}]]um \
-        [g [expr {max($x0, $x1)}]]um [g [expr {max($y0, $y1)}]]um
-    paint $layer
-}
-
-# kit via helpers paint the cut with its metal enclosures around the box
-proc via {kind x y {size 0}} {
-    set half [expr {$size > 0 ? $size / 2.0 : [dict get {mcon 0.085 via1 0.13 via2 0.15 via3 0.17} $kind]}]
-    box values [g [expr {$x - $half}]]um [g [expr {$y - $half}]]um [g [expr {$x + $half}]]um [g [expr {$y + $half}]]um
-    sky130::${kind}_draw
-}
-
-# metal 1 over a tap ring's local interconnect, with a contact row along every side
-proc ringmetal {x0 y0 x1 y1} {
-    foreach {a b c d} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
-        box values [g [expr {$a + 0.3}]]um [g [expr {$b - 0.085}]]um [g [expr {$c - 0.3}]]um [g [expr {$d + 0.085}]]um
-        sky130::mcon_draw
-        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
-    }
-    foreach {a b c d} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
-        box values [g [expr {$a - 0.085}]]um [g [expr {$b + 0.3}]]um [g [expr {$c + 0.085}]]um [g [expr {$d - 0.3}]]um
-        sky130::mcon_draw
-        rect m1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
-    }
-}
-
-proc pin {net layer x y} {
-    box values [g $x]um [g $y]um [g $x]um [g $y]um
-    label $net c $layer
-    port make
-}
+source layout/paint.tcl
 
 # A bus is a met2 line at height y that runs over all its taps to the net's track.
 proc tap {net x y} {
@@ -51,33 +14,6 @@ proc tap {net x y} {
     } else {
         dict set buses $key [list $x $x]
     }
-}
-
-# DEVICES
-# Every device carries its own guard ring, whose centreline is the generated cell's fixed box.
-proc device {model x y w l nf args} {
-    global count
-    incr count
-    box values [g $x]um [g $y]um [g $x]um [g $y]um
-    magic::gencell sky130::$model D$count w $w l $l nf $nf guard 1 {*}$args
-    lassign [extent] x0 y0 x1 y1
-    set cx [expr {($x0 + $x1) / 2.0}]
-    set cy [expr {($y0 + $y1) / 2.0}]
-    set length [expr {($nf > 1 && $l < 0.19) ? 0.19 : $l}]
-    set pitch [expr {$length + 0.29}]
-    set strips {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend strips [g [expr {$cx + ($k - $nf / 2.0) * $pitch}]] }
-    set poly [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
-    return [dict create cx $cx cy $cy half [expr {($x1 - $x0) / 2.0 - 0.265}] w $w pitch $pitch \
-        strips $strips top [expr {$cy + $w / 2.0 + $poly}] bottom [expr {$cy - $w / 2.0 - $poly}]]
-}
-
-# gate contacts of one side joined by a met1 bar
-proc gatebar {piece side {from 0} {to end}} {
-    set strips [lrange [dict get $piece strips] $from [expr {$to eq "end" ? "end" : $to + 1}]]
-    set y [dict get $piece $side]
-    rect m1 [expr {[lindex $strips 0] + 0.1}] [expr {$y - 0.13}] [expr {[lindex $strips end] - 0.1}] [expr {$y + 0.13}]
-    return [list [expr {([lindex $strips 0] + [lindex $strips end]) / 2.0}] $y]
 }
 
 # A row holds devices side by side with shared guard rings, their top gate contacts on one line.
