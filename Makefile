@@ -50,10 +50,12 @@ build/extracted/integrator_merged.spice: build/extracted/integrator.spice layout
 	rm -f $@
 	$(PYTHON) layout/merge.py $< $@
 
-# the DAC roles' centroids on the flat extraction, and the core's tap rings on the GDS
-layout-checks: build/layout/integrator_flat.ext build/layout/integrator.gds
+# the DAC roles' centroids on the flat extraction, the core's tap rings on the GDS, and Magic's antenna
+# check on every drawn cell, which signoff does not make
+layout-checks: build/layout/integrator_flat.ext layout
 	$(PYTHON) layout/centroid.py build/layout/integrator_flat.ext
 	$(KLAYOUT_PYTHON) layout/rings.py build/layout/integrator.gds
+	$(PYTHON) layout/antenna.py $(DRAWN)
 
 build/layout/integrator_flat.ext: build/layout/integrator.gds layout/extract.tcl
 	rm -f $@
