@@ -5,6 +5,7 @@
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18 klu
 
 .include channel_rig.inc
+.include latch_start.inc
 
 * FARADAIC SOURCE
 ifaradaic 0 elec {iin}

@@ -28,6 +28,4 @@ xcapture clkb bit 0 0 vbench vbench captured sky130_fd_sc_hd__dfxtp_1
 xchannel vdd vss vsub vref elec iref clk bit channel
 
 * START IN REGULATION
-* BIT is the inverse of the latch node qb, so start_bit=1 starts with the sink on ELEC
 .ic v(elec)={vref} v(xchannel.out)={vref}
-+ v(xchannel.xcomparator.q)={start_bit*vdd} v(xchannel.xcomparator.qb)={(1-start_bit)*vdd}

@@ -7,6 +7,7 @@
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18 klu
 
 .include channel_rig.inc
+.include latch_start.inc
 
 * STEPPED FARADAIC SOURCE
 * Each input after the first ramps in over 1 us from the falling edge of its window's first clock, so the
