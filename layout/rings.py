@@ -55,13 +55,16 @@ def judge_side(side):
     return faults
 
 
-def judge(rings):
+def judge(rings, deep_nwell=True):
     """Faults of every ring: name, loop count of its met1, label or via tie, and four sides."""
     faults = []
     if not any(r["kind"] == "substrate" for r in rings):
         faults.append("no substrate ring")
-    if not any(r["kind"] == "deep n-well" for r in rings):
+    wells = sum(r["kind"] == "deep n-well" for r in rings)
+    if deep_nwell and not wells:
         faults.append("no deep n-well ring")
+    if not deep_nwell and wells:
+        faults.append(f"{wells} deep n-well ring(s) in a cell drawn without deep n-well")
     for ring in rings:
         name = ring["kind"]
         if ring["met1_pieces"] != 1:
@@ -170,15 +173,17 @@ def read_rings(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Metal 1 and contact rows on every side of the core's tap rings")
+    parser = argparse.ArgumentParser(description="Metal 1 and contact rows on every side of a drawn block's tap rings")
     parser.add_argument("gds")
+    parser.add_argument("--no-deep-nwell", action="store_true",
+                        help="the cell has no deep n-well, so its substrate ring is the only ring")
     arguments = parser.parse_args(argv)
     try:
         rings = read_rings(arguments.gds)
     except (RingError, ImportError) as error:
         print(f"rings: FAIL: {error}")
         return 1
-    faults = judge(rings)
+    faults = judge(rings, deep_nwell=not arguments.no_deep_nwell)
     for ring in rings:
         spans = ", ".join(f"{name} {side['span'][1] - side['span'][0]:.1f} um" for name, side in ring["sides"].items())
         print(f"rings: {ring['kind']} ring, met1 in {ring['met1_pieces']} piece(s), sides {spans}")

@@ -16,9 +16,4 @@ xcouple hold VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 xmrelease hold NSNK VSS VSUB sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 + nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 
-* ESTIMATED WIRE LOADS
-* ELEC and VREF reach the clamp over about 40 um of metal 2 from the integrator core
-cwelec ELEC VSUB 2f
-cwvref VREF VSUB 2f
-
 .ends clamp

@@ -59,6 +59,13 @@ def test_broken_loop_and_missing_rings_fail():
     assert "no substrate ring" in rings.judge([])
 
 
+def test_cell_without_deep_nwell():
+    assert rings.judge([ring("substrate")], deep_nwell=False) == []
+    assert rings.judge([ring("substrate"), ring("deep n-well")], deep_nwell=False) == \
+        ["1 deep n-well ring(s) in a cell drawn without deep n-well"]
+    assert rings.judge([], deep_nwell=False) == ["no substrate ring"]
+
+
 # GDS cases, made in the test with the klayout module of $PYTHON_EXE
 def klayout_python():
     python = os.environ.get("PYTHON_EXE")
@@ -66,11 +73,11 @@ def klayout_python():
     return python
 
 
-def check(tmp_path, *options):
+def check(tmp_path, *options, flags=()):
     python = klayout_python()
     gds = tmp_path / "ring.gds"
     subprocess.run([python, str(ROOT / "tests" / "ring_gds.py"), str(gds), *options], check=True)
-    run = subprocess.run([python, str(ROOT / "layout" / "rings.py"), str(gds)], capture_output=True, text=True)
+    run = subprocess.run([python, str(ROOT / "layout" / "rings.py"), str(gds), *flags], capture_output=True, text=True)
     return run.returncode, run.stdout
 
 
@@ -92,6 +99,15 @@ def test_gds_missing_side_fails(tmp_path, option, fault):
     code, out = check(tmp_path, option)
     assert code == 1
     assert fault in out
+
+
+def test_gds_without_deep_nwell(tmp_path):
+    code, out = check(tmp_path, "no_dnwell", flags=["--no-deep-nwell"])
+    assert code == 0, out
+    code, out = check(tmp_path, "no_dnwell", "substrate:bottom:mcon", flags=["--no-deep-nwell"])
+    assert code == 1 and "substrate ring, bottom side: mcon row has a gap" in out
+    code, out = check(tmp_path, flags=["--no-deep-nwell"])
+    assert code == 1 and "in a cell drawn without deep n-well" in out
 
 
 def test_garbled_gds_fails(tmp_path):

@@ -91,6 +91,9 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **First well under the inverting-input buses too narrow.** A 1.2 µm strip of n-well under each metal-2 bus took ELEC's capacitance to VSUB only from 6.25 to 5.32 fF, because the fringe still reached the substrate beside it. The n-well on CS now spans the input pair's full height up to the INN track, and the extraction gives 4.47 fF.
 - **Ring metal across ELEC.** The NMOS switch's ELEC strip rose on met1 through the top side of the deep n-well's ring, where the ring's new met1 would have shorted it to VDD. The strip now crosses the ring on met2.
 - **Inverting input cut off by the smaller MIM contact.** With the top plate contacted over a tenth of its width at its right edge, the inverting input's met4 strap, which had met the fully covered top plate at its left, touched nothing, and LVS found ELEC without the input pair's gates. The inverting input now joins ELEC's met4 line below the MIM, and the extraction gives 10.4 fF from ELEC to OUT beside the MIM instead of 46.2 fF.
+- **Clamp's VREF and VSS strips open.** The first clamp script placed each generated device by its fixed bounding box, but the generator puts the corner of its diffusion and poly at the box. Both devices sat 0.155 µm lower than computed, the met1 risers of VREF and VSS stopped short of their strips, and LVS found those strips on nets of their own. The script now places the devices by their diffusion and poly.
+- **Hold's met3 beside the coupling capacitor.** The via stack that takes hold up to the top plate stood 0.4 µm from the bottom plate's met3, where the rules ask 1.2 µm to other met3 (capm.2b) and 1.34 µm from the MIM (capm.11). The capacitor was moved right, so the stack's met3 is now 1.3 µm from the bottom plate and 1.5 µm from the MIM.
+- **Top-plate contact of 0.2 µm met4.** With the capacitor lowered over the release device, the met4 between the hold stack and the contact pad, both drawn at fixed heights, was only 0.2 µm tall (met4.1). The pad is now centred on the stack's height.
 
 ## Decimator and flow
 
