@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 	grep -q '^\.ends' $@
 
 # Magic exits 0 after a script error, so the GDS is removed first and its log is checked.
-DRAWN := integrator
+DRAWN := integrator clamp
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl
@@ -50,11 +50,12 @@ build/extracted/integrator_merged.spice: build/extracted/integrator.spice layout
 	rm -f $@
 	$(PYTHON) layout/merge.py $< $@
 
-# the DAC roles' centroids on the flat extraction, the core's tap rings on the GDS, and Magic's antenna
-# check on every drawn cell, which signoff does not make
+# the DAC roles' centroids on the flat extraction, the tap rings of every drawn block on its GDS, and Magic's
+# antenna check on every drawn cell, which signoff does not make
 layout-checks: build/layout/integrator_flat.ext layout
 	$(PYTHON) layout/centroid.py build/layout/integrator_flat.ext
 	$(KLAYOUT_PYTHON) layout/rings.py build/layout/integrator.gds
+	$(KLAYOUT_PYTHON) layout/rings.py --no-deep-nwell build/layout/clamp.gds
 	$(PYTHON) layout/antenna.py $(DRAWN)
 
 build/layout/integrator_flat.ext: build/layout/integrator.gds layout/extract.tcl
