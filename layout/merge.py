@@ -1,9 +1,12 @@
 import argparse
+import re
 import sys
 
 SUPPLIES = ("VDD", "VSS", "VSUB")
 JUNCTIONS = ("ad", "pd", "as", "ps")
 COUNTS = ("m", "mult")
+SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
 
 
 class NetlistError(Exception):
@@ -12,10 +15,11 @@ class NetlistError(Exception):
 
 # PARSING
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise NetlistError(f"{where}: {text!r} is no number") from error
+    """A SPICE value, with its scale suffix if it has one (Magic writes 1.0131k)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", text.lower())
+    if not match:
+        raise NetlistError(f"{where}: {text!r} is no number")
+    value = float(match.group(1)) * SCALES[match.group(2) or ""]
     if value != value or value in (float("inf"), float("-inf")):
         raise NetlistError(f"{where}: {text!r} is no finite number")
     return value

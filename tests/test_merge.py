@@ -71,3 +71,15 @@ def test_empty_input_raises():
         merge.read_netlist("")
     with pytest.raises(merge.NetlistError):
         merge.read_netlist(".subckt core A B\n.ends core\n")
+
+
+@pytest.mark.parametrize("text, value", [("8", 8.0), ("0.145", 0.145), ("1.0131k", 1013.1), ("2.5e-3", 2.5e-3),
+                                         ("3f", 3e-15), ("1.2MEG", 1.2e6), ("-4u", -4e-6), (".5", 0.5)])
+def test_numbers_with_scale_suffixes(text, value):
+    assert merge.number(text, "here") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "k", "1.2.3", "1kk", "nan", "inf", "1x", "w=2"])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(merge.NetlistError):
+        merge.number(text, "here")
