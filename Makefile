@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 	grep -q '^\.ends' $@
 
 # Magic exits 0 after a script error, so the GDS is removed first and its log is checked.
-DRAWN := integrator
+DRAWN := integrator bias
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl
@@ -50,10 +50,11 @@ build/extracted/integrator_merged.spice: build/extracted/integrator.spice layout
 	rm -f $@
 	$(PYTHON) layout/merge.py $< $@
 
-# the DAC roles' centroids on the flat extraction, and the core's tap rings on the GDS
-layout-checks: build/layout/integrator_flat.ext build/layout/integrator.gds
+# the DAC roles' centroids on the flat extraction, and the tap rings of the core and the bias on their GDS
+layout-checks: build/layout/integrator_flat.ext build/layout/integrator.gds build/layout/bias.gds
 	$(PYTHON) layout/centroid.py build/layout/integrator_flat.ext
 	$(KLAYOUT_PYTHON) layout/rings.py build/layout/integrator.gds
+	$(KLAYOUT_PYTHON) layout/rings.py build/layout/bias.gds
 
 build/layout/integrator_flat.ext: build/layout/integrator.gds layout/extract.tcl
 	rm -f $@

@@ -13,8 +13,8 @@ C {ipin.sym} -800 -200 0 0 {name=p6 lab=NSNK}
 C {opin.sym} -800 -160 0 0 {name=p7 lab=NCAS}
 C {iopin.sym} -800 -120 0 0 {name=p8 lab=OTAP}
 C {iopin.sym} -800 -80 0 0 {name=p9 lab=OTAN}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MNO
-W=11.8
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MNO_1
+W=6.1
 L=20
 nf=1
 mult=1
@@ -31,7 +31,25 @@ C {lab_pin.sym} 2020 1770 0 0 {name=l1 sig_type=std_logic lab=notap}
 C {lab_pin.sym} 1980 1800 2 0 {name=l2 sig_type=std_logic lab=NSNK}
 C {lab_pin.sym} 2020 1830 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1800 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {OTAP sink about 0.31 uA for a 3.75 uA pair, scaled from 14.2 um for 0.375 uA at tt; of 0.25, 0.31 and 0.375 uA the least that holds ELEC within its window at +-6.5 and +-8.5 nA at every corner} 2060 1780 0 0 0.2 0.2 {}
+T {OTAP sink about 0.31 uA for a 3.75 uA pair, scaled from 14.2 um for 0.375 uA at tt; of 0.25, 0.31 and 0.375 uA the least that holds ELEC within its window at +-6.5 and +-8.5 nA at every corner; two halves about MNP for the common centroid; halves of 5.9 um fall in a narrower model bin than one 11.8 um device and carried 3.5% less, so each half is 6.1 um} 2060 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2200 0 0 {name=MNO_2
+W=6.1
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 2170 0 0 {name=l120 sig_type=std_logic lab=notap}
+C {lab_pin.sym} 1980 2200 2 0 {name=l121 sig_type=std_logic lab=NSNK}
+C {lab_pin.sym} 2020 2230 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 2200 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=MNCO
 W=25
 L=1
@@ -309,30 +327,6 @@ C {lab_pin.sym} 2980 1480 2 0 {name=l62 sig_type=std_logic lab=NCAS}
 C {lab_pin.sym} 3020 1510 0 0 {name=l63 sig_type=std_logic lab=mnb_4}
 C {lab_pin.sym} 3020 1480 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {NCAS diode, 5 x 20 um, VGS for 0.27 V across the sink stack} 3060 1780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 2400 0 0 {name=DPW
-model=model__parasitic__diode_pw2dn
-area=800
-perim=120
-spiceprefix=X
-}
-C {lab_pin.sym} 0 2430 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 0 2370 0 0 {name=l66 sig_type=std_logic lab=VDD}
-T {p-well in deep n-well, about 20 x 40 um, estimate} 30 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 600 2400 0 0 {name=DPS
-model=model__parasitic__diode_ps2dn
-area=1500
-perim=160
-spiceprefix=X
-}
-C {lab_pin.sym} 600 2430 0 0 {name=l67 sig_type=std_logic lab=VSUB}
-C {lab_pin.sym} 600 2370 0 0 {name=l68 sig_type=std_logic lab=VDD}
-T {deep n-well to substrate, about 30 x 50 um, estimate} 630 2380 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2400 0 0 {name=CNW
-m=1
-value=200f}
-C {lab_pin.sym} 1200 2370 0 0 {name=l69 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 2430 0 0 {name=l70 sig_type=std_logic lab=VSUB}
-T {PMOS n-well about 30 x 40 um to substrate, estimate} 1230 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6600 -1400 0 0 {name=MSU_1
 W=0.5
 L=20

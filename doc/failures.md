@@ -92,6 +92,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Ring metal across ELEC.** The NMOS switch's ELEC strip rose on met1 through the top side of the deep n-well's ring, where the ring's new met1 would have shorted it to VDD. The strip now crosses the ring on met2.
 - **Inverting input cut off by the smaller MIM contact.** With the top plate contacted over a tenth of its width at its right edge, the inverting input's met4 strap, which had met the fully covered top plate at its left, touched nothing, and LVS found ELEC without the input pair's gates. The inverting input now joins ELEC's met4 line below the MIM, and the extraction gives 10.4 fF from ELEC to OUT beside the MIM instead of 46.2 fF.
 
+- **OTA reference 3.5% low in the drawn bias.** The OTAP sink (MNO, 11.8/20 µm) was drawn as two halves about the PCAS branch device, so that the pair shares one centroid. Each 5.9 µm half falls in the 5 to 7 µm model bin of nfet_01v8 at L = 20 µm, where one 11.8 µm device sits in the bin above, and the extracted bias gave 301 nA into OTAP against 312 nA from the schematic (bias bench runs at tt of 06:06 on 2026-12-24). The schematic now holds the two halves too, each 6.1 µm wide, and both give 313 nA.
+
 ## Decimator and flow
 
 - **Hold repair stopped at its buffer limit.** A 1 ns clock uncertainty in the first SDC also counted against hold, which left the short counter paths at -0.8 ns at the fast corner, and repair_timing stopped at RSZ-0060. The uncertainty is gone, leaving the 5% derate and the propagated clock, and the flow then closes hold with 0.19 ns to spare.
