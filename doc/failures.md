@@ -95,6 +95,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Hold's met3 beside the coupling capacitor.** The via stack that takes hold up to the top plate stood 0.4 µm from the bottom plate's met3, where the rules ask 1.2 µm to other met3 (capm.2b) and 1.34 µm from the MIM (capm.11). The capacitor was moved right, so the stack's met3 is now 1.3 µm from the bottom plate and 1.5 µm from the MIM.
 - **Top-plate contact of 0.2 µm met4.** With the capacitor lowered over the release device, the met4 between the hold stack and the contact pad, both drawn at fixed heights, was only 0.2 µm tall (met4.1). The pad is now centred on the stack's height.
 
+- **OTA reference 3.5% low in the drawn bias.** The OTAP sink (MNO, 11.8/20 µm) was drawn as two halves about the PCAS branch device, so that the pair shares one centroid. Each 5.9 µm half falls in the 5 to 7 µm model bin of nfet_01v8 at L = 20 µm, where one 11.8 µm device sits in the bin above, and the extracted bias gave 301 nA into OTAP against 312 nA from the schematic (bias bench runs at tt of 06:06 on 2026-12-24). The schematic now holds the two halves too, each 6.1 µm wide, and both give 313 nA.
+
 ## Decimator and flow
 
 - **Hold repair stopped at its buffer limit.** A 1 ns clock uncertainty in the first SDC also counted against hold, which left the short counter paths at -0.8 ns at the fast corner, and repair_timing stopped at RSZ-0060. The uncertainty is gone, leaving the 5% derate and the propagated clock, and the flow then closes hold with 0.19 ns to spare.
