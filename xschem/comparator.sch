@@ -791,18 +791,6 @@ C {devices/lab_pin.sym} 1480 1200 0 0 {name=l166 sig_type=std_logic lab=BIT}
 C {devices/lab_pin.sym} 1520 1230 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 1200 0 1 {name=l168 sig_type=std_logic lab=VSUB}
 T {BITB follows BIT within one gate delay} 1560 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1200 0 0 {name=CWA
-m=1
-value=100f}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l169 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l170 sig_type=std_logic lab=VSUB}
-T {estimate, StrongARM n-well 25 x 20 um} 30 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1200 0 0 {name=CWL
-m=1
-value=50f}
-C {devices/lab_pin.sym} 300 1170 0 0 {name=l171 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 300 1230 0 0 {name=l172 sig_type=std_logic lab=VSUB}
-T {estimate, clock and logic n-well 28 x 5 um} 330 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1400 0 0 {name=MDONEP1
 L=0.15
 W=1.0
