@@ -50,10 +50,12 @@ build/extracted/integrator_merged.spice: build/extracted/integrator.spice layout
 	rm -f $@
 	$(PYTHON) layout/merge.py $< $@
 
-# the DAC roles' centroids on the flat extraction, and the core's tap rings on the GDS
-layout-checks: build/layout/integrator_flat.ext build/layout/integrator.gds
+# the DAC roles' centroids on the flat extraction, and the tap rings of the core and the comparator on
+# their GDS; the comparator's NMOS devices sit in the substrate, with no deep n-well
+layout-checks: build/layout/integrator_flat.ext build/layout/integrator.gds build/layout/comparator.gds
 	$(PYTHON) layout/centroid.py build/layout/integrator_flat.ext
 	$(KLAYOUT_PYTHON) layout/rings.py build/layout/integrator.gds
+	$(KLAYOUT_PYTHON) layout/rings.py --no-deep-nwell build/layout/comparator.gds
 
 build/layout/integrator_flat.ext: build/layout/integrator.gds layout/extract.tcl
 	rm -f $@

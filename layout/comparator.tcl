@@ -12,9 +12,12 @@ set nfet sky130_fd_pr__nfet_01v8
 # Pieces of one model and width abut on a shared ring; others stand apart, rings joined on li.
 # Strips and top gates rise to the channel above their row, bottom gates drop to the one below.
 # Top gates need a length of 0.5 um or more, which keeps their line clear of the strips' lines.
+# Rows are centred on one axis, and the StrongARM's rows are mirror images across it, its INP
+# side on the left, so that the two sides' wires come out alike.
 set hold [list $plvt 10 10]                 ;# MCHP and MCHN
 set inp [list $plvt 6 3]                    ;# MINP, one of its two fingers a piece
 set inn [list $plvt 6 3]                    ;# MINN
+set pairdummy [list $plvt 6 3]
 set cross [list $plvt 4 1]                  ;# MXP and MXN
 set rows [list \
     [list VDD [list \
@@ -23,51 +26,57 @@ set rows [list \
         [list {*}$hold GN/bottom VDD VDD] \
         [list {*}$hold jog VDD VDD]]] \
     [list VDD [list \
+        [list $plvt 0.42 0.35 HOLD/bottom INP GP] \
+        [list {*}$pairdummy jog VDD VDD] \
+        [list {*}$inp GP/top XP CS] \
+        [list {*}$inp GP/top XP CS] \
+        [list {*}$inn GN/top CS XN] \
+        [list {*}$inn GN/top CS XN] \
+        [list {*}$pairdummy jog VDD VDD] \
+        [list $plvt 0.42 0.35 HOLD/bottom GN INN]]] \
+    [list VDD [list \
+        [list $pfet 2 2 jog VDD VDD] \
+        [list $pfet 2 2 XP/top VDD VDD] \
         [list {*}$cross jog VDD VDD] \
         [list {*}$cross SET/top XP RESET] \
         [list {*}$cross RESET/top SET XN] \
         [list {*}$cross jog VDD VDD] \
-        [list {*}$inp jog VDD VDD] \
-        [list {*}$inp GP/top XP CS] \
-        [list {*}$inn GN/top CS XN] \
-        [list {*}$inn GN/top XN CS] \
-        [list {*}$inp GP/top CS XP] \
-        [list {*}$inp jog VDD VDD] \
-        [list $plvt 0.42 0.35 HOLD/bottom INP GP] \
-        [list $plvt 0.42 0.35 HOLD/bottom GN INN]]] \
+        [list $pfet 2 2 XN/top VDD VDD] \
+        [list $pfet 2 2 jog VDD VDD]]] \
     [list VSUB [list \
-        [list $nlvt 2 1 jog VSS VSS] \
-        [list $nlvt 2 1 SET/top RESET VSS] \
-        [list $nlvt 2 1 RESET/top VSS SET] \
-        [list $nlvt 2 1 jog VSS VSS] \
         [list $nlvt 0.42 0.15 SAMPLE/bottom INP GP] \
-        [list $nlvt 0.42 0.15 SAMPLE/bottom GN INN] \
         [list $nfet 0.42 0.15 jog VSS VSS] \
         [list $nfet 0.42 0.15 EVALB/bottom XP VSS] \
         [list $nfet 0.42 0.15 EVALB/bottom RESET VSS] \
         [list $nfet 0.42 0.15 EVALB/bottom CS VSS] \
         [list $nfet 0.42 0.15 EVALB/bottom VSS SET] \
         [list $nfet 0.42 0.15 EVALB/bottom VSS XN] \
-        [list $nfet 0.42 0.15 SET/bottom RESET SETB] \
-        [list $nfet 0.42 0.15 RESET/bottom RESETB SET] \
-        [list $nfet 0.42 0.15 jog VSS VSS]]] \
+        [list $nfet 0.42 0.15 jog VSS VSS] \
+        [list $nlvt 0.42 0.15 SAMPLE/bottom GN INN]]] \
+    [list VSUB [list \
+        [list $nfet 0.42 0.15 SET/bottom SETB RESET] \
+        [list $nlvt 2 1 jog VSS VSS] \
+        [list $nlvt 2 1 SET/top RESET VSS] \
+        [list $nlvt 2 1 RESET/top VSS SET] \
+        [list $nlvt 2 1 jog VSS VSS] \
+        [list $nfet 0.42 0.15 RESET/bottom SET RESETB]]] \
     [list VDD [list \
-        [list $pfet 1 1 EVALB/top CS VDD] \
-        [list $pfet 1 0.15 SETB/bottom VDD ENDS] \
-        [list $pfet 1 0.15 BITB/bottom ENDS END] \
-        [list $pfet 1 0.15 QNN/bottom END ENDR] \
-        [list $pfet 1 0.15 RESETB/bottom ENDR VDD] \
+        [list $phvt 2 0.15 jog VDD VDD] \
+        [list $phvt 2 0.15 SET/bottom VDD SETB] \
         [list $pfet 0.42 0.5 jog VDD VDD] \
         [list $pfet 0.42 0.5 SETB/top VDD Q] \
         [list $pfet 0.42 0.5 QB/top Q VDD] \
         [list $pfet 0.42 0.5 Q/top VDD QB] \
         [list $pfet 0.42 0.5 RESETB/top QB VDD] \
         [list $pfet 0.42 0.5 jog VDD VDD] \
-        [list $pfet 2 2 jog VDD VDD] \
-        [list $pfet 2 2 XP/top VDD VDD] \
-        [list $pfet 2 2 XN/top VDD VDD] \
-        [list $pfet 2 2 jog VDD VDD]]] \
+        [list $phvt 2 0.15 RESET/bottom RESETB VDD] \
+        [list $phvt 2 0.15 jog VDD VDD]]] \
     [list VDD [list \
+        [list $pfet 1 1 EVALB/top CS VDD] \
+        [list $pfet 1 0.15 SETB/bottom VDD ENDS] \
+        [list $pfet 1 0.15 BITB/bottom ENDS END] \
+        [list $pfet 1 0.15 QNN/bottom END ENDR] \
+        [list $pfet 1 0.15 RESETB/bottom ENDR VDD] \
         [list $phvt 1 0.15 CLK/bottom VDD CLKB] \
         [list $phvt 1 0.15 CLKB/bottom VDD CLKT] \
         [list $phvt 1 0.15 CLKT/bottom VDD EVALB] \
@@ -83,10 +92,6 @@ set rows [list \
         [list $phvt 1 0.15 QN/bottom QNN VDD] \
         [list $phvt 1 0.5 QB/top VDD BIT] \
         [list $phvt 1 0.15 BIT/bottom BITB VDD] \
-        [list $phvt 2 0.15 jog VDD VDD] \
-        [list $phvt 2 0.15 SET/bottom VDD SETB] \
-        [list $phvt 2 0.15 RESET/bottom RESETB VDD] \
-        [list $phvt 2 0.15 jog VDD VDD] \
         [list $phvt 0.42 4 ENDB/top END VDD]]] \
     [list VSUB [list \
         [list $nfet 0.42 0.15 CLK/bottom VSS CLKB] \
@@ -103,6 +108,9 @@ set rows [list \
         [list $nfet 0.42 0.15 RESETB/bottom DONES VSS] \
         [list $nfet 0.42 0.15 BIT/bottom BITB VSS]]] \
     [list VSUB [list \
+        [list $nfet 0.84 0.15 CLKT/bottom SAMPLE SAMPLES] \
+        [list $nfet 0.84 0.15 ENDB/bottom SAMPLES VSS] \
+        [list $nfet 0.84 0.15 DONE/bottom VSS SAMPLES] \
         [list $nfet 0.42 0.5 jog VSS VSS] \
         [list $nfet 0.42 0.5 SETB/top VSS QS] \
         [list $nfet 0.42 0.5 QB/top QS Q] \
@@ -110,13 +118,13 @@ set rows [list \
         [list $nfet 0.42 0.5 RESETB/top QBS VSS] \
         [list $nfet 0.42 0.5 jog VSS VSS] \
         [list $nfet 0.42 0.5 QB/top BIT VSS] \
-        [list $nfet 0.84 0.15 CLKT/bottom SAMPLE SAMPLES] \
-        [list $nfet 0.84 0.15 ENDB/bottom SAMPLES VSS] \
-        [list $nfet 0.84 0.15 DONE/bottom VSS SAMPLES] \
         [list $nfet 1.5 1.5 jog VSS VSS] \
         [list $nfet 1.5 1.5 Q/top VSS VSS] \
         [list $nfet 1.5 1.5 QB/top VSS VSS] \
         [list $nfet 1.5 1.5 jog VSS VSS]]]]
+
+# the two sides' nets, routed first and on shared tracks
+set mirror {GP GN XP XN SET RESET SETB RESETB INP INN Q QB}
 
 # ports on the edges: right-edge and left-edge pins on a met3 track, supplies on met2 or met1
 set right {INP INN BIT BITB}
@@ -124,8 +132,9 @@ set left {CLK}
 
 # GEOMETRY
 # x of a piece is its ring's left centreline, y of a row its rings' top centreline. Every
-# connection is an item {channel net x row dy kind}: kind up rises from row into the channel
-# above it, kind down drops into the channel below; dy is taken from the row's top.
+# connection is an item {channel net x row dy direction start}: up rises from the row into the
+# channel above it, down drops into the one below, dy is taken from the row's top, and start
+# names what the met2 line leaves (strip, gate, ring, edge, or cross for a feedthrough).
 proc poly {model} { expr {[string match *pfet* $model] ? 0.32 : 0.275} }
 
 set items {}
@@ -134,9 +143,24 @@ set columns {}
 set heights {}
 set ends {}
 set r 0
+proc span {pieces} {
+    set width 0.0
+    set previous {}
+    foreach piece $pieces {
+        lassign $piece model w l
+        if {$previous ne {} && ([lindex $previous 0] ne $model || [lindex $previous 1] != $w)} {
+            set width [expr {$width + ([lindex $previous 0] eq $model ? 0.5 : 1.0)}]
+        }
+        set width [expr {$width + $l + 1.43}]
+        set previous $piece
+    }
+    return $width
+}
+
 foreach row $rows {
     lassign $row ringnet pieces
-    set x 0.0
+    set x [expr {-[span $pieces] / 2.0}]
+    set start $x
     set previous {}
     set height 0.0
     set free {}
@@ -172,15 +196,17 @@ foreach row $rows {
     }
     lappend free $x
     # ring tie on the first ring's top left corner
-    lappend items [list $r $ringnet 0.0 $r 0.0 up ring]
+    lappend items [list $r $ringnet $start $r 0.0 up ring]
     lappend placed $here
     lappend heights $height
     lappend ends $x
+    lappend starts $start
     lappend columns $free
     incr r
 }
 set last $r
 set widest [tcl::mathfunc::max {*}$ends]
+set leftmost [tcl::mathfunc::min {*}$starts]
 
 # supplies leave through the top and bottom edges, right of the rows
 lappend items [list 0 VDD [expr {$widest + 1.5}] top 0.0 down edge]
@@ -197,11 +223,12 @@ foreach item $items {
     dict lappend targets $net $x
 }
 set crossings {}
-foreach free $columns end $ends {
-    for {set k 0} {$k < 12} {incr k} { lappend free [expr {-1.0 - 0.8 * $k}] [expr {$end + 1.0 + 0.8 * $k}] }
+foreach free $columns start $starts end $ends {
+    for {set k 0} {$k < 12} {incr k} { lappend free [expr {$start - 1.0 - 0.8 * $k}] [expr {$end + 1.0 + 0.8 * $k}] }
     lappend spare $free
 }
-foreach net [lsort [dict keys $channels]] {
+set others [lsort [dict keys $channels]]
+foreach net [concat $mirror [lmap net $others { expr {$net in $mirror ? [continue] : $net} }]] {
     set cs [dict get $channels $net]
     set xs [dict get $targets $net]
     set target [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
@@ -284,7 +311,16 @@ for {set c 0} {$c <= $last} {incr c} {
         lappend split $best
         set mine [lmap i $indices { expr {[lindex $items $i 1] eq $best ? [lindex $items $i 2] : [continue]} }]
         set target [expr {([tcl::mathfunc::min {*}$mine] + [tcl::mathfunc::max {*}$mine]) / 2.0}]
-        for {set step 0} {![clear [set x [expr {$target + ($step % 2 ? 1 : -1) * ($step / 2) * 0.05}]] $xs [lmap j $jumpers { lindex $j 2 }]]} {incr step} {}
+        set taken [lmap one $jumpers { lindex $one 2 }]
+        set x {}
+        for {set step 0} {$step < 2000} {incr step} {
+            set trial [expr {$target + ($step % 2 ? 1 : -1) * ($step / 2) * 0.05}]
+            if {[clear $trial $xs $taken]} {
+                set x $trial
+                break
+            }
+        }
+        if {$x eq {}} { error "channel $c: no room for a jumper of $best" }
         lappend jumpers [list $c $best $x]
     }
 
@@ -309,24 +345,47 @@ for {set c 0} {$c <= $last} {incr c} {
         dict set reach $name [list $low $high]
     }
 
-    # tracks filled from the top, left to right, each net below every net it must pass under
+    # tracks filled from the top, left to right, each net below every net it must pass under;
+    # the two sides' nets of a pair share a track wherever their spans allow
+    set partner [dict create]
+    foreach {a b} $mirror {
+        foreach suffix {"" /up /down} {
+            if {[dict exists $reach $a$suffix] && [dict exists $reach $b$suffix]} {
+                lassign [dict get $reach $a$suffix] alow ahigh
+                lassign [dict get $reach $b$suffix] blow bhigh
+                if {$ahigh + 0.5 <= $blow || $bhigh + 0.5 <= $alow} {
+                    dict set partner $a$suffix $b$suffix
+                    dict set partner $b$suffix $a$suffix
+                }
+            }
+        }
+    }
+    set byleft [lsort -command {apply {{a b} {
+        upvar reach reach
+        expr {[lindex [dict get $reach $a] 0] < [lindex [dict get $reach $b] 0] ? -1 : 1}
+    }}} $names]
     set tracks {}
     set done {}
     while {[llength $done] < [llength $names]} {
         set track {}
-        set edge -1e10
-        foreach name [lsort -command {apply {{a b} {
-            upvar reach reach
-            expr {[lindex [dict get $reach $a] 0] < [lindex [dict get $reach $b] 0] ? -1 : 1}
-        }}} $names] {
-            if {$name in $done} continue
-            lassign [dict get $reach $name] low high
-            if {$low < $edge + 0.5} continue
-            set waiting 0
-            foreach other [dict get $above $name] { if {$other ni $done} { set waiting 1 } }
-            if {$waiting} continue
-            lappend track $name
-            set edge $high
+        set taken {}
+        foreach name $byleft {
+            if {$name in $done || $name in $track} continue
+            set group [list $name]
+            if {[dict exists $partner $name]} { lappend group [dict get $partner $name] }
+            set fits 1
+            foreach one $group {
+                lassign [dict get $reach $one] low high
+                foreach interval $taken {
+                    if {$low < [lindex $interval 1] + 0.5 && [lindex $interval 0] < $high + 0.5} { set fits 0 }
+                }
+                foreach other [dict get $above $one] { if {$other ni $done} { set fits 0 } }
+            }
+            if {!$fits} continue
+            foreach one $group {
+                lappend track $one
+                lappend taken [dict get $reach $one]
+            }
         }
         if {$track eq {}} { error "channel $c: no net fits a track" }
         lappend tracks $track
@@ -337,37 +396,35 @@ for {set c 0} {$c <= $last} {incr c} {
 }
 
 # rows and tracks from the top down; rows of PMOS and NMOS stand further apart
+set pitch 0.7                               ;# met3 tracks 0.4 um wide at their least spacing
 set tracky [dict create]
 set rowy {}
 for {set c 0} {$c <= $last} {incr c} {
     set sorted [dict get $order $c]
     set n [llength $sorted]
     if {$c == 0} {
-        set top [expr {0.6 + 0.8 * ($n - 1)}]
+        set top [expr {0.6 + $pitch * ($n - 1)}]
         set ceiling $top
         lappend rowy 0.0
     } else {
         set above [expr {[lindex $rowy end] - [lindex $heights [expr {$c - 1}]]}]
         set top [expr {$above - 0.6}]
         if {$c < $last} {
-            set gap [expr {max(1.4, 1.2 + 0.8 * ($n - 1))}]
+            set gap [expr {max(1.4, 1.2 + $pitch * ($n - 1))}]
             if {[lindex $rows $c 0] ne [lindex $rows [expr {$c - 1}] 0]} { set gap [expr {max($gap, 2.4)}] }
-            set top [expr {$above - ($gap - 0.8 * ($n - 1)) / 2.0}]
+            set top [expr {$above - ($gap - $pitch * ($n - 1)) / 2.0}]
             lappend rowy [expr {$above - $gap}]
         }
     }
     set k 0
     foreach track $sorted {
-        foreach name $track { dict set tracky $c $name [expr {$top - 0.8 * $k}] }
+        foreach name $track { dict set tracky $c $name [expr {$top - $pitch * $k}] }
         incr k
     }
-    set bottom [expr {$top - 0.8 * ($n - 1)}]
+    set bottom [expr {$top - $pitch * ($n - 1)}]
 }
-
-puts "PLAN rows [lmap y $rowy {format %.1f $y}] heights $heights ends $ends"
-foreach c [dict keys $order] { puts "PLAN channel $c: [llength [dict get $order $c]] tracks: [dict get $order $c]" }
-puts "PLAN jumpers $jumpers"
-puts "PLAN crossings [llength $crossings]"
+set ylow [expr {$bottom - 3.0}]
+set yhigh [expr {$ceiling + 3.0}]
 
 # PAINT HELPERS
 # via1 with its long enclosures along y on met2 and along x or y on met1
@@ -395,7 +452,8 @@ proc landing {c name x y} {
 proc line {x y0 y1} { rect m2 [expr {$x - 0.08}] $y0 [expr {$x + 0.08}] $y1 }
 
 # DEVICES
-set nwells {}
+# Each ring carries metal 1 and contact rows on all four sides, drawn here over its centreline,
+# where the shared sides of abutting pieces coincide.
 foreach here $placed row $rows ytop $rowy {
     set previous {}
     foreach piece $here {
@@ -409,7 +467,6 @@ foreach here $placed row $rows ytop $rowy {
             rect m1 [expr {$s0 - 0.115}] [expr {$y - 0.13}] [expr {$s1 + 0.115}] [expr {$y + 0.13}]
         }
         if {$gate eq "jog"} {
-            set s0 [lindex [dict get $p strips] 0]
             rect m1 [expr {$s0 - 0.115}] [expr {[dict get $p cy] + $w / 2.0 - 0.1}] [expr {$s0 + 0.115}] [dict get $p top]
             rect m1 [expr {$s0 - 0.115}] [expr {[dict get $p top] - 0.13}] [expr {$s0 + 0.3}] [expr {[dict get $p top] + 0.13}]
         }
@@ -424,15 +481,16 @@ foreach here $placed row $rows ytop $rowy {
 
 # one n-well over each group of PMOS rows, so that the wells of neighbouring rows never stand too close
 set group {}
-foreach extent [concat $extents {{VSUB 0 0}}] end [concat $ends 0] {
+foreach extent [concat $extents {{VSUB 0 0}}] start [concat $starts 0] end [concat $ends 0] {
     lassign $extent net high low
     if {$net eq "VDD"} {
-        if {$group eq {}} { set group [list $high $low $end] }
+        if {$group eq {}} { set group [list $high $low $start $end] }
         lset group 1 $low
-        lset group 2 [expr {max([lindex $group 2], $end)}]
+        lset group 2 [expr {min([lindex $group 2], $start)}]
+        lset group 3 [expr {max([lindex $group 3], $end)}]
     } elseif {$group ne {}} {
-        lassign $group high low end
-        rect nwell -0.6 [expr {$low - 0.6}] [expr {$end + 0.6}] [expr {$high + 0.6}]
+        lassign $group high low start end
+        rect nwell [expr {$start - 0.6}] [expr {$low - 0.6}] [expr {$end + 0.6}] [expr {$high + 0.6}]
         set group {}
     }
 }
@@ -446,8 +504,8 @@ foreach item $items {
     incr index
     set ty [dict get $tracky $c $name]
     switch $row {
-        top { set y [expr {$ceiling + 3.0}] }
-        bottom { set y [expr {$bottom - 3.0}] }
+        top { set y $yhigh }
+        bottom { set y $ylow }
         default { set y [expr {[lindex $rowy $row] + $dy}] }
     }
     switch $via {
@@ -476,7 +534,7 @@ foreach one $crossings {
 }
 
 set allx [concat [lmap item $items { lindex $item 2 }] [lmap one $jumpers { lindex $one 2 }]]
-set xlow [expr {min(-1.5, [tcl::mathfunc::min {*}$allx]) - 2.0}]
+set xlow [expr {min($leftmost - 1.5, [tcl::mathfunc::min {*}$allx]) - 2.0}]
 set xhigh [expr {max($widest, [tcl::mathfunc::max {*}$allx]) + 2.0}]
 dict for {c reach} $spanof {
     dict for {name span} $reach {
@@ -497,8 +555,6 @@ dict for {key xs} $spans {
 
 # SUBSTRATE RING
 # p+ taps around the cell on VSUB, the only substrate contact, under met1 on every side
-set ylow [expr {$bottom - 3.0}]
-set yhigh [expr {$ceiling + 3.0}]
 box values [g $xlow]um [g $ylow]um [g $xhigh]um [g $yhigh]um
 sky130::subconn_guard_draw
 ringmetal $xlow $ylow $xhigh $yhigh

@@ -55,13 +55,15 @@ def judge_side(side):
     return faults
 
 
-def judge(rings):
+def judge(rings, deep_nwell=True):
     """Faults of every ring: name, loop count of its met1, label or via tie, and four sides."""
     faults = []
     if not any(r["kind"] == "substrate" for r in rings):
         faults.append("no substrate ring")
-    if not any(r["kind"] == "deep n-well" for r in rings):
+    if deep_nwell and not any(r["kind"] == "deep n-well" for r in rings):
         faults.append("no deep n-well ring")
+    if not deep_nwell and any(r["kind"] == "deep n-well" for r in rings):
+        faults.append("a deep n-well ring in a cell drawn without a deep n-well")
     for ring in rings:
         name = ring["kind"]
         if ring["met1_pieces"] != 1:
@@ -126,9 +128,14 @@ def read_rings(path):
         if near:
             rings.append(("deep n-well", near[0], None))
 
+    if not region(DNWELL).is_empty() and not any(kind == "deep n-well" for kind, _, _ in rings):
+        rings.append(("deep n-well", None, None))
+
     result = []
     band = int(round(BAND_UM / dbu))
     for kind, polygon, label in rings:
+        if polygon is None:
+            raise RingError("a deep n-well without a ring of n+ taps at its edge")
         box = polygon.bbox()
         ring_region = db.Region(polygon)
         metal = [p for p in layers["met1"].each() if not (db.Region(p) & ring_region).is_empty()]
@@ -172,13 +179,15 @@ def read_rings(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Metal 1 and contact rows on every side of the core's tap rings")
     parser.add_argument("gds")
+    parser.add_argument("--no-deep-nwell", action="store_true",
+                        help="the cell's NMOS devices sit in the substrate, and no deep n-well may be drawn")
     arguments = parser.parse_args(argv)
     try:
         rings = read_rings(arguments.gds)
     except (RingError, ImportError) as error:
         print(f"rings: FAIL: {error}")
         return 1
-    faults = judge(rings)
+    faults = judge(rings, deep_nwell=not arguments.no_deep_nwell)
     for ring in rings:
         spans = ", ".join(f"{name} {side['span'][1] - side['span'][0]:.1f} um" for name, side in ring["sides"].items())
         print(f"rings: {ring['kind']} ring, met1 in {ring['met1_pieces']} piece(s), sides {spans}")

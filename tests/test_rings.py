@@ -66,11 +66,11 @@ def klayout_python():
     return python
 
 
-def check(tmp_path, *options):
+def check(tmp_path, *options, flags=()):
     python = klayout_python()
     gds = tmp_path / "ring.gds"
     subprocess.run([python, str(ROOT / "tests" / "ring_gds.py"), str(gds), *options], check=True)
-    run = subprocess.run([python, str(ROOT / "layout" / "rings.py"), str(gds)], capture_output=True, text=True)
+    run = subprocess.run([python, str(ROOT / "layout" / "rings.py"), str(gds), *flags], capture_output=True, text=True)
     return run.returncode, run.stdout
 
 
@@ -92,6 +92,19 @@ def test_gds_missing_side_fails(tmp_path, option, fault):
     code, out = check(tmp_path, option)
     assert code == 1
     assert fault in out
+
+
+def test_judge_without_deep_nwell():
+    assert rings.judge([ring("substrate")], deep_nwell=False) == []
+    faults = rings.judge([ring("substrate"), ring("deep n-well")], deep_nwell=False)
+    assert faults == ["a deep n-well ring in a cell drawn without a deep n-well"]
+
+
+def test_gds_without_deep_nwell(tmp_path):
+    code, out = check(tmp_path, "no_dnwell", flags=["--no-deep-nwell"])
+    assert code == 0, out
+    code, out = check(tmp_path, flags=["--no-deep-nwell"])
+    assert code == 1 and "a deep n-well ring in a cell drawn without a deep n-well" in out
 
 
 def test_garbled_gds_fails(tmp_path):

@@ -92,6 +92,16 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Ring metal across ELEC.** The NMOS switch's ELEC strip rose on met1 through the top side of the deep n-well's ring, where the ring's new met1 would have shorted it to VDD. The strip now crosses the ring on met2.
 - **Inverting input cut off by the smaller MIM contact.** With the top plate contacted over a tenth of its width at its right edge, the inverting input's met4 strap, which had met the fully covered top plate at its left, touched nothing, and LVS found ELEC without the input pair's gates. The inverting input now joins ELEC's met4 line below the MIM, and the extraction gives 10.4 fF from ELEC to OUT beside the MIM instead of 46.2 fF.
 
+- **Comparator threshold 11 mV off on its first drawing.** The first comparator layout had its rows left-aligned, the input pair in ABBA order and the StrongARM's devices spread over the rows, so the two sides' nets took unequal routes. Extraction gave 26.9 fF on XP against 24.7 fF on XN and 37.2 fF on SET against 40.6 fF on RESET, and HOLD, ENDB and BITB coupled 1.5 to 2.3 fF into RESET but less into SET. On the channel's benches at tt the threshold moved to 8.1 to 15.5 mV over 30 samples (16.8 mV at 3 sigma) and the model's to -11.4 mV (run of 06:09 on 2026-12-24). The StrongARM's rows are now mirror images across one axis with the input pair side by side, and the pair nets are routed first and share tracks, which gives 14.7 and 14.5 fF on XP and XN, 20.6 and 21.0 fF on SET and RESET, and a nominal threshold of 0.99, 1.14 and 1.57 mV at tt, ss and ff (comparator sign-off run of 06:38 on 2026-12-24). The channel's benches at tt then give -1.5 to 6.4 mV over 30 samples (-4.8 and 7.7 mV at 3 sigma) and -0.99 mV for the model (run of 06:31).
+- **Comparator threshold moved by merging rows.** Merging the StrongARM's two NMOS rows into one mirrored row, with the tail's reset switch moved to the logic, moved the nominal threshold to -4.5, -3.1 and -6.7 mV at tt, ss and ff (comparator sign-off run of 06:40 on 2026-12-24), although the placement was still a mirror image, because other nets' tracks then passed the two sides unequally. The two rows were kept.
+- **Comparator row blind to a drawn offset.** A first row on the comparator alone held the wrong final decisions of the comparator bench to zero, and it passed at every corner on the drawing with the 11 mV threshold (run of 06:07), because the smallest input it judges is 20 mV. The row now holds the extracted comparator's nominal threshold to 3.5 mV, which leaves 6.5 mV of the channel's 10 mV to the 6.3 mV of mismatch at 3 sigma. That drawing reads 11.4, 7.3 and 16.1 mV on it at tt, ss and ff (run of 06:39).
+- **Unused gate contacts under the metal 1 minimum area.** On single-finger devices of 0.15 µm, a gate bar between the strips is 0.24 by 0.26 µm, under the 0.083 µm² minimum. The comparator's bars now reach over the strips' ends, 0.145 µm beyond the strips' own metal.
+- **Contact rows of abutting guard rings.** The generator's own metal over the guard rings (viagl, viagr, viagt, viagb) put contact rows of two abutting subcells on the shared ring at different places, with 674 contact spacing errors and slivers of metal 1. The ring metal and its contacts are now drawn in the top cell over each ring's centreline, where the shared sides coincide.
+- **Routing channels 31 tracks high.** With one met3 track for each net in each channel the first comparator drawing was 152 µm high. Nets whose spans do not overlap now share a track, which took that drawing to 106 µm.
+- **Met2 lines that can't be ordered.** In some channels one net dropped beside another's riser and the other the same way elsewhere, so no track order kept the met2 lines apart. Such a net now takes one track for its drops and one for its risers, joined by a jumper clear of every other line.
+- **Two via2 cuts too close.** Two lines of one net that landed 0.3 µm apart on a track each had a via2. Lines of a net within 0.6 µm of each other now share one via2, their pads joined on met2.
+- **Short tracks lengthened into their neighbours.** Tracks were lengthened to 1 µm after packing, and one ran within 0.3 µm of the next net's track on the same line. The minimum length is now applied before packing.
+
 ## Decimator and flow
 
 - **Hold repair stopped at its buffer limit.** A 1 ns clock uncertainty in the first SDC also counted against hold, which left the short counter paths at -0.8 ns at the fast corner, and repair_timing stopped at RSZ-0060. The uncertainty is gone, leaving the 5% derate and the propagated clock, and the flow then closes hold with 0.19 ns to spare.
