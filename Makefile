@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 	grep -q '^\.ends' $@
 
 # Magic exits 0 after a script error, so the GDS is removed first and its log is checked.
-DRAWN := integrator bias clamp
+DRAWN := integrator comparator bias clamp
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl
@@ -55,6 +55,7 @@ build/extracted/integrator_merged.spice: build/extracted/integrator.spice layout
 layout-checks: build/layout/integrator_flat.ext layout
 	$(PYTHON) layout/centroid.py build/layout/integrator_flat.ext
 	$(KLAYOUT_PYTHON) layout/rings.py build/layout/integrator.gds
+	$(KLAYOUT_PYTHON) layout/rings.py --no-deep-nwell build/layout/comparator.gds
 	$(KLAYOUT_PYTHON) layout/rings.py build/layout/bias.gds
 	$(KLAYOUT_PYTHON) layout/rings.py --no-deep-nwell build/layout/clamp.gds
 	$(PYTHON) layout/antenna.py $(DRAWN)

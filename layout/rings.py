@@ -129,9 +129,14 @@ def read_rings(path):
         if near:
             rings.append(("deep n-well", near[0], None))
 
+    if not region(DNWELL).is_empty() and not any(kind == "deep n-well" for kind, _, _ in rings):
+        rings.append(("deep n-well", None, None))
+
     result = []
     band = int(round(BAND_UM / dbu))
     for kind, polygon, label in rings:
+        if polygon is None:
+            raise RingError("a deep n-well without a ring of n+ taps at its edge")
         box = polygon.bbox()
         ring_region = db.Region(polygon)
         metal = [p for p in layers["met1"].each() if not (db.Region(p) & ring_region).is_empty()]

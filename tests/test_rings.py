@@ -101,6 +101,12 @@ def test_gds_missing_side_fails(tmp_path, option, fault):
     assert fault in out
 
 
+def test_judge_without_deep_nwell():
+    assert rings.judge([ring("substrate")], deep_nwell=False) == []
+    faults = rings.judge([ring("substrate"), ring("deep n-well")], deep_nwell=False)
+    assert faults == ["1 deep n-well ring(s) in a cell drawn without deep n-well"]
+
+
 def test_gds_without_deep_nwell(tmp_path):
     code, out = check(tmp_path, "no_dnwell", flags=["--no-deep-nwell"])
     assert code == 0, out
