@@ -12,7 +12,7 @@ PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
 PLOTS_CORES ?= 3
 HELD := build/plots/held/spec
 
-.PHONY: all netlists layout extracted layout-checks plot plots sim test review crossings overload clean
+.PHONY: all netlists layout extracted wires layout-checks plot plots sim test review crossings overload clean
 
 all: netlists
 
@@ -27,7 +27,7 @@ build/xschem/%.spice: xschem/%.sch
 	grep -q '^\.ends' $@
 
 # Magic exits 0 after a script error, so the GDS is removed first and its log is checked.
-DRAWN := integrator comparator bias clamp
+DRAWN := integrator comparator bias clamp channel
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl
@@ -37,18 +37,45 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	! grep -n "Error" build/layout/$*.log
 	test -s $@
 
+# the channel macro places the drawn leaves
+build/layout/channel.gds: build/layout/integrator.gds build/layout/comparator.gds build/layout/bias.gds \
+  build/layout/clamp.gds
+
 # Magic's extraction through signoff, which refuses a configuration whose merged netlist is missing,
 # so that entry is emptied for the run; then the parallel transistors merged
-extracted: build/extracted/integrator_merged.spice
+extracted: build/extracted/integrator_merged.spice build/extracted/comparator_merged.spice build/extracted/bias_merged.spice \
+  build/extracted/channel_merged.spice
 
 build/extracted/integrator.spice: build/layout/integrator.gds $(NETLISTS) spice/integrator.spice
 	rm -f $@
 	signoff extract -D merged= signoff/integrator.toml integrator
 	test -s $@
 
-build/extracted/integrator_merged.spice: build/extracted/integrator.spice layout/merge.py
+build/extracted/comparator.spice: build/layout/comparator.gds build/xschem/comparator.spice
+	rm -f $@
+	signoff extract -D merged= signoff/comparator.toml comparator
+	test -s $@
+
+build/extracted/bias.spice: build/layout/bias.gds build/xschem/bias.spice
+	rm -f $@
+	signoff extract -D merged= signoff/bias.toml bias
+	test -s $@
+
+build/extracted/channel.spice: build/layout/channel.gds $(NETLISTS) spice/macro.spice spice/integrator.spice \
+  spice/clamp.spice
+	rm -f $@
+	signoff extract -D merged= signoff/macro.toml channel
+	test -s $@
+
+build/extracted/%_merged.spice: build/extracted/%.spice layout/merge.py
 	rm -f $@
 	$(PYTHON) layout/merge.py $< $@
+
+# the capacitance that the macro's wiring adds between the channel's nets, for the channel's own netlist
+wires: extracted
+	signoff extract signoff/clamp.toml clamp
+	$(PYTHON) -m layout.wires build/extracted/channel.spice spice/macro.spice build/extracted/integrator.spice \
+	  build/extracted/bias.spice build/extracted/comparator.spice build/extracted/clamp.spice
 
 # the DAC roles' centroids on the flat extraction, the tap rings of every drawn block on its GDS, and Magic's
 # antenna check on every drawn cell, which signoff does not make

@@ -37,7 +37,7 @@ xbias vdd vss vsub psrc pcas nsnk ncas otap otan bias
 xintegrator vdd vss vsub vref elec out bit bitb iref psrc pcas nsnk ncas otap otan integrator
 xclamp vdd vss vsub elec vref nsnk clamp
 xcomparator vdd vss vsub clk vref out comparator_bit comparator_bitb comparator
-xwires vsub out bit bitb psrc pcas nsnk ncas otap otan elec vref wires
+xwires vdd vss vsub out bit bitb psrc pcas nsnk ncas otap otan elec vref iref wires
 
 * LATCH STATE
 * The latch is bistable at DC, and the operating point's gmin stepping ignores a .nodeset and leaves it

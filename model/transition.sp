@@ -45,7 +45,7 @@ xbias vdd vss vsub psrc pcas nsnk ncas otap otan bias
 xintegrator vdd vss vsub vref elec out bit bitb iref psrc pcas nsnk ncas otap otan integrator
 xclamp vdd vss vsub elec vref nsnk clamp
 xcomparator vdd vss vsub clk vref inn bit bitb comparator
-xwires vsub out bit bitb psrc pcas nsnk ncas otap otan elec vref wires
+xwires vdd vss vsub out bit bitb psrc pcas nsnk ncas otap otan elec vref iref wires
 
 .ic v(xcomparator.q)=0 v(xcomparator.qb)={vdd}
 
