@@ -43,17 +43,11 @@ build/layout/channel.gds: build/layout/integrator.gds build/layout/comparator.gd
 
 # Magic's extraction through signoff, which refuses a configuration whose merged netlist is missing,
 # so that entry is emptied for the run; then the parallel transistors merged
-extracted: build/extracted/integrator_merged.spice build/extracted/comparator_merged.spice build/extracted/bias_merged.spice \
-  build/extracted/channel_merged.spice
+extracted: build/extracted/integrator_merged.spice build/extracted/bias_merged.spice build/extracted/channel_merged.spice
 
 build/extracted/integrator.spice: build/layout/integrator.gds $(NETLISTS) spice/integrator.spice
 	rm -f $@
 	signoff extract -D merged= signoff/integrator.toml integrator
-	test -s $@
-
-build/extracted/comparator.spice: build/layout/comparator.gds build/xschem/comparator.spice
-	rm -f $@
-	signoff extract -D merged= signoff/comparator.toml comparator
 	test -s $@
 
 build/extracted/bias.spice: build/layout/bias.gds build/xschem/bias.spice
@@ -73,6 +67,7 @@ build/extracted/%_merged.spice: build/extracted/%.spice layout/merge.py
 
 # the capacitance that the macro's wiring adds between the channel's nets, for the channel's own netlist
 wires: extracted
+	signoff extract signoff/comparator.toml comparator
 	signoff extract signoff/clamp.toml clamp
 	$(PYTHON) -m layout.wires build/extracted/channel.spice spice/macro.spice build/extracted/integrator.spice \
 	  build/extracted/bias.spice build/extracted/comparator.spice build/extracted/clamp.spice
@@ -93,9 +88,9 @@ build/layout/integrator_flat.ext: build/layout/integrator.gds layout/extract.tcl
 	! grep -n "Error" build/layout/extract.log
 	test -s $@
 
-plot: doc/integrator_layout.png
+plot: doc/integrator_layout.png doc/channel_layout.png
 
-doc/integrator_layout.png: build/layout/integrator.gds layout/plot.py
+doc/%_layout.png: build/layout/%.gds layout/plot.py
 	$(PLOT_PYTHON) layout/plot.py $< $@
 
 # datasheet curves from the project's own runs at tt; CI does not run them

@@ -16,10 +16,11 @@ LAYERS = [
     ((70, 20), 0x20c0c0, 0x109090, 6),   # met3
     ((89, 44), 0xffa000, 0xc07000, 2),   # MIM capacitor
     ((71, 20), 0xe0e040, 0xa0a020, 7),   # met4
+    ((72, 20), 0xff80c0, 0xc04080, 8),   # met5
 ]
 
 
-# `make plot` runs this with $PYTHON_EXE, which has klayout, to make doc/integrator_layout.png
+# `make plot` runs this with $PYTHON_EXE, which has klayout, to make the layout views in doc/
 def main():
     parser = argparse.ArgumentParser(description="PNG view of a GDS layout")
     parser.add_argument("gds")

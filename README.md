@@ -34,9 +34,26 @@ The real-number model (model/channel_model.sv) advances once per clock by charge
 
 The integrator core (OTA, DAC with its mirror masters, and the 1 pF MIM) is drawn by layout/integrator.tcl with the PDK's device generators and is about 236 by 249 µm. The DAC's units, masters and feed form two common-centroid columns between dummy rows at one pitch, PMOS above the OTA (D M M S M M D) and NMOS below it in the core's one deep n-well (D M M F M M F M S M F M M F M M D), whose p-well is tied to VSS. Each role is symmetric about the middle row, and the trimmed segment of each unit is drawn alone at its supply end, so every role's centroid falls on its masters'. The units of each master and of the feed are strapped node by node on metal 3 over their column, so each series position of a role holds one device a unit, and the schematic writes each such role as one stack with mult. `make test` checks the centroids and the dummy rows at both ends of each column on a flat extraction (layout/centroid.py) and checks on the GDS that both tap rings carry metal 1 and full contact rows on every side (layout/rings.py). The OTA's input pair (ABBA over BAAB) and load mirror are common-centroid with dummies. The MIM's top plate is contacted over a tenth of its width at its right edge, where ELEC lands on metal 4, and ELEC's metal 4 line runs below the MIM to the two switch pairs and to the inverting input, so little metal 4 lies over the bottom plate. BIT and BITB rise on metal 4 beside the switches, away from the dump and cascode-drain wiring. An n-well on the pair's common source lies under the inverting-input buses. The extraction gives 10.4 fF from ELEC to OUT beside the MIM, 3.83 fF from ELEC and 11.8 fF from OUT to the substrate (`signoff extract` of 02:13 on 2026-12-24). The only substrate tap is a ring on VSUB.
 
-The channel simulates the core from Magic's extraction with its parallel transistors merged and its shorted dummies dropped (layout/merge.py, built by `make extracted`), 75 transistors in place of 344, with every extracted capacitor kept. signoff's pex check matches that netlist against the schematic.
+The comparator, the bias and the electrode clamp are drawn by layout/comparator.tcl, layout/bias.tcl and layout/clamp.tcl, each signed off alone by a configuration of its own (DRC, LVS, extraction and one row each, below). The comparator's StrongARM rows are mirror images about one axis, with every matched group (input pair, latch pairs, hold capacitors, reset switches) side by side between dummies, and its routing uses metal 2 and metal 3 only. The bias's two mirror pairs (MPB with MPQ on PCAS, MNO in two halves about MNP on NSNK) are common-centroid with dummies, its NMOS devices in a deep n-well on VDD. The clamp's native device, its release device and its coupling MIM sit in one substrate ring. Every substrate tap of every leaf is on VSUB, every tap ring carries metal 1 with full contact rows (layout/rings.py), and no leaf draws metal 4 or 5 beyond the integrator's own lines and the clamp's top-plate pad.
+
+The channel simulates the core and the bias from Magic's extractions with parallel transistors merged and shorted dummies dropped (layout/merge.py, built by `make extracted`), with every extracted capacitor kept, and the comparator and the clamp from signoff's own extractions. signoff's pex check matches each merged netlist against its schematic. The comparator keeps its dummies because the held-loop benches' operating point with its sampling gates off did not converge on the merged comparator at tt.
 
 ![integrator core](doc/integrator_layout.png)
+
+The channel macro (layout/channel.tcl) places the four drawn leaves and carries the channel's pins. The comparator stands left of the core and the bias right of it, each across a 9 µm channel in which every port has a metal 3 column of its own, and the clamp sits in the core's empty middle beside ELEC. The lines between blocks cross the core on metal 4 where it has none of its own, and ELEC leaves the core's metal 4 line on metal 5 beside the MIM and rises to the top edge, away from CLK and BIT on the left edge. Fill is blocked over the MIM, ELEC's lines and the clamp. The macro is 348.3 by 249.1 µm (86,751 µm² from signoff's LVS), and its configuration (signoff/macro.toml) runs DRC with the kit's density rules, LVS, extraction and the +3.0 nA count over 256 clocks on the merged extraction of the whole macro at every corner. The wiring between blocks that this extraction adds, less what the four leaves' own extractions hold (`make wires`), is the channel netlist's subcircuit of loads between blocks. `make test` runs Magic's antenna check on every drawn cell and on the macro (layout/antenna.py), which signoff does not make.
+
+| Pin | Edge | Layer | Position (µm) |
+|---|---|---|---|
+| VDD | left | met4 | -69.6, 101.7 |
+| VSS | left | met4 | -69.6, -15.3 |
+| BIT | left | met4 | -69.6, 50.0 |
+| CLK | left | met3 | -69.5, 12.0 |
+| ELEC | top | met5 | 84.0, 178.8 |
+| VREF | top | met4 | 150.0, 179.3 |
+| VSUB | top | met1 | -2.0, 179.3 |
+| IREF | bottom | met3 | 230.3, -69.1 |
+
+![channel macro](doc/channel_layout.png)
 
 ## Results
 
@@ -104,8 +121,8 @@ The project needs these tools on the machine: `signoff` (the sign-off command; o
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: bias, ota, dac, comparator |
-| spice/ | integrator, electrode clamp and channel netlists |
-| layout/ | Magic Tcl script of the integrator core and its plot script |
+| spice/ | integrator, electrode clamp, channel and channel macro netlists |
+| layout/ | Magic Tcl scripts of the integrator core, comparator, bias, clamp and channel macro, the merge, centroid, ring, antenna and wiring scripts, and the plot script |
 | benches/ | ngspice testbenches |
 | measure/ | Python measurement code for the benches |
 | signoff/ | configurations, locked limits and the pending list |

@@ -87,16 +87,13 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **One met2 line in a minimum switch pair.** The 0.42 µm wide switch pair holds a single met2 line across its strips, which the common node needs. Its gate contacts leave on met1 beyond the guard ring, and ELEC and DUMP leave on the outer strips' met1.
 - **ELEC shorted to BITB.** Taking the PMOS switch pair's BITB contact further down, to keep its line off the ELEC strip, ran it into the NMOS pair's ELEC strip, which rises at the same place. The contact stays just below the pair, and its line crosses the ELEC strip on met2 (0.2 fF from BITB to ELEC in extraction).
 - **Steering edges coupled into ELEC and VREF.** BIT and BITB ran on met2 from the switches to the DAC channel beside the DUMP and cascode-drain buses, and on met3 tracks beside the DUMP track. Extraction gave 20.2 fF from BIT to VREF and about 7 fF from each steering line to each common node of the switch pairs. On the extracted core at +10 nA (tt), ELEC moved +12.1 mV and -17.6 mV from VREF at the BIT edges and the regulation check failed. The steering lines now leave the gates on met2 stubs of about 2 µm to met4 risers beside the switches, with their ports there and no track in the channel. Extraction now gives at most 0.48 fF from BIT or BITB to VREF, either common node, ELEC or OUT, and the largest excursion of ELEC over the full-scale runs is 1.5 mV.
-
 - **First well under the inverting-input buses too narrow.** A 1.2 µm strip of n-well under each metal-2 bus took ELEC's capacitance to VSUB only from 6.25 to 5.32 fF, because the fringe still reached the substrate beside it. The n-well on CS now spans the input pair's full height up to the INN track, and the extraction gives 4.47 fF.
 - **Ring metal across ELEC.** The NMOS switch's ELEC strip rose on met1 through the top side of the deep n-well's ring, where the ring's new met1 would have shorted it to VDD. The strip now crosses the ring on met2.
 - **Inverting input cut off by the smaller MIM contact.** With the top plate contacted over a tenth of its width at its right edge, the inverting input's met4 strap, which had met the fully covered top plate at its left, touched nothing, and LVS found ELEC without the input pair's gates. The inverting input now joins ELEC's met4 line below the MIM, and the extraction gives 10.4 fF from ELEC to OUT beside the MIM instead of 46.2 fF.
 - **Clamp's VREF and VSS strips open.** The first clamp script placed each generated device by its fixed bounding box, but the generator puts the corner of its diffusion and poly at the box. Both devices sat 0.155 µm lower than computed, the met1 risers of VREF and VSS stopped short of their strips, and LVS found those strips on nets of their own. The script now places the devices by their diffusion and poly.
 - **Hold's met3 beside the coupling capacitor.** The via stack that takes hold up to the top plate stood 0.4 µm from the bottom plate's met3, where the rules ask 1.2 µm to other met3 (capm.2b) and 1.34 µm from the MIM (capm.11). The capacitor was moved right, so the stack's met3 is now 1.3 µm from the bottom plate and 1.5 µm from the MIM.
 - **Top-plate contact of 0.2 µm met4.** With the capacitor lowered over the release device, the met4 between the hold stack and the contact pad, both drawn at fixed heights, was only 0.2 µm tall (met4.1). The pad is now centred on the stack's height.
-
 - **OTA reference 3.5% low in the drawn bias.** The OTAP sink (MNO, 11.8/20 µm) was drawn as two halves about the PCAS branch device, so that the pair shares one centroid. Each 5.9 µm half falls in the 5 to 7 µm model bin of nfet_01v8 at L = 20 µm, where one 11.8 µm device sits in the bin above, and the extracted bias gave 301 nA into OTAP against 312 nA from the schematic (bias bench runs at tt of 06:06 on 2026-12-24). The schematic now holds the two halves too, each 6.1 µm wide, and both give 313 nA.
-
 - **Comparator threshold 11 mV off on its first drawing.** The first comparator layout had its rows left-aligned, the input pair in ABBA order and the StrongARM's devices spread over the rows, so the two sides' nets took unequal routes. Extraction gave 26.9 fF on XP against 24.7 fF on XN and 37.2 fF on SET against 40.6 fF on RESET, and HOLD, ENDB and BITB coupled 1.5 to 2.3 fF into RESET but less into SET. On the channel's benches at tt the threshold moved to 8.1 to 15.5 mV over 30 samples (16.8 mV at 3 sigma) and the model's to -11.4 mV (run of 06:09 on 2026-12-24). The StrongARM's rows are now mirror images across one axis with the input pair side by side, and the pair nets are routed first and share tracks, which gives 14.7 and 14.5 fF on XP and XN, 20.6 and 21.0 fF on SET and RESET, and a nominal threshold of 0.99, 1.14 and 1.57 mV at tt, ss and ff (comparator sign-off run of 06:38 on 2026-12-24). The channel's benches at tt then give -1.5 to 6.4 mV over 30 samples (-4.8 and 7.7 mV at 3 sigma) and -0.99 mV for the model (run of 06:31).
 - **Comparator threshold moved by merging rows.** Merging the StrongARM's two NMOS rows into one mirrored row, with the tail's reset switch moved to the logic, moved the nominal threshold to -4.5, -3.1 and -6.7 mV at tt, ss and ff (comparator sign-off run of 06:40 on 2026-12-24), although the placement was still a mirror image, because other nets' tracks then passed the two sides unequally. The two rows were kept.
 - **Comparator row blind to a drawn offset.** A first row on the comparator alone held the wrong final decisions of the comparator bench to zero, and it passed at every corner on the drawing with the 11 mV threshold (run of 06:07), because the smallest input it judges is 20 mV. The row now holds the extracted comparator's nominal threshold to 3.5 mV, which leaves 6.5 mV of the channel's 10 mV to the 6.3 mV of mismatch at 3 sigma. That drawing reads 11.4, 7.3 and 16.1 mV on it at tt, ss and ff (run of 06:39).
@@ -106,6 +103,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Met2 lines that can't be ordered.** In some channels one net dropped beside another's riser and the other the same way elsewhere, so no track order kept the met2 lines apart. Such a net now takes one track for its drops and one for its risers, joined by a jumper clear of every other line.
 - **Two via2 cuts too close.** Two lines of one net that landed 0.3 µm apart on a track each had a via2. Lines of a net within 0.6 µm of each other now share one via2, their pads joined on met2.
 - **Short tracks lengthened into their neighbours.** Tracks were lengthened to 1 µm after packing, and one ran within 0.3 µm of the next net's track on the same line. The minimum length is now applied before packing.
+- **Macro's stacked vias under the metal 3 minimum area.** Where the macro takes a clamp port from metal 2 to metal 4 in one stack, the metal 3 between via2 and via3 was only their enclosures, 0.16 µm² against 0.24. Every stack that passes through metal 3 now carries a 0.6 µm square pad there.
+- **Merge script refused the macro's extraction.** Magic wrote one dummy's junction perimeter as 1.0131k, which the merge script read as no number, so the macro had no merged netlist. It now reads SPICE scale suffixes, with pytest cases for each.
 
 ## Decimator and flow
 
@@ -117,3 +116,4 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 - **Start-up at ff out of regulation with KLU.** With KLU and the startup bench's charge tolerance of 1e-16, one stored point 20 ns after a BIT fall at clock 21 read ELEC 2.9 mV from VREF at ff, beyond the 2 mV window and the 5 ns blanking, and the bench settled at clock 51. The sparse solver's run had the same bits and no point there. The startup bench now takes the channel bench's 1e-18, with which KLU gives 14 clocks at ff and 4 at tt in the same CPU time as before.
 - **Charge per BIT rise spread with KLU.** With KLU the model bench's transition deck gave charges per BIT rise that spread 0.13 fC over the counted clocks at tt and ff, beyond the bench's 0.1 fC check, where the sparse solver gives a spread inside it at every corner. The transition deck stays on the sparse solver, and costs about a minute more.
+- **Start-up bench at the clocked decks' 500 ns step.** With the breakpoint source and a 500 ns maximum step the start-up bench at ss settled one clock later (10 against 9) and gave ELEC's peak after the ramp as 2.94 against 5.08 mV (runs of 06:16 on 2026-12-24), for 118 against 171 CPU seconds, so the start-up bench keeps its 20 ns step.
