@@ -227,16 +227,42 @@ foreach free $columns start $starts end $ends {
     for {set k 0} {$k < 12} {incr k} { lappend free [expr {$start - 1.0 - 0.8 * $k}] [expr {$end + 1.0 + 0.8 * $k}] }
     lappend spare $free
 }
+# The sampling gates' lines swing rail to rail as the inputs are let go, and each femtofarad between
+# them and INN puts 1.8 fC on the integrator's output at every rising edge, so a crossing of either
+# keeps 3 um from the other's lines.
+set inputs {INP INN}
+set switching {SAMPLE HOLD}
+set apart 3.0
+proc nearby {items nets c x} {
+    foreach item $items {
+        lassign $item ic net ix
+        if {$net in $nets && ($ic == $c || $ic == $c + 1) && abs($ix - $x) < $::apart} { return 1 }
+    }
+    return 0
+}
 set others [lsort [dict keys $channels]]
 foreach net [concat $mirror [lmap net $others { expr {$net in $mirror ? [continue] : $net} }]] {
     set cs [dict get $channels $net]
     set xs [dict get $targets $net]
     set target [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set avoid [expr {$net in $inputs ? $switching : $net in $switching ? $inputs : {}}]
     for {set r [tcl::mathfunc::min {*}$cs]} {$r < [tcl::mathfunc::max {*}$cs]} {incr r} {
         set free [lindex $spare $r]
         set best [lindex $free 0]
         foreach column $free {
             if {abs($column - $target) < abs($best - $target)} { set best $column }
+        }
+        # a line moved off its nearest column leaves that column empty, so that the other nets
+        # keep their columns and the two sides their balance
+        if {$avoid ne {} && [nearby $items $avoid $r $best]} {
+            set free [lsearch -all -inline -not -exact $free $best]
+            lset spare $r $free
+            set best {}
+            foreach column $free {
+                if {[nearby $items $avoid $r $column]} continue
+                if {$best eq {} || abs($column - $target) < abs($best - $target)} { set best $column }
+            }
+            if {$best eq {}} { error "row $r: no column for $net clear of $avoid" }
         }
         lset spare $r [lsearch -all -inline -not -exact $free $best]
         lappend crossings [list $net $r $best]

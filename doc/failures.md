@@ -97,6 +97,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Comparator threshold 11 mV off on its first drawing.** The first comparator layout had its rows left-aligned, the input pair in ABBA order and the StrongARM's devices spread over the rows, so the two sides' nets took unequal routes. Extraction gave 26.9 fF on XP against 24.7 fF on XN and 37.2 fF on SET against 40.6 fF on RESET, and HOLD, ENDB and BITB coupled 1.5 to 2.3 fF into RESET but less into SET. On the channel's benches at tt the threshold moved to 8.1 to 15.5 mV over 30 samples (16.8 mV at 3 sigma) and the model's to -11.4 mV (run of 06:09 on 2026-12-24). The StrongARM's rows are now mirror images across one axis with the input pair side by side, and the pair nets are routed first and share tracks, which gives 14.7 and 14.5 fF on XP and XN, 20.6 and 21.0 fF on SET and RESET, and a nominal threshold of 0.99, 1.14 and 1.57 mV at tt, ss and ff (comparator sign-off run of 06:38 on 2026-12-24). The channel's benches at tt then give -1.5 to 6.4 mV over 30 samples (-4.8 and 7.7 mV at 3 sigma) and -0.99 mV for the model (run of 06:31).
 - **Comparator threshold moved by merging rows.** Merging the StrongARM's two NMOS rows into one mirrored row, with the tail's reset switch moved to the logic, moved the nominal threshold to -4.5, -3.1 and -6.7 mV at tt, ss and ff (comparator sign-off run of 06:40 on 2026-12-24), although the placement was still a mirror image, because other nets' tracks then passed the two sides unequally. The two rows were kept.
 - **Comparator row blind to a drawn offset.** A first row on the comparator alone held the wrong final decisions of the comparator bench to zero, and it passed at every corner on the drawing with the 11 mV threshold (run of 06:07), because the smallest input it judges is 20 mV. The row now holds the extracted comparator's nominal threshold to 3.5 mV, which leaves 6.5 mV of the channel's 10 mV to the 6.3 mV of mismatch at 3 sigma. That drawing reads 11.4, 7.3 and 16.1 mV on it at tt, ss and ff (run of 06:39).
+- **Sampling gates' hold line coupled into OUT.** On the extracted comparator the line that turns the PMOS sampling halves off came down through the StrongARM's rows 1 µm from INN's crossing, and the gate drops of both PMOS halves ran 1.1 µm from the crossings of INP and INN. Extraction gave 1.08 fF from HOLD to INN and 0.54 fF to INP, against 0.10 fF from SAMPLE. HOLD's rising edge put +1.67 fC into OUT at every rising clock edge where the schematic puts -0.19 fC, OUT stepped up 2.3 mV, and ELEC - VREF reached +2.09 mV and stayed above 2 mV until about 16 ns after the edge, so the interior rows failed at tt (run of 07:10). At ff the full-scale run held ELEC at +2.31 mV 17 ns after every edge and the startup run never settled (runs of 07:28). The crossings of INP and INN now keep 3 µm from the lines of SAMPLE and HOLD and pass beyond the row ends, mirrored, while every other net keeps its column. Extraction gives 0.22 and 0.20 fF from HOLD to INN and INP, the charge into OUT is -0.05 fC by 3 ns after the edge, and the worst judged ELEC - VREF is +1.15 mV in the interior run at tt (run of 07:18) and -1.36 mV in the full-scale run at ff, and the startup run at ff settles in 6 clocks (runs of 07:22).
+- **Drawn threshold moved by the freed columns.** In a first version of that mend the columns that INP and INN left were taken by CS and HOLD, which then passed the INP side closer than the INN side (3.41 against 1.78 fF from CS and 1.22 against 0.61 fF from HOLD to GP and GN). The drawn threshold moved from 0.99 to 4.25 mV at tt (run of 07:16). A column left by an input now stays empty.
 - **Unused gate contacts under the metal 1 minimum area.** On single-finger devices of 0.15 µm, a gate bar between the strips is 0.24 by 0.26 µm, under the 0.083 µm² minimum. The comparator's bars now reach over the strips' ends, 0.145 µm beyond the strips' own metal.
 - **Contact rows of abutting guard rings.** The generator's own metal over the guard rings (viagl, viagr, viagt, viagb) put contact rows of two abutting subcells on the shared ring at different places, with 674 contact spacing errors and slivers of metal 1. The ring metal and its contacts are now drawn in the top cell over each ring's centreline, where the shared sides coincide.
 - **Routing channels 31 tracks high.** With one met3 track for each net in each channel the first comparator drawing was 152 µm high. Nets whose spans do not overlap now share a track, which took that drawing to 106 µm.
