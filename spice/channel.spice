@@ -16,7 +16,7 @@ xclamp VDD VSS VSUB ELEC VREF nsnk clamp
 .ends channel
 
 * WIRING BETWEEN BLOCKS
-* The macro's extraction less those of its four leaves (make wires, run of 06:46 on 2026-12-24), every
+* The macro's extraction less those of its four leaves (make wires, run of 07:55 on 2026-12-24), every
 * pair of at least 0.5 fF that holds a net between blocks. Small-signal benches place this with the bit
 * path broken, so they see the channel's loads.
 .subckt wires VDD VSS VSUB OUT BIT BITB PSRC PCAS NSNK NCAS OTAP OTAN ELEC VREF IREF
@@ -35,7 +35,7 @@ cbitbvss BITB VSS 4.50f
 cbitbsub BITB VSUB 1.86f
 * VREF runs beside VDD from the comparator to the core's strap
 cvrefvdd VREF VDD 9.70f
-cvrefsub VREF VSUB 8.06f
+cvrefsub VREF VSUB 8.00f
 cvrefpsrc VREF PSRC 2.64f
 cvrefnsnk VREF NSNK 0.61f
 cvrefotap VREF OTAP 0.53f
