@@ -19,8 +19,9 @@ set_max_transition 1.5 [current_design]
 
 # BIT FROM THE COMPARATOR
 # The shortest decision, 11.1 ns after the rising edge, is the channel bench's shortest_delay_ns at ff in the CI run
-# of commit 4cd7f0f on the comparator's schematic; the drawn comparator decides later. The longest is 60 ns, above
-# the drawn comparator's 51.0 ns in the comparator bench at ss with a 0.5 mV input (run of 06:31 on 2026-12-24).
+# of commit 4cd7f0f on the comparator's schematic; the drawn comparator decides later (18.7 ns at ff in the CI run of
+# commit 3f10b96). The longest is 60 ns, above the drawn comparator's 51.4 ns in the comparator bench at ss with a
+# 0.5 mV input in that run.
 set_input_delay -clock clk -min 11.0 [get_ports bit_in]
 set_input_delay -clock clk -max 60.0 [get_ports bit_in]
 

@@ -5,28 +5,6 @@ set placed [dict create]
 
 source layout/paint.tcl
 
-# A bus is a met2 line at height y that runs left from its taps to the net's track.
-proc tap {net x y} {
-    global buses
-    set key [list $net [g $y]]
-    if {[dict exists $buses $key]} {
-        lassign [dict get $buses $key] low high
-        dict set buses $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set buses $key [list $x $x]
-    }
-}
-
-proc extend {net y} {
-    global reach
-    if {[dict exists $reach $net]} {
-        lassign [dict get $reach $net] low high
-        dict set reach $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set reach $net [list $y $y]
-    }
-}
-
 # ROWS
 # One device a row, each in its own tap ring with met1 and contact rows on every side, the rings
 # 0.6 um apart with their left sides on one met1 spine that ties them to the body net. A row
@@ -229,24 +207,7 @@ ringmetal $sx0 $sy0 $sx1 $sy1
 set edge [expr {$sx0 - 0.6}]
 
 # BUSES ONTO THEIR TRACKS
-set ends [dict create]
-dict for {key span} $buses {
-    lassign $key net y
-    lassign $span low high
-    set tx [dict get $tracks $net]
-    rect m2 [expr {min($low, $tx) - 0.15}] [expr {$y - 0.13}] [expr {max($high, $tx) + 0.15}] [expr {$y + 0.13}]
-    via via2 $tx $y
-    dict lappend ends $net $y
-}
-
-# via2 pads of one net closer than their spacing are joined into one shape
-dict for {net ys} $ends {
-    set ys [lsort -real $ys]
-    set tx [dict get $tracks $net]
-    foreach lower [lrange $ys 0 end-1] upper [lrange $ys 1 end] {
-        if {$upper - $lower < 0.6} { rect m2 [expr {$tx - 0.15}] $lower [expr {$tx + 0.15}] $upper }
-    }
-}
+bustracks
 
 # PORTS
 # The bias ports reach the left edge on met2; VDD leaves at the top and VSS at the bottom on met3,

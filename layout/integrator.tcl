@@ -4,18 +4,6 @@ set reach [dict create]
 
 source layout/paint.tcl
 
-# A bus is a met2 line at height y that runs over all its taps to the net's track.
-proc tap {net x y} {
-    global buses
-    set key [list $net [g $y]]
-    if {[dict exists $buses $key]} {
-        lassign [dict get $buses $key] low high
-        dict set buses $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set buses $key [list $x $x]
-    }
-}
-
 # A row holds devices side by side with shared guard rings, their top gate contacts on one line.
 # The ring is tied to a net on the left of the row, or on its right for NET/right.
 # Each piece is {model w l nf gate strips ?options?}: gate is NET/top, NET/bottom, -/none or two
@@ -123,16 +111,6 @@ proc row {x ytop levels ring pieces} {
         tap $ringnet $rx $ry
     }
     return [list $x $lowest $placed]
-}
-
-proc extend {net y} {
-    global reach
-    if {[dict exists $reach $net]} {
-        lassign [dict get $reach $net] low high
-        dict set reach $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set reach $net [list $y $y]
-    }
 }
 
 # OTA
@@ -481,26 +459,7 @@ foreach {west east y} $straps {
 }
 
 # BUSES ONTO THEIR TRACKS
-# Every met2 bus runs right to its net's met3 track and drops a via2 there.
-set ends [dict create]
-dict for {key span} $buses {
-    lassign $key net y
-    lassign $span low high
-    set tx [dict get $tracks $net]
-    rect m2 [expr {min($low, $tx) - 0.15}] [expr {$y - 0.13}] [expr {max($high, $tx) + 0.15}] [expr {$y + 0.13}]
-    via via2 $tx $y
-    extend $net $y
-    dict lappend ends $net $y
-}
-
-# via2 pads of one net closer than their spacing are joined into one shape
-dict for {net ys} $ends {
-    set ys [lsort -real $ys]
-    set tx [dict get $tracks $net]
-    foreach lower [lrange $ys 0 end-1] upper [lrange $ys 1 end] {
-        if {$upper - $lower < 0.6} { rect m2 [expr {$tx - 0.15}] $lower [expr {$tx + 0.15}] $upper }
-    }
-}
+bustracks
 
 # each track spans its buses, straps and port
 dict for {net span} $reach {

@@ -64,3 +64,49 @@ proc gatebar {piece side {from 0} {to end}} {
     rect m1 [expr {[lindex $strips 0] + 0.1}] [expr {$y - 0.13}] [expr {[lindex $strips end] - 0.1}] [expr {$y + 0.13}]
     return [list [expr {([lindex $strips 0] + [lindex $strips end]) / 2.0}] $y]
 }
+
+# Every met2 bus runs to its net's met3 track and drops a via2 there, and via2 pads of one net closer
+# than their spacing are joined into one shape.
+proc bustracks {} {
+    global buses tracks
+    set ends [dict create]
+    dict for {key span} $buses {
+        lassign $key net y
+        lassign $span low high
+        set tx [dict get $tracks $net]
+        rect m2 [expr {min($low, $tx) - 0.15}] [expr {$y - 0.13}] [expr {max($high, $tx) + 0.15}] [expr {$y + 0.13}]
+        via via2 $tx $y
+        extend $net $y
+        dict lappend ends $net $y
+    }
+    dict for {net ys} $ends {
+        set ys [lsort -real $ys]
+        set tx [dict get $tracks $net]
+        foreach lower [lrange $ys 0 end-1] upper [lrange $ys 1 end] {
+            if {$upper - $lower < 0.6} { rect m2 [expr {$tx - 0.15}] $lower [expr {$tx + 0.15}] $upper }
+        }
+    }
+}
+
+# A bus is a met2 line at height y over all the taps of one net, which the script takes to the net's track.
+proc tap {net x y} {
+    global buses
+    set key [list $net [g $y]]
+    if {[dict exists $buses $key]} {
+        lassign [dict get $buses $key] low high
+        dict set buses $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set buses $key [list $x $x]
+    }
+}
+
+# the span of a net's met3 track, widened to reach y
+proc extend {net y} {
+    global reach
+    if {[dict exists $reach $net]} {
+        lassign [dict get $reach $net] low high
+        dict set reach $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set reach $net [list $y $y]
+    }
+}
