@@ -10,34 +10,39 @@ END = "<!-- end of generated table -->"
 
 # NETLIST OF EACH BENCH
 SOURCES = {
-    "channel": "extracted core",
-    "full_scale": "extracted core",
-    "interior": "extracted core",
-    "startup": "extracted core",
-    "offset": "extracted core",
-    "ota": "extracted core",
-    "bulk": "extracted core",
-    "bulk_tone": "extracted core",
-    "noise": "extracted core",
-    "ota_offset": "schematic",
-    "comparator": "schematic",
-    "comparator_offset": "schematic",
-    "model_comparator": "schematic",
+    "channel": "extracted leaves",
+    "full_scale": "extracted leaves",
+    "interior": "extracted leaves",
+    "startup": "extracted leaves",
+    "offset": "extracted leaves",
+    "ota": "extracted leaves",
+    "bulk": "extracted leaves",
+    "bulk_tone": "extracted leaves",
+    "noise": "extracted leaves",
+    "ota_offset": "schematic OTA",
+    "comparator": "extracted leaves",
+    "comparator_offset": "extracted leaves",
+    "model_comparator": "extracted leaves",
     "inl": "model",
     "logic": "RTL",
     "flow": "routed netlist",
     "core_ota": "extracted core",
+    "bias": "extracted bias",
+    "clamp_leakage": "extracted clamp",
+    "macro_channel": "extracted macro",
 }
 
 
-def load_rows(config):
-    """Rows of a configuration and of the files it includes, in their order."""
+def load_config(config):
+    """Rows and corners of a configuration and of the files it includes, in their order."""
     data = tomllib.loads(config.read_text())
-    rows = []
+    rows, corners = [], []
     include = data.get("include")
     for name in [include] if isinstance(include, str) else include or []:
-        rows += load_rows(pathlib.Path(name))
-    return rows + data.get("spec", [])
+        included_rows, included_corners = load_config(pathlib.Path(name))
+        rows += included_rows
+        corners += included_corners
+    return rows + data.get("spec", []), corners + [corner["name"] for corner in data.get("corner", [])]
 
 
 def load_values(path):
@@ -132,12 +137,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     lines = [BEGIN, "", f"Figures from the {args.run}.", ""]
-    for name in ("channel", "integrator"):
-        config = pathlib.Path("signoff") / f"{name}.toml"
-        rows = load_rows(config)
+    for name in ("channel", "integrator", "comparator", "bias", "clamp", "macro"):
+        rows, corners = load_config(pathlib.Path("signoff") / f"{name}.toml")
         values = load_values(args.build / "signoff" / name / "spec" / "values.csv")
-        corner_data = tomllib.loads(pathlib.Path(f"signoff/{name}.limits.toml").read_text())
-        corners = [corner["name"] for corner in corner_data.get("corner", [])]
         lines += [f"Configuration {name}:", ""] + table(rows, values, corners) + [""]
     lines.append(END)
 

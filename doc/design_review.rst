@@ -193,8 +193,8 @@ The plan's run time and the work after the specification were reviewed with the 
    * - P3
      - serious
      - A listed macro would hide its leaves' layouts from the channel benches.
-     - Goes to the drawing of the whole channel.
-     - None yet.
+     - The channel configuration lists the bias, the integrator, the comparator and the clamp, each with its layout, so every held-loop, comparator and model bench simulates extracted leaves (the integrator and the bias from the project's merged extractions, the comparator and the clamp from signoff's own). The macro (layout/channel.tcl, spice/macro.spice) has a configuration of its own, signoff/macro.toml, with DRC and the kit's density rules, LVS, extraction and the row macro_count on the merged extraction of the whole macro at every corner. The channel netlist's loads between blocks are the macro's extraction less its leaves' (``make wires``).
+     - The macro's configuration in CI: DRC with density, LVS and pex pass and macro_count reads 166, 166 and 166 at tt, ss and ff (CI run of commit 0d77951). With IREF lowered to 80 nA (``signoff sim signoff/macro.toml macro_channel --corner tt --at iref=80e-9``, run of 09:09 on 2026-12-24) the macro counts 175 ones and the row misses. signoff's notes on the channel configuration name only the bench cells as simulated from their SPICE netlists.
    * - P4
      - moderate
      - A crosstalk check on the count passes a 60 pA error.
@@ -288,8 +288,8 @@ The drawn core, the model, the decimator, the flow and the datasheet were read a
    * - S14
      - minor
      - Antennas and density are not signed off.
-     - Goes to the drawing of the whole channel.
-     - None yet.
+     - Magic's antenna check with the kit's ratios (layout/antenna.py) runs in ``make test`` on every drawn cell and on the macro, and fails on a violation, on extraction errors and on a log that does not reach its end. The macro blocks fill over the MIM, ELEC's lines and the clamp, and its configuration runs the kit's density rules.
+     - pytest cases in tests/test_antenna.py: a minimum NMOS with 150 µm of metal 1 on its gate fails and one with 5 µm passes, a missing cell and garbled or unfinished logs fail. In the CI run of commit 0d77951 the integrator, comparator, bias, clamp and macro have no violation, and the macro passes DRC with the kit's density rules. A flattened copy of the core also gives no violation (run of 07:30 on 2026-12-24), so the hierarchical check sees the gates inside the generated device cells.
    * - S15
      - minor
      - ELEC's capacitance to the substrate came mostly from metal 2 over bare substrate.

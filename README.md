@@ -42,77 +42,73 @@ The channel simulates the core and the bias from Magic's extractions with parall
 
 The channel macro (layout/channel.tcl) places the four drawn leaves and carries the channel's pins. The comparator stands left of the core and the bias right of it, each across a 9 µm channel in which every port has a metal 3 column of its own, and the clamp sits in the core's empty middle beside ELEC. The lines between blocks cross the core on metal 4 where it has none of its own, and ELEC leaves the core's metal 4 line on metal 5 beside the MIM and rises to the top edge, away from CLK and BIT on the left edge. Fill is blocked over the MIM, ELEC's lines and the clamp. The macro is 348.3 by 249.1 µm (86,751 µm² from signoff's LVS), and its configuration (signoff/macro.toml) runs DRC with the kit's density rules, LVS, extraction and the +3.0 nA count over 256 clocks on the merged extraction of the whole macro at every corner. The wiring between blocks that this extraction adds, less what the four leaves' own extractions hold (`make wires`), is the channel netlist's subcircuit of loads between blocks. `make test` runs Magic's antenna check on every drawn cell and on the macro (layout/antenna.py), which signoff does not make.
 
-| Pin | Edge | Layer | Position (µm) |
-|---|---|---|---|
-| VDD | left | met4 | -69.6, 101.7 |
-| VSS | left | met4 | -69.6, -15.3 |
-| BIT | left | met4 | -69.6, 50.0 |
-| CLK | left | met3 | -69.5, 12.0 |
-| ELEC | top | met5 | 84.0, 178.8 |
-| VREF | top | met4 | 150.0, 179.3 |
-| VSUB | top | met1 | -2.0, 179.3 |
-| IREF | bottom | met3 | 230.3, -69.1 |
+The pins lie on the macro's boundary: VDD, VSS, BIT and CLK on the left edge, ELEC, VREF and VSUB on the top edge and IREF on the bottom edge (the datasheet, section Layout, gives their layers and positions).
 
 ![channel macro](doc/channel_layout.png)
 
 ## Results
 
-The channel configuration simulates the integrator from the project's merged extraction of its layout (capacitance only) and the bias, the comparator, the electrode clamp and the bench cells as schematics, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). Every figure below is from the run of `signoff run` on both configurations that `make test` makes (.ci/run on a clean clone of commit 1c78013 with an empty HOME, SIGNOFF PASS on both). signoff's table labels the channel's rows "on the schematic", while its notes name the bias, the comparator, the clamp and the bench cells as the ones simulated from their SPICE netlists. The datasheet (doc/datasheet.md) lists every row with its conditions.
+The channel configuration simulates the four drawn leaves from their extractions (capacitance only), the integrator and the bias merged as above and the comparator and the clamp as signoff extracts them, with the wiring between blocks from the macro's extraction, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). The OTA-offset stretch row simulates the OTA alone from its schematic, and the bench cells come from their SPICE netlists. Every figure below is from the run of `signoff run` on the six configurations that `make test` makes (.ci/run on a clean clone of commit 0d77951 with an empty HOME, SIGNOFF PASS on all six). signoff's table labels the channel's rows "on the schematic", while its notes name only the bench cells as simulated from their SPICE netlists. The datasheet lists every row with its conditions.
 
-| Figure | Limit | tt | ss | ff | Netlist |
-|---|---|---|---|---|---|
-| Ones for +3.0 nA over 256 clocks | 165 to 167 at tt, 163 to 169 | 166 | 166 | 166 | extracted core |
-| Power while converting | at most 14 µW at tt | 9.33 µW | 8.20 µW | 10.44 µW | extracted core |
-| Clocks from a supply ramp to regulation | at most 32 | 6 | 9 | 3 | extracted core |
-| Largest \|ELEC - VREF\| from power-up | at most 50 mV | 7.5 mV | 6.8 mV | 9.9 mV | extracted core |
-| Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | -52 to +45 pA | | | extracted core |
-| OTA gain, OUT at 0.33, 0.6 and 0.87 V, three clock phases | at least 60 dB | 68.5 dB | 68.9 dB | 66.7 dB | extracted core |
-| Integrator loop phase margin, three clock phases | at least 60° | 69.6° | 70.0° | 68.7° | extracted core |
-| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.123 µA/V | 0.124 µA/V | 0.127 µA/V | extracted core |
-| The same from transient tones | at most 0.25 µA/V | 0.123 µA/V | 0.124 µA/V | 0.127 µA/V | extracted core |
-| Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.25 pA | 0.26 pA | 0.25 pA | extracted core |
-| OTA offset, 3 sigma of 30 samples (stretch) | ±5 mV | -4.91 to +4.82 mV | | | schematic OTA |
-| Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | 68.5 dB | 68.9 dB | 66.7 dB | extracted core |
-| DRC and LVS of the drawn core | no error, match | 0 errors, match | | | layout |
-| Count less 64 (Iin + Ip)/(Ip + In) at +10.0 and -10.0 nA over 64 clocks | ±2 ones | 0.41, 0.59 | 0.41, 0.59 | 0.41, 0.59 | extracted core |
-| Headroom at +10.0 and -10.0 nA, DAC half beyond the input | above 0 | 0.124 nA | 0.110 nA | 0.141 nA | extracted core |
-| OUT at full scale, distance from VREF scaled to the MIM's own capacitance | 0.33 to 0.87 V | 0.505 to 0.797 V | 0.515 to 0.775 V | 0.492 to 0.823 V | extracted core |
-| Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 2.69 mV | 2.19 mV | 2.96 mV | extracted core |
-| The same at +10.0 and -10.0 nA | at most 4 mV | 2.00 mV | 1.67 mV | 2.49 mV | extracted core |
-| The same at ±6.5 and ±8.5 nA over 16 clocks | at most 4 mV | 3.04 mV | 2.51 mV | 3.31 mV | extracted core |
-| Input from charge balance less the applied input, same inputs | ±0.3 nA | -0.027 to 0.000 nA | -0.122 to +0.021 nA | -0.023 to +0.087 nA | extracted core |
-| DAC source and sink currents | above 10 nA | 10.13 nA | 10.13 nA | 10.13 nA | extracted core |
-| DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 10.06, 10.04 nA | | | extracted core |
-| Comparator threshold, mean plus or minus 3 sigma of 30 samples | ±10 mV | -6.44 to +5.02 mV | | | schematic |
-| Longest time BIT equals BITB | at most 5 ns | 0.35 ns | 0.57 ns | 0.24 ns | schematic |
-| Wrong comparator decisions beyond 10 mV, extra BIT transitions | none | 0, 0 | 0, 0 | 0, 0 | schematic |
-| Model count less transistor count, +3.0 nA over 256 clocks | within 1 | 0 (166, 166) | 0 (166, 166) | 0 (166, 166) | model, extracted core |
-| Model less transistor fractional count, +3.0 nA over 256 clocks | ±0.05 ones | -0.001 | +0.013 | +0.003 | model, extracted core |
-| The same at -7.37 nA over 128 clocks | ±0.05 ones | -0.008 | -0.011 | -0.006 | model, extracted core |
-| Model less transistor OUT, one clock from each counted edge, rms, +3.0 nA | at most 0.3 mV | 0.016 mV | 0.016 mV | 0.026 mV | model, extracted core |
-| The same at -7.37 nA | at most 0.3 mV | 0.026 mV | 0.048 mV | 0.026 mV | model, extracted core |
-| The model's comparator offset | ±10 mV | 0.04 mV | 0.01 mV | 0.09 mV | schematic |
-| Model INL over ±9 nA, fractional counts (stretch) | at most 2 LSB | 1.66 LSB | 1.06 LSB | 2.29 LSB | model |
-| Decimator testbench and reset test failures | none | 0 | | | RTL |
-| Decimator setup and hold slack after the stock flow, slow and fast corners | at least 0 | 2498 ns, 0.19 ns | | | routed netlist |
-| Routing DRC, antenna and unrouted nets | none | 0 | | | routed netlist |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Ones for +3.0 nA over 256 clocks | 165 to 167 at tt, 163 to 169 | 166 | 166 | 166 |
+| The same on the extracted macro | 163 to 169 | 166 | 166 | 166 |
+| Power while converting | at most 14 µW at tt | 9.50 µW | 8.22 µW | 10.78 µW |
+| Clocks from a supply ramp to regulation | at most 32 | 6 | 9 | 6 |
+| Largest \|ELEC - VREF\| from power-up | at most 50 mV | 10.7 mV | 21.4 mV | 2.9 mV |
+| Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | -57 to +57 pA | | |
+| OTA gain, OUT at 0.33, 0.6 and 0.87 V, three clock phases | at least 60 dB | 68.5 dB | 68.9 dB | 66.6 dB |
+| Integrator loop phase margin, three clock phases | at least 60° | 69.9° | 70.4° | 68.9° |
+| Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.153 µA/V | 0.156 µA/V | 0.155 µA/V |
+| The same from transient tones | at most 0.25 µA/V | 0.153 µA/V | 0.156 µA/V | 0.155 µA/V |
+| Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.25 pA | 0.26 pA | 0.25 pA |
+| OTA offset, 3 sigma of 30 samples (stretch, schematic OTA) | ±5 mV | -4.91 to +4.82 mV | | |
+| Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | 68.5 dB | 69.0 dB | 66.6 dB |
+| Count less 64 (Iin + Ip)/(Ip + In) at +10.0 and -10.0 nA over 64 clocks | ±2 ones | 0.41, 0.59 | 0.41, 0.59 | 0.41, 0.59 |
+| Headroom at +10.0 and -10.0 nA, DAC half beyond the input | above 0 | 0.124 nA | 0.110 nA | 0.141 nA |
+| OUT at full scale, distance from VREF scaled to the MIM's own capacitance | 0.33 to 0.87 V | 0.505 to 0.798 V | 0.515 to 0.777 V | 0.492 to 0.825 V |
+| Largest \|ELEC - VREF\| at +3.0 nA, every stored point | at most 4 mV | 1.59 mV | 1.21 mV | 1.85 mV |
+| The same at +10.0 and -10.0 nA | at most 4 mV | 1.73 mV | 1.48 mV | 2.08 mV |
+| The same at ±6.5 and ±8.5 nA over 16 clocks | at most 4 mV | 1.93 mV | 1.52 mV | 2.23 mV |
+| Input from charge balance less the applied input, same inputs | ±0.3 nA | -0.029 to -0.001 nA | -0.125 to +0.019 nA | -0.024 to +0.085 nA |
+| DAC source and sink currents | above 10 nA | 10.13 nA | 10.13 nA | 10.13 nA |
+| DAC halves, mean less 3 sigma of 30 samples | above 10 nA | 10.03, 10.06 nA | | |
+| Comparator threshold, mean plus or minus 3 sigma of 30 samples | ±10 mV | -4.99 to +7.48 mV | | |
+| Drawn comparator's threshold, nominal devices (comparator configuration) | ±3.5 mV | 0.79 mV | 0.95 mV | 1.38 mV |
+| Longest time BIT equals BITB | at most 5 ns | 0.71 ns | 1.24 ns | 0.47 ns |
+| Wrong comparator decisions beyond 10 mV, extra BIT transitions | none | 0, 0 | 0, 0 | 0, 0 |
+| OTAP and OTAN references against 0.31 µA (bias configuration) | ±10% | +1.1% | +3.1% | -2.1% |
+| Released clamp's leakage, ELEC 5 mV above VREF (clamp configuration) | ±2 pA | 0.002 pA | 0.001 pA | 0.071 pA |
+| Model count less transistor count, +3.0 nA over 256 clocks | within 1 | 0 | 0 | 0 |
+| Model less transistor fractional count, +3.0 nA over 256 clocks | ±0.05 ones | +0.014 | +0.030 | +0.016 |
+| The same at -7.37 nA over 128 clocks | ±0.05 ones | -0.008 | -0.014 | -0.005 |
+| Model less transistor OUT, one clock from each counted edge, rms, +3.0 nA | at most 0.3 mV | 0.026 mV | 0.032 mV | 0.032 mV |
+| The same at -7.37 nA | at most 0.3 mV | 0.027 mV | 0.056 mV | 0.024 mV |
+| The model's comparator offset | ±10 mV | -0.79 mV | -0.96 mV | -1.38 mV |
+| Model INL over ±9 nA, fractional counts (stretch) | at most 2 LSB | 1.85 LSB | 1.62 LSB | 2.42 LSB |
+| Decimator testbench and reset test failures | none | 0 | | |
+| Decimator setup and hold slack after the stock flow, slow and fast corners | at least 0 | 2498 ns, 0.19 ns | | |
+| Routing DRC, antenna and unrouted nets of the decimator | none | 0 | | |
+| DRC (with density on the macro) and LVS of the integrator, comparator, bias, clamp and macro | no error, match | 0 errors, match | | |
+| Magic's antenna check on the five drawn cells | no violation | 0 | | |
 
-Worst cases are given over both DAC states, all clock phases (sampling, gates reopened and gates off), all output levels and every window of the stepped records. The rows below the specification's own are the project's, from the design review. The OTA offset and the model's INL are stretch rows and gate nothing, and the INL is missed at ff (doc/datasheet.md, Model). The overload recovery is in the datasheet, from `make overload` on an earlier core. signoff/pending lists what is not met yet: BIT's delay skew at ss, the INL stretch at ff, and the comparator, the bias, the electrode clamp and the channel macro, which are not drawn yet.
+Worst cases are given over both DAC states, all clock phases (sampling, gates reopened and gates off), all output levels and every window of the stepped records. The rows below the specification's own are the project's, from the design review. The OTA offset and the model's INL are stretch rows and gate nothing, and the INL is missed at ff. The overload recovery is in the datasheet, from `make overload` on an earlier core. signoff/pending lists what is not met yet: BIT's delay skew at ss, the INL stretch at ff and CI's CPU minutes.
 
 ## Run time
 
-The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA, the model's parameter decks and the model in Icarus. The DAC's NMOS master, feed and PMOS master are each one stack with mult, strapped node by node in the layout, and the channel simulates the project's own extraction with parallel transistors merged (75 transistors in place of 344). Every clocked deck takes a 500 ns maximum step with breakpoints every 10 ns from 20 ns before to 100 ns after each rising edge, which gave the same bits, fractional counts within 0.0004 and ELEC's peak within 0.013 mV of the 20 ns reference at tt, ss and ff (doc/design_review.rst, T2). The interior inputs and the ends of the range are one stepped record each per corner, and every planted fault aims at a short bench.
+The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA, the model's parameter decks and the model in Icarus. The DAC's NMOS master, feed and PMOS master are each one stack with mult, strapped node by node in the layout, and the channel simulates the project's own extraction of the core with parallel transistors merged (75 transistors in place of 344). Every clocked deck but the start-up bench takes a 500 ns maximum step with breakpoints every 10 ns from 20 ns before to 100 ns after each rising edge, which gave the same bits, fractional counts within 0.0004 and ELEC's peak within 0.013 mV of the 20 ns reference at tt, ss and ff (doc/design_review.rst, T2). The interior inputs and the ends of the range are one stepped record each per corner, and every planted fault aims at a short bench. The macro's 260-clock run simulates its own merged extraction (174 transistors in place of 479).
 
-In the CI run of commit 1c78013 the 260-clock transient took 4.25 (tt), 4.45 (ss) and 4.20 (ff) minutes of CPU on one thread, against an aim of 5 and a goal of 3, and the whole of CI took 10.6 minutes on 8 cores and 62.1 minutes of CPU (user and system time of .ci/run under /usr/bin/time), against 90. The CI run of commit 5519b82, before the electrode clamp, gave 3.69 to 3.93 minutes for the transient and 55.9 minutes for the whole. A machine with 2 cores needs about 31 to 38 of the 120 minutes that one CI run may take.
+The same netlists gave different CPU time on this machine from run to run. In the CI run of commit 3f10b96 the 260-clock transient of the channel took 4.23 (tt), 4.51 (ss) and 4.05 (ff) minutes of CPU on one thread and the whole of CI 22.6 minutes on 8 cores and 84.3 minutes of CPU (user and system time of .ci/run under /usr/bin/time). Two CI runs of commit 0d77951, whose netlists are the same, took 104.6 minutes of CPU (26.1 minutes on 8 cores, with one other simulation running) and 98.2 minutes (24.7 minutes, machine otherwise idle), with the transient at 5.33, 5.67 and 5.26 minutes in the second. The aim is 5 minutes for the transient (goal 3) and 90 for the whole, so both are open in signoff/pending (ci_cpu_minutes). The three 260-clock runs of the macro cost about 14 of those minutes and the antenna checks about 7. The CI run of commit 1c78013, before the comparator, the bias, the clamp and the macro were drawn, took 62.1 minutes. A machine with 2 cores needs about 42 to 52 of the 120 minutes that one CI run may take.
 
 ## Use
 
 Two commands cover the work:
 
-- `make sim` netlists the schematics, draws and extracts the integrator core (`make extracted`) and runs the channel bench at tt, printing the count, the power and the model's agreement (4.3 minutes and 6.8 minutes of CPU in a fresh clone of commit fc5b157 with an empty HOME: 166 ones, 9.33 µW, model_agreement 0).
-- `make test` builds every netlist, the integrator's layout and its merged extraction from source, runs the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ (channel and integrator) and prints signoff/pending. CI runs it through `.ci/run`.
+- `make sim` netlists the schematics, draws and extracts the leaves and the macro (`make extracted`) and runs the channel bench at tt, printing the count, the power and the model's agreement (5.3 minutes and 8.2 minutes of CPU in a fresh clone of commit 0d77951 with an empty HOME, exit 0: 166 ones, 9.50 µW).
+- `make test` builds every netlist, every layout and the merged extractions from source, runs the layout checks (centroids, tap rings, antennas) and the measurement tests (pytest), runs `signoff run` whole on each configuration in signoff/ (channel, integrator, comparator, bias, clamp and macro) and prints signoff/pending. CI runs it through `.ci/run`.
 
-`make review` repeats the design-review runs that stay outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/design_review.rst), `make overload` runs the overload bench at ss, ff and ss with cap low (about 27 minutes on three cores), `make plots` remakes the datasheet's curves from runs at tt (it installs matplotlib into build/plots-venv), and `make plot` redraws doc/integrator_layout.png from the GDS.
+`make review` repeats the design-review runs that stay outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/design_review.rst), `make overload` runs the overload bench at ss, ff and ss with cap low (about 27 minutes on three cores), `make plots` remakes the datasheet's curves from runs at tt (it installs matplotlib into build/plots-venv), `make plot` redraws the layout pictures from the GDS, and `make wires` prints the wiring between blocks that the macro's extraction adds.
 
 The project needs these tools on the machine: `signoff` (the sign-off command; only a last line of SIGNOFF PASS is signed off), ngspice, xschem, Magic and Netgen with the sky130A PDK under $PDK_ROOT, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and Python 3 with numpy and pytest (KLayout's Python module for the layout picture, and matplotlib for the plots). `.ci/run` installs the Python packages that the tests import.
 

@@ -107,6 +107,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Short tracks lengthened into their neighbours.** Tracks were lengthened to 1 µm after packing, and one ran within 0.3 µm of the next net's track on the same line. The minimum length is now applied before packing.
 - **Macro's stacked vias under the metal 3 minimum area.** Where the macro takes a clamp port from metal 2 to metal 4 in one stack, the metal 3 between via2 and via3 was only their enclosures, 0.16 µm² against 0.24. Every stack that passes through metal 3 now carries a 0.6 µm square pad there.
 - **Merge script refused the macro's extraction.** Magic wrote one dummy's junction perimeter as 1.0131k, which the merge script read as no number, so the macro had no merged netlist. It now reads SPICE scale suffixes, with pytest cases for each.
+- **Held-loop operating point lost without the comparator's dummies.** With the comparator's extraction merged (20 shorted dummies dropped, the input pair's two fingers folded), and also with only the dummies dropped, the ota bench's operating point with the sampling gates off and OUT held at 0.33 V failed gmin and source stepping at tt and ended with OUT at 0 V, and the model bench's transition deck stopped on "timestep too small" at ss (runs of 07:08 and 07:21 on 2026-12-24). signoff's own extraction, dummies included, converges at tt, ss and ff, so the channel simulates the comparator from it.
 
 ## Decimator and flow
 
