@@ -1,12 +1,14 @@
-* ota: integrator loop gain and phase margin with the sensor load, at three output levels
+* ota: OTA gain and integrator loop gain with the sensor load, at three output levels
 
 .include held_loop.inc
 .option abstol=1e-15 gmin=1e-15 chgtol=1e-18
 
+* TEST CURRENT INTO OUT
+iinject 0 out dc 0 ac 0
+
 .control
 set wr_singlescale
 set wr_vecnames
-alterparam acref = 1
 
 * Phase 0 samples with the clock low, phase 1 has the clock high and the gates reopened after the decision,
 * phase 2 has the clock high and the gates off, the state in which the DAC switches.
@@ -37,8 +39,23 @@ foreach state 0 1
     let target = $target
     let phase = $phase
     wrdata ota-op-{$phase}-{$state}-{$target}.dat v(out) v(elec) v(vref) bitstate target phase v(xcomparator.q) v(xcomparator.qb) v(xcomparator.sample) v(xcomparator.end) v(xcomparator.evalb)
+
+    * VREF alone at 0.1 Hz, which moves both OTA inputs, so that the gain can be freed of the common mode
+    alter vref acmag = 1
+    ac lin 1 0.1 0.1
+    wrdata ota-ref-{$phase}-{$state}-{$target}.dat v(out) v(elec) v(vref)
+    alter vref acmag = 0
+
+    * current into ELEC, then into OUT, with VREF quiet; the two give the loop gain at the OTA's output
+    alter ifaradaic acmag = 1
     ac dec 20 0.1 1g
-    wrdata ota-ac-{$phase}-{$state}-{$target}.dat v(out) v(elec) v(vref)
+    wrdata ota-in-{$phase}-{$state}-{$target}.dat v(out) v(elec) v(vref) i(vfaradaic)
+    alter ifaradaic acmag = 0
+    alter iinject acmag = 1
+    ac dec 20 0.1 1g
+    let iinject = 0 * frequency + 1
+    wrdata ota-out-{$phase}-{$state}-{$target}.dat v(out) v(elec) v(vref) iinject
+    alter iinject acmag = 0
   end
 end
 end

@@ -13,19 +13,32 @@ def _frequency(table):
     return freq
 
 
-def loop_response(table):
+def loop_response(from_input, from_output):
     """Frequency, loop gain in dB, its phase in degrees, and the unity crossing with its phase margin.
 
-    The ota bench drives VREF, so the loop gain is ELEC over the error VREF - ELEC.
+    The ota bench drives a test current into ELEC and then one into OUT, each with VREF quiet.
     """
-    freq = _frequency(table)
-    elec, vref = column(table, "v(elec)"), column(table, "v(vref)")
-    error = vref - elec
-    if np.any(error == 0):
-        raise MeasurementError("zero error signal")
-    loop = elec / error
+    freq = _frequency(from_input)
+    if not np.array_equal(freq, _frequency(from_output)):
+        raise MeasurementError("the two sweeps differ in frequency")
+    loop = figures.loop_gain([column(from_input, name) for name in ("v(out)", "v(elec)", "i(vfaradaic)")],
+                             [column(from_output, name) for name in ("v(out)", "v(elec)", "iinject")])
     crossing, margin = figures.unity_crossing(freq, loop)
     return freq, 20 * np.log10(np.abs(loop)), np.unwrap(np.angle(loop)) * 180 / np.pi, crossing, margin
+
+
+def ota_gain_db(from_reference, from_input):
+    """The OTA's differential gain at the VREF-driven point, freed of its common-mode response."""
+    at = np.real(column(from_reference, "frequency"))
+    if at.size != 1:
+        raise MeasurementError("the VREF-driven response must hold one frequency")
+    freq = _frequency(from_input)
+    if not np.isclose(freq[0], at[0], rtol=1e-9, atol=0):
+        raise MeasurementError(f"the input sweep starts at {freq[0]:g} Hz, the VREF-driven point is {at[0]:g} Hz")
+    names = ("v(out)", "v(elec)", "v(vref)")
+    gain = figures.differential_gain([column(from_reference, name)[0] for name in names],
+                                     [column(from_input, name)[0] for name in names])
+    return 20 * np.log10(abs(gain))
 
 
 def bulk_transfer(from_bulk, from_input):

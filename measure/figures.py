@@ -229,6 +229,50 @@ def unity_crossing(freq, loop):
     return crossing, 180 + phase_at
 
 
+def differential_gain(reference, injected):
+    """The OTA's differential gain from two responses at one frequency, each (OUT, ELEC, VREF).
+
+    OUT = A1 VREF + A2 ELEC holds for a drive on VREF or into ELEC, so one response with VREF driven and one with
+    a current into ELEC give A1 and A2, and the differential gain (A1 - A2) / 2 leaves out the common-mode
+    response A1 + A2.
+    """
+    (out_1, elec_1, vref_1), (out_2, elec_2, vref_2) = (np.asarray(response, dtype=complex)
+                                                         for response in (reference, injected))
+    determinant = vref_1 * elec_2 - elec_1 * vref_2
+    if not abs(determinant) > 1e-6 * (abs(vref_1 * elec_2) + abs(elec_1 * vref_2)):
+        raise MeasurementError("the two drives do not move the OTA's inputs independently")
+    a1 = (out_1 * elec_2 - out_2 * elec_1) / determinant
+    a2 = (vref_1 * out_2 - vref_2 * out_1) / determinant
+    return complex((a1 - a2) / 2)
+
+
+def loop_gain(into_elec, into_out):
+    """Integrator loop gain at the OTA's output from test currents into ELEC and into OUT, each (OUT, ELEC, I).
+
+    With VREF quiet, OUT obeys Yout OUT + H ELEC = Iout and ELEC obeys Yee ELEC - Yf OUT = Iin, where Yf joins
+    ELEC to OUT (Cint), Yee is everything on ELEC and H = gm - Yf. The return ratio of the OTA's transconductance
+    gm is gm beta / (Yout - Yf beta), with beta = Yf / Yee. VREF, held through its 1 kOhm, moves by about a
+    thousandth of ELEC near the crossover, which this leaves out.
+    """
+    (out_1, elec_1, current_1), (out_2, elec_2, current_2) = (np.asarray(response, dtype=complex)
+                                                               for response in (into_elec, into_out))
+    if np.any(current_1 == 0) or np.any(current_2 == 0):
+        raise MeasurementError("a test current is zero")
+    out_1, elec_1 = out_1 / current_1, elec_1 / current_1
+    out_2, elec_2 = out_2 / current_2, elec_2 / current_2
+    determinant = out_1 * elec_2 - out_2 * elec_1
+    if np.any(determinant == 0):
+        raise MeasurementError("the two test currents give dependent responses")
+    y_out = -elec_1 / determinant
+    h = out_1 / determinant
+    y_ee = -out_2 / determinant
+    y_f = -elec_2 / determinant
+    if np.any(y_ee == 0):
+        raise MeasurementError("no admittance on ELEC")
+    beta = y_f / y_ee
+    return (h + y_f) * beta / (y_out - y_f * beta)
+
+
 def gain_db(out, error):
     out = np.asarray(out, dtype=complex)
     error = np.asarray(error, dtype=complex)

@@ -3,7 +3,7 @@ import itertools
 
 import numpy as np
 
-from measure import figures
+from measure import curves, figures
 from measure.common import held_operating_point, latch_state, run, supply_voltage
 from measure.waves import MeasurementError, column, print_figure, read_table, run_folder
 
@@ -17,12 +17,10 @@ def ota(folder):
     for phase, state, level in itertools.product(CLOCK_PHASES, STATES, LEVELS):
         held_operating_point(folder / f"ota-op-{phase}-{state}-{level}.dat")
         sampling_gates(folder / f"ota-op-{phase}-{state}-{level}.dat", phase != 2)
-        table = read_table(folder / f"ota-ac-{phase}-{state}-{level}.dat")
-        freq = np.real(column(table, "frequency"))
-        out, elec, vref = (column(table, name) for name in ("v(out)", "v(elec)", "v(vref)"))
-        error = vref - elec
-        print_figure("gain_db", float(figures.gain_db(out[:1], error[:1])[0]))
-        crossing, margin = figures.unity_crossing(freq, elec / error)
+        from_reference, from_input, from_output = (read_table(folder / f"ota-{drive}-{phase}-{state}-{level}.dat")
+                                                    for drive in ("ref", "in", "out"))
+        print_figure("gain_db", curves.ota_gain_db(from_reference, from_input))
+        _, _, _, crossing, margin = curves.loop_response(from_input, from_output)
         print_figure("unity_mhz", crossing / 1e6)
         print_figure("pm_deg", margin)
 

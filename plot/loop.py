@@ -19,8 +19,8 @@ def main():
     margins = []
 
     for phase, state, level in itertools.product((0, 1), (0, 1), LEVELS):
-        table = read_table(folder / f"ota-ac-{phase}-{state}-{level}.dat")
-        freq, gain, angle, crossing, margin = curves.loop_response(table)
+        tables = [read_table(folder / f"ota-{drive}-{phase}-{state}-{level}.dat") for drive in ("in", "out")]
+        freq, gain, angle, crossing, margin = curves.loop_response(*tables)
         margins.append((margin, crossing, phase, state, level))
         pattern = dict(color=COLOURS[level], linestyle=PATTERNS[(phase, state)])
         gain_axis.semilogx(freq, gain, **pattern)

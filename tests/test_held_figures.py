@@ -1,7 +1,10 @@
+import itertools
+import shutil
+
 import numpy as np
 import pytest
 
-from measure import held
+from measure import curves, held
 from tests.test_bench_figures import write_table
 
 
@@ -140,3 +143,33 @@ def test_sampling_gates_must_match_the_phase(tmp_path):
             held.sampling_gates(tmp_path / "half.dat", closed)
     with pytest.raises(held.MeasurementError):
         held.sampling_gates(tmp_path / "missing.dat", True)
+
+
+def test_ota_takes_the_gain_and_the_loop_from_their_own_sweeps(tmp_path, capsys):
+    from tests.test_curves import common_mode_ota, held_integrator
+
+    from_reference, _ = common_mode_ota(tmp_path / "gain")
+    (tmp_path / "loop").mkdir()
+    tables, crossing, margin = held_integrator(tmp_path / "loop")
+    gain = curves.ota_gain_db(from_reference, tables["in"])
+    for phase, state, level in itertools.product(held.CLOCK_PHASES, held.STATES, held.LEVELS):
+        case = f"{phase}-{state}-{level}"
+        write_table(tmp_path / f"ota-op-{case}.dat",
+                    ["v(out)", "v(elec)", "v(vref)", "target", "v(xcomparator.q)", "v(xcomparator.qb)",
+                     "v(xcomparator.sample)"],
+                    [np.array([float(level)]), np.array([0.6]), np.array([0.6]), np.array([float(level)]),
+                     np.array([1.8 * state]), np.array([1.8 * (1 - state)]), np.array([0.0 if phase == 2 else 1.8])])
+        shutil.copy(tmp_path / "gain" / "ref.dat", tmp_path / f"ota-ref-{case}.dat")
+        for drive in ("in", "out"):
+            shutil.copy(tmp_path / "loop" / f"{drive}.dat", tmp_path / f"ota-{drive}-{case}.dat")
+    held.ota(tmp_path)
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    figures = {name: [float(value) for key, value in lines if key == name] for name in ("gain_db", "unity_mhz",
+                                                                                         "pm_deg")}
+    assert figures["gain_db"] == pytest.approx([gain] * 18)
+    assert figures["unity_mhz"] == pytest.approx([crossing / 1e6] * 18, rel=2e-3)
+    assert figures["pm_deg"] == pytest.approx([margin] * 18, abs=0.05)
+
+    (tmp_path / "ota-out-2-1-0.87.dat").unlink()
+    with pytest.raises(held.MeasurementError, match="no such file"):
+        held.ota(tmp_path)
