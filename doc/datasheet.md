@@ -61,7 +61,7 @@ The macro's boundary runs from -70.4 to 277.9 µm across and from -69.3 to 179.7
 | Supply VDD | 1.62 to 1.98 V |
 | Temperature | 0 to 70 °C |
 | VREF | 0.6 V through 1 kΩ |
-| IREF | 100 nA |
+| IREF | 100 nA, at least 99.7 nA for the full ±10 nA range |
 | Clock | 100 kHz, 50% duty |
 | Sensor | 1 pF electrode with its faradaic current source, returned to a quiet ground |
 | Input range | ±10 nA |
@@ -81,13 +81,13 @@ The range is set by the two DAC halves, which must both exceed 10 nA. They are t
 
 | Figure | tt | ss | ff | Mismatch, 30 samples at tt |
 |---|---|---|---|---|
-| Ip, DAC source into ELEC | 10.13 nA | 10.13 nA | 10.13 nA | mean less 3 sigma 10.06 nA |
-| In, DAC sink out of ELEC | 10.13 nA | 10.13 nA | 10.13 nA | mean less 3 sigma 10.04 nA |
+| Ip, DAC source into ELEC | 10.13 nA | 10.13 nA | 10.13 nA | mean less 3 sigma 10.03 nA |
+| In, DAC sink out of ELEC | 10.13 nA | 10.13 nA | 10.13 nA | mean less 3 sigma 10.06 nA |
 | Offset, half the difference plus leakage | | | | -52 to +45 pA (mean less and plus 3 sigma) |
 | Headroom at +10.0 nA, sink beyond the input | 0.125 nA | 0.111 nA | 0.142 nA | |
 | Headroom at -10.0 nA, source beyond the input | 0.124 nA | 0.110 nA | 0.141 nA | |
 
-The halves move by less than 0.02% over the corners, because both are mirrored from IREF, which is 100 nA at every corner, through cascoded mirrors. The range is therefore set by mismatch and by the accuracy of IREF. At mean less 3 sigma both halves stay above 10.04 nA on the core with merged master stacks (the five further draws of review run R9 were made on an earlier core and gave at least 10.043 nA). The channel converts +10.0 and -10.0 nA at every corner within 0.6 ones of 64 (Iin + Ip)/(Ip + In) over 64 clocks, each in its own window of one stepped record (row full_scale_count). Because the loop makes an opposite decision only about every 156 clocks there, the count cannot show whether the loop balances, so the headroom row takes the current that the connected half returns beyond the input from Cint (1 pF nominal) times the slope of OUT over the run of ones or zeros. With IREF at 97 nA it reads -0.17 nA in both windows at tt and fails. Inside the range the channel runs at +6.5, +8.5, -6.5 and -8.5 nA in one stepped record, where the rarer DAC state carries up to 18.6 nA through Cint, with ELEC at most 3.3 mV from VREF (ff, within 5 ns of a clock edge) and every stored point outside the blanking within its 2 mV window. Each window's input is also taken by charge balance with the integrator's residue, (In ones - Ip zeros)/N - Cint (OUT_N - OUT_0)/(N T), which comes within 0.13 nA of the applied input at every corner (row input_interior). The range figures are from the same CI run as the table below.
+The halves move by less than 0.02% over the corners, because both are mirrored from IREF, which is 100 nA at every corner, through cascoded mirrors. Both halves scale with IREF, so on nominal devices (10.13 nA at 100 nA) the full ±10 nA range needs IREF at 98.7 nA or more. At mean less 3 sigma both halves stay above 10.03 nA on the core with merged master stacks (the five further draws of review run R9 were made on an earlier core and gave at least 10.043 nA). The channel converts +10.0 and -10.0 nA at every corner within 0.6 ones of 64 (Iin + Ip)/(Ip + In) over 64 clocks, each in its own window of one stepped record (row full_scale_count). Because the loop makes an opposite decision only about every 156 clocks there, the count cannot show whether the loop balances, so the headroom row takes the current that the connected half returns beyond the input from Cint (1 pF nominal) times the slope of OUT over the run of ones or zeros. With IREF at 97 nA it reads -0.17 nA in both windows at tt and fails. Inside the range the channel runs at +6.5, +8.5, -6.5 and -8.5 nA in one stepped record, where the rarer DAC state carries up to 18.6 nA through Cint, with ELEC at most 3.3 mV from VREF (ff, within 5 ns of a clock edge) and every stored point outside the blanking within its 2 mV window. Each window's input is also taken by charge balance with the integrator's residue, (In ones - Ip zeros)/N - Cint (OUT_N - OUT_0)/(N T), which comes within 0.13 nA of the applied input at every corner (row input_interior). The range figures are from the same CI run as the table below.
 
 ## Overload recovery
 
