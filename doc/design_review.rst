@@ -375,6 +375,11 @@ The repairs of the second review were read as netlists, waveforms and records of
      - The channel command bench ran +3.0 nA whatever input it was given.
      - The bench runs the transistors and the model at the input it is given and fails on a parameter it does not use.
      - ``signoff sim signoff/channel.toml channel --corner ff --at iin=-6.1e-9`` counts 51 ones against 50.91 ideal, the model 51. The model_comparator bench with an input set fails with "bench comparator does not use the parameter iin".
+   * - T12
+     - moderate
+     - Driving VREF, the ota bench read OUT's common-mode response as gain (66.6 against 63.9 dB at ff).
+     - Gain without the common mode, loop gain from test currents into ELEC and OUT.
+     - Rows ota_gain, ota_phase_margin and core_gain, pytest cases.
 
 Review runs outside CI
 ----------------------
@@ -419,7 +424,7 @@ Review runs outside CI
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` runs the offset bench (bias and DAC), the ota bench (OTA and integrator loop, all three clock phases) and the comparator bench at each crossing, with nominal devices. Every row of those benches is met at every crossing. The figures below are from its run on commit 5519b82 (2026-12-24), with the mended bias, the OTA reference at 0.31 µA and the merged core. The lowest gain, 63.2 dB at ss and 70 °C, is 3.2 dB above the limit.
+``make crossings`` runs the offset bench (bias and DAC), the ota bench (OTA and integrator loop, all three clock phases) and the comparator bench at each crossing, with nominal devices and the leaves extracted. Every row of those benches is met at every crossing. The figures below are from its run of 21:04 on 2026-12-24 with the benches of commit e501d22. The lowest gain, 62.7 dB at ss and 70 °C, is 2.7 dB above the limit.
 
 .. list-table::
    :header-rows: 1
@@ -431,31 +436,31 @@ Crossings of the ranges
      - Comparator: wrong decisions, longest BIT = BITB
    * - ff at 1.62 V, 70 °C
      - 10.128, 10.129 nA
-     - 66.2 dB
-     - 68.0°
-     - 0, 0.38 ns
+     - 63.2 dB
+     - 67.4°
+     - 0, 0.66 ns
    * - ss with cap and resistors low
      - 10.127, 10.128 nA
-     - 68.9 dB
-     - 70.3°
-     - 0, 0.57 ns
+     - 69.5 dB
+     - 70.5°
+     - 0, 1.24 ns
    * - ff with cap and resistors high
      - 10.128, 10.129 nA
-     - 66.0 dB
-     - 68.3°
-     - 0, 0.24 ns
+     - 63.9 dB
+     - 67.8°
+     - 0, 0.47 ns
    * - ss at 70 °C
      - 10.127, 10.129 nA
-     - 63.2 dB
-     - 67.9°
-     - 0, 0.53 ns
+     - 62.7 dB
+     - 67.8°
+     - 0, 1.06 ns
    * - tt at 0 °C
      - 10.128, 10.128 nA
-     - 69.5 dB
-     - 70.3°
-     - 0, 0.36 ns
+     - 70.0 dB
+     - 70.1°
+     - 0, 0.74 ns
    * - tt at 70 °C
      - 10.128, 10.129 nA
-     - 65.2 dB
-     - 68.5°
-     - 0, 0.36 ns
+     - 66.0 dB
+     - 68.1°
+     - 0, 0.73 ns

@@ -48,7 +48,7 @@ The pins lie on the macro's boundary: VDD, VSS, BIT and CLK on the left edge, EL
 
 ## Results
 
-The channel configuration simulates the four drawn leaves from their extractions (capacitance only), the integrator and the bias merged as above and the comparator and the clamp as signoff extracts them, with the wiring between blocks from the macro's extraction, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). The OTA-offset stretch row simulates the OTA alone from its schematic, and the bench cells come from their SPICE netlists. Every figure below is from the run of `signoff run` on the six configurations that `make test` makes (.ci/run on a clean clone of commit 0d77951 with an empty HOME, SIGNOFF PASS on all six). signoff's table labels the channel's rows "on the schematic", while its notes name only the bench cells as simulated from their SPICE netlists. The datasheet lists every row with its conditions.
+The channel configuration simulates the four drawn leaves from their extractions (capacitance only), the integrator and the bias merged as above and the comparator and the clamp as signoff extracts them, with the wiring between blocks from the macro's extraction, at the corners tt (1.8 V, 27 °C), ss (1.62 V, 0 °C, cap and resistors high) and ff (1.98 V, 70 °C, cap and resistors low). The OTA-offset stretch row simulates the OTA alone from its schematic, and the bench cells come from their SPICE netlists. Every figure below is from the run of `signoff run` on the six configurations that `make test` makes (.ci/run on a clean clone of commit d2ebcee with an empty HOME, SIGNOFF PASS on all six). signoff's table labels the channel's rows "on the schematic", while its notes name only the bench cells as simulated from their SPICE netlists. The datasheet lists every row with its conditions.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -58,13 +58,13 @@ The channel configuration simulates the four drawn leaves from their extractions
 | Clocks from a supply ramp to regulation | at most 32 | 6 | 9 | 6 |
 | Largest \|ELEC - VREF\| from power-up | at most 50 mV | 10.7 mV | 21.4 mV | 2.9 mV |
 | Offset, mean plus or minus 3 sigma of 30 samples | ±300 pA | -57 to +57 pA | | |
-| OTA gain, OUT at 0.33, 0.6 and 0.87 V, three clock phases | at least 60 dB | 68.5 dB | 68.9 dB | 66.6 dB |
-| Integrator loop phase margin, three clock phases | at least 60° | 69.9° | 70.4° | 68.9° |
+| OTA gain, OUT at 0.33, 0.6 and 0.87 V, three clock phases | at least 60 dB | 68.9 dB | 69.5 dB | 63.9 dB |
+| Integrator loop phase margin, three clock phases | at least 60° | 69.4° | 70.1° | 68.2° |
 | Bulk-to-input transfer at 1 MHz, .ac ratio | at most 0.25 µA/V | 0.153 µA/V | 0.156 µA/V | 0.155 µA/V |
 | The same from transient tones | at most 0.25 µA/V | 0.153 µA/V | 0.156 µA/V | 0.155 µA/V |
 | Input noise 1 to 12 Hz (.noise estimate, DAC on) | at most 2 pA rms | 0.25 pA | 0.26 pA | 0.25 pA |
 | OTA offset, 3 sigma of 30 samples (stretch, schematic OTA) | ±5 mV | -4.91 to +4.82 mV | | |
-| Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | 68.5 dB | 69.0 dB | 66.6 dB |
+| Gain of the drawn core's OTA (integrator configuration) | at least 60 dB | 68.9 dB | 69.5 dB | 63.9 dB |
 | Count less 64 (Iin + Ip)/(Ip + In) at +10.0 and -10.0 nA over 64 clocks | ±2 ones | 0.41, 0.59 | 0.41, 0.59 | 0.41, 0.59 |
 | Headroom at +10.0 and -10.0 nA, DAC half beyond the input | above 0 | 0.124 nA | 0.110 nA | 0.141 nA |
 | OUT at full scale, distance from VREF scaled to the MIM's own capacitance | 0.33 to 0.87 V | 0.505 to 0.798 V | 0.515 to 0.777 V | 0.492 to 0.825 V |
@@ -93,13 +93,13 @@ The channel configuration simulates the four drawn leaves from their extractions
 | DRC (with density on the macro) and LVS of the integrator, comparator, bias, clamp and macro | no error, match | 0 errors, match | | |
 | Magic's antenna check on the five drawn cells | no violation | 0 | | |
 
-Worst cases are given over both DAC states, all clock phases (sampling, gates reopened and gates off), all output levels and every window of the stepped records. The rows below the specification's own are the project's, from the design review. The OTA offset and the model's INL are stretch rows and gate nothing, and the INL is missed at ff. The overload recovery is in the datasheet, from `make overload` on an earlier core. signoff/pending lists what is not met yet: BIT's delay skew at ss, the INL stretch at ff and CI's CPU minutes.
+Worst cases are given over both DAC states, all clock phases (sampling, gates reopened and gates off), all output levels and every window of the stepped records. The OTA gain is the differential one, taken from a drive on VREF and a current into ELEC so that OUT's common-mode response drops out, and the loop gain is the OTA's return ratio from test currents into ELEC and into OUT. The rows below the specification's own are the project's, from the design review. The OTA offset and the model's INL are stretch rows and gate nothing, and the INL is missed at ff. The overload recovery is in the datasheet, from `make overload` on an earlier core. signoff/pending lists what is not met yet: BIT's delay skew at ss, the INL stretch at ff and CI's CPU minutes.
 
 ## Run time
 
 The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA, the model's parameter decks and the model in Icarus. The DAC's NMOS master, feed and PMOS master are each one stack with mult, strapped node by node in the layout, and the channel simulates the project's own extraction of the core with parallel transistors merged (75 transistors in place of 344). Every clocked deck but the start-up bench takes a 500 ns maximum step with breakpoints every 10 ns from 20 ns before to 100 ns after each rising edge, which gave the same bits, fractional counts within 0.0004 and ELEC's peak within 0.013 mV of the 20 ns reference at tt, ss and ff (doc/design_review.rst, T2). The interior inputs and the ends of the range are one stepped record each per corner, and every planted fault aims at a short bench. The macro's 260-clock run simulates its own merged extraction (174 transistors in place of 479).
 
-The same netlists gave different CPU time on this machine from run to run. In the CI run of commit 3f10b96 the 260-clock transient of the channel took 4.23 (tt), 4.51 (ss) and 4.05 (ff) minutes of CPU on one thread and the whole of CI 22.6 minutes on 8 cores and 84.3 minutes of CPU (user and system time of .ci/run under /usr/bin/time). Two CI runs of commit 0d77951, whose netlists are the same, took 104.6 minutes of CPU (26.1 minutes on 8 cores, with one other simulation running) and 98.2 minutes (24.7 minutes, machine otherwise idle), with the transient at 5.33, 5.67 and 5.26 minutes in the second. The aim is 5 minutes for the transient (goal 3) and 90 for the whole, so both are open in signoff/pending (ci_cpu_minutes). The three 260-clock runs of the macro cost about 14 of those minutes and the antenna checks about 7. The CI run of commit 1c78013, before the comparator, the bias, the clamp and the macro were drawn, took 62.1 minutes. A machine with 2 cores needs about 42 to 52 of the 120 minutes that one CI run may take.
+The same netlists gave different CPU time on this machine from run to run. In the CI run of commit 3f10b96 the 260-clock transient of the channel took 4.23 (tt), 4.51 (ss) and 4.05 (ff) minutes of CPU on one thread and the whole of CI 22.6 minutes on 8 cores and 84.3 minutes of CPU (user and system time of .ci/run under /usr/bin/time). Two CI runs of commit 0d77951, whose netlists are the same, took 104.6 minutes of CPU (26.1 minutes on 8 cores, with one other simulation running) and 98.2 minutes (24.7 minutes, machine otherwise idle), with the transient at 5.33, 5.67 and 5.26 minutes in the second. The aim is 5 minutes for the transient (goal 3) and 90 for the whole, so both are open in signoff/pending (ci_cpu_minutes). The three 260-clock runs of the macro cost about 14 of those minutes and the antenna checks about 7. The CI run of commit 1c78013, before the comparator, the bias, the clamp and the macro were drawn, took 62.1 minutes. The CI run of commit d2ebcee took 208.8 minutes of CPU and 47.8 minutes on 8 cores on a slower machine, on which the same transient took 12.8, 13.7 and 12.2 CPU minutes at tt, ss and ff within CI and 9.05 at tt with the machine otherwise idle (channel bench run of 22:12 on 2026-12-24). There the ota bench, which runs two sweeps and a single point a case, took 120 CPU seconds a corner against 84 with the one sweep it ran before. A machine with 2 cores needs about 42 to 52 of the 120 minutes that one CI run may take at the speed of the earlier runs, and about 105 at that of the slower machine.
 
 ## Use
 
