@@ -53,7 +53,7 @@ foreach state 0 1
     alter ifaradaic acmag = 0
     alter iinject acmag = 1
     ac dec 20 0.1 1g
-    let iinject = 0 * frequency + 1
+    let iinject = 0 * frequency + @iinject[acmag]
     wrdata ota-out-{$phase}-{$state}-{$target}.dat v(out) v(elec) v(vref) iinject
     alter iinject acmag = 0
   end

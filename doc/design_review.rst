@@ -377,9 +377,9 @@ The repairs of the second review were read as netlists, waveforms and records of
      - ``signoff sim signoff/channel.toml channel --corner ff --at iin=-6.1e-9`` counts 51 ones against 50.91 ideal, the model 51. The model_comparator bench with an input set fails with "bench comparator does not use the parameter iin".
    * - T12
      - moderate
-     - Driving VREF, the ota bench read OUT's common-mode response as gain (66.6 against 63.9 dB at ff).
-     - Gain without the common mode, loop gain from test currents into ELEC and OUT.
-     - Rows ota_gain, ota_phase_margin and core_gain, pytest cases.
+     - Driving VREF, the ota bench counted common mode as gain: 66.6 dB at ff (CI, 0d77951), not 63.9 (CI, d2ebcee).
+     - Common mode removed, loop gain from currents into ELEC and OUT.
+     - Rows ota_gain, ota_phase_margin, core_gain, pytest.
 
 Review runs outside CI
 ----------------------

@@ -99,7 +99,7 @@ Worst cases are given over both DAC states, all clock phases (sampling, gates re
 
 The channel bench runs one transistor channel per corner, 260 clocks at +3.0 nA, and beside it a 132-clock record at -7.37 nA, the model's parameter decks and the model in Icarus. The DAC's NMOS master, feed and PMOS master are each one stack with mult, strapped node by node in the layout, and the channel simulates the project's own extraction of the core with parallel transistors merged (75 transistors in place of 344). Every clocked deck but the start-up bench takes a 500 ns maximum step with breakpoints every 10 ns from 20 ns before to 100 ns after each rising edge, which gave the same bits, fractional counts within 0.0004 and ELEC's peak within 0.013 mV of the 20 ns reference at tt, ss and ff (doc/design_review.rst, T2). The interior inputs and the ends of the range are one stepped record each per corner, and every planted fault aims at a short bench. The macro's 260-clock run simulates its own merged extraction (174 transistors in place of 479).
 
-The same netlists gave different CPU time on this machine from run to run. In the CI run of commit 3f10b96 the 260-clock transient of the channel took 4.23 (tt), 4.51 (ss) and 4.05 (ff) minutes of CPU on one thread and the whole of CI 22.6 minutes on 8 cores and 84.3 minutes of CPU (user and system time of .ci/run under /usr/bin/time). Two CI runs of commit 0d77951, whose netlists are the same, took 104.6 minutes of CPU (26.1 minutes on 8 cores, with one other simulation running) and 98.2 minutes (24.7 minutes, machine otherwise idle), with the transient at 5.33, 5.67 and 5.26 minutes in the second. The aim is 5 minutes for the transient (goal 3) and 90 for the whole, so both are open in signoff/pending (ci_cpu_minutes). The three 260-clock runs of the macro cost about 14 of those minutes and the antenna checks about 7. The CI run of commit 1c78013, before the comparator, the bias, the clamp and the macro were drawn, took 62.1 minutes. The CI run of commit d2ebcee took 208.8 minutes of CPU and 47.8 minutes on 8 cores on a slower machine, on which the same transient took 12.8, 13.7 and 12.2 CPU minutes at tt, ss and ff within CI and 9.05 at tt with the machine otherwise idle (channel bench run of 22:12 on 2026-12-24). There the ota bench, which runs two sweeps and a single point a case, took 120 CPU seconds a corner against 84 with the one sweep it ran before. A machine with 2 cores needs about 42 to 52 of the 120 minutes that one CI run may take at the speed of the earlier runs, and about 105 at that of the slower machine.
+The same netlists gave different CPU time on this machine from run to run. In the CI run of commit 3f10b96 the 260-clock transient of the channel took 4.23 (tt), 4.51 (ss) and 4.05 (ff) minutes of CPU on one thread and the whole of CI 22.6 minutes on 8 cores and 84.3 minutes of CPU (user and system time of .ci/run under /usr/bin/time). Two CI runs of commit 0d77951, whose netlists are the same, took 104.6 minutes of CPU (26.1 minutes on 8 cores, with one other simulation running) and 98.2 minutes (24.7 minutes, machine otherwise idle), with the transient at 5.33, 5.67 and 5.26 minutes in the second. The aim is 5 minutes for the transient (goal 3) and 90 for the whole, so both are open in signoff/pending (ci_cpu_minutes). The three 260-clock runs of the macro cost about 14 of those minutes and the antenna checks about 7. The CI run of commit 1c78013, before the comparator, the bias, the clamp and the macro were drawn, took 62.1 minutes. The CI run of commit d2ebcee took 208.8 minutes of CPU and 47.8 minutes on 8 cores on a slower machine, on which the same transient took 12.8, 13.7 and 12.2 CPU minutes at tt, ss and ff within CI and 9.05 at tt with the machine otherwise idle (channel bench run of 22:12 on 2026-12-24). There the ota bench, which runs two sweeps and a single point a case, took 120 CPU seconds at ff against 84 with the one sweep it ran before (ota bench runs of 22:22 and 19:54). A machine with 2 cores needs about 42 to 52 of the 120 minutes that one CI run may take at the speed of the earlier runs, and about 105 at that of the slower machine.
 
 ## Use
 

@@ -73,7 +73,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Channel run out of time.** The channel transient on the extracted core took more than the bench's 15 minutes at tt and was stopped. Its time-out and the startup bench's are now 30 minutes. Device bypass ran it 19% faster but read the peak of ELEC as 3.2 mV where the full evaluation gives 1.9 mV, and a charge tolerance of 1e-16 ran it 40% faster with the same bits over 15 clocks but read the peak 0.28 mV lower from fewer stored points, so the channel and full-scale benches keep 1e-18. The startup bench, whose figure is a clock count, runs at 1e-16 and gives the same clocks at every corner (4, 15 and 14).
 
 - **Latch undecided with the sampling gates off.** The ota bench's third phase first held END low with the clock high, so that the gates are off as they are while the DAC switches. The StrongARM then evaluated in the operating point and fought the latch's 10 kOhm tie, and Q sat at 1.53 V. Since a decision under way is no static state, the phase now holds the StrongARM in its reset through 1 kOhm on its evaluate node, and gives the floating hold capacitors their inputs' DC level through 1 TOhm. With the gates off the StrongARM's state does not reach OUT.
-- **Held loop lost with a sense source on OUT.** The ota bench's test current into OUT first ran through a 0 V source, so that its current could be written. With that extra branch the first operating point of the gates-off phase failed gmin and source stepping at ss (ota bench run on 2026-12-24). The test current is now an ideal source on OUT alone, and the deck writes its 1 A beside the sweep.
+- **Held loop lost with a sense source on OUT.** The ota bench's test current into OUT first ran through a 0 V source, so that its current could be written. With that extra branch the first operating point of the gates-off phase failed gmin and source stepping at ss (ota bench run on 2026-12-24). The test current is now an ideal source on OUT alone, and the deck writes the magnitude it reads back from that source beside the sweep.
 
 - **Model's OUT apart from the transistors' at ss.** The rms difference of the model's and the transistors' OUT at the 256 counted edges at +3.0 nA was 1.23 mV at tt with every bit the same, but 18.1 mV at ss (14.8 mV at -7.37 nA), where the model, run freely from the transistors' start, decided 6 of 256 clocks differently and each differing clock costs about 200 mV of OUT. At tt the one-clock difference was +1.96 mV after each BIT fall and -1.96 mV after each rise, exactly 97 kOhm times the change of the current through Cint: the OTA holds ELEC off VREF by the period's current over its transconductance, and OUT follows. The model now takes that level as RTRACK, measured at 100 kHz on the held loop (122, 104 and 145 kOhm at tt, ss and ff), and the rows compare OUT one clock at a time from the transistors' state, 0.018 to 0.051 mV rms at every corner (channel bench runs of 04:10 to 04:15 on 2026-12-24). The freely running model still decides 6 clocks differently at ss.
 
